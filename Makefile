@@ -1,0 +1,82 @@
+# ============================================================================
+# Makefile  cabslopetherm build, benches and checks
+# ============================================================================
+SHELL   := bash
+PYTHON  ?= python3
+CONFIG  := signoff/cabslopetherm.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RANGE   ?= wide
+CORNER  ?= tt
+TEMP    ?= 27
+CENTRE  ?= 16
+RECORDS := doc/records
+
+RANGES  := wide fine
+CORNERS := tt ss ff
+
+.PHONY: all rtl top channel sweep trim test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
+
+all: rtl top
+
+# ============================================================================
+# Build
+# ============================================================================
+rtl: build/rtl/tsense_ctrl.vvp
+
+build/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv rtl/tsense_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s tsense_ctrl_cosim -o $@ $^
+
+top: circuits/cabslopetherm.spice
+
+circuits/cabslopetherm.spice: scripts/gen_top.py
+	$(PYTHON) scripts/gen_top.py
+
+# ============================================================================
+# Argument checks
+# ============================================================================
+check-range:
+	@case " $(RANGES) " in *" $(RANGE) "*) ;; *) echo "error: RANGE=$(RANGE) is not one of: $(RANGES)" >&2; exit 2;; esac
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
+
+check-temp:
+	@$(PYTHON) -c 'import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 125 else 1)' '$(TEMP)' 2>/dev/null \
+	  || { echo "error: TEMP=$(TEMP) is not a temperature from -40 to 125 C" >&2; exit 2; }
+
+# ============================================================================
+# User commands
+# ============================================================================
+channel: check-range check-corner check-temp all
+	CABSLOPETHERM_RANGE=$(RANGE) CABSLOPETHERM_CENTRE=$(CENTRE) \
+	  signoff sim $(CONFIG) channel --corner $(CORNER) --at temp=$(TEMP)
+
+sweep: check-range check-corner all
+	mkdir -p $(RECORDS)
+	set -o pipefail; signoff sim $(CONFIG) sweep_$(RANGE) --corner $(CORNER) 2>&1 \
+	  | tee $(RECORDS)/sweep_$(RANGE)_$(CORNER).txt
+
+trim: check-range check-corner all
+	CABSLOPETHERM_RANGE=$(RANGE) signoff sim $(CONFIG) trim --corner $(CORNER)
+
+core-lvs core-pex:
+	@echo "error: the sensor core is not drawn yet, so there is no layout for $@ (listed in signoff/pending)" >&2; exit 1
+
+model-inl:
+	@echo "error: the behavioural model is not built yet (listed in signoff/pending)" >&2; exit 1
+
+# ============================================================================
+# Checks
+# ============================================================================
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

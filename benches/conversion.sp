@@ -1,0 +1,90 @@
+cabslopetherm one wide conversion from power-up
+*============================================================================
+* conversion.sp  first wide conversion after supply and en rise
+*============================================================================
+.include ../circuits/cabslopetherm.spice
+
+*============================================================================
+* Supplies and reference
+*============================================================================
+* Supply, reference and en rise together from discharged capacitors.
+vsup  vdd 0 pwl(0 0 10u {vdd})
+vvref vref_src 0 pwl(0 0 10u {vref})
+rvref vref_src vref 100
+ven   en_src 0 pwl(0 0 10u {vdd})
+ren   en_src en 1k
+
+*============================================================================
+* Logic inputs
+*============================================================================
+vclk   clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk   clk_src clk 100
+vrst   rst_src 0 pwl(0 0 5u 0 5.005u {vdd})
+rrst   rst_src rst_n 1k
+vstart start_src 0 pwl(0 0 50u 0 50.005u {vdd} 52u {vdd} 52.005u 0)
+rstart start_src start 1k
+vlow   low 0 0
+rfine  low fine_in 1k
+rtrim4 low trim4 1k
+rtrim3 low trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+roff7  low offset7 1k
+roff6  low offset6 1k
+roff5  low offset5 1k
+roff4  low offset4 1k
+roff3  low offset3 1k
+roff2  low offset2 1k
+roff1  low offset1 1k
+roff0  low offset0 1k
+
+xdut vdd 0 vref en clk rst_n start fine_in trim4 trim3 trim2 trim1 trim0
++ offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0
++ code7 code6 code5 code4 code3 code2 code1 code0 done cabslopetherm
+
+cl7 code7 0 50f
+cl6 code6 0 50f
+cl5 code5 0 50f
+cl4 code4 0 50f
+cl3 code3 0 50f
+cl2 code2 0 50f
+cl1 code1 0 50f
+cl0 code0 0 50f
+cld done  0 50f
+
+.control
+save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd)
+tran 20n 330u uic
+
+* Conversion time and power
+meas tran t_start when v(start)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+let time_us = (t_done - t_start) * 1e6
+print time_us
+meas tran supply find v(vdd) at=40u
+meas tran charge integ i(vsup) from=$&t_start to=$&t_done
+let power_mw = -charge / (t_done - t_start) * supply * 1e3
+print power_mw
+
+* Output common mode at cycle 17
+meas tran vop17 find v(xdut.vop) at=68.3u
+meas tran von17 find v(xdut.von) at=68.3u
+let vcm17 = (vop17 + von17) / 2
+print vcm17
+
+* Code after done
+let t_read = t_done + 1u
+meas tran b7 find v(code7) at=$&t_read
+meas tran b6 find v(code6) at=$&t_read
+meas tran b5 find v(code5) at=$&t_read
+meas tran b4 find v(code4) at=$&t_read
+meas tran b3 find v(code3) at=$&t_read
+meas tran b2 find v(code2) at=$&t_read
+meas tran b1 find v(code1) at=$&t_read
+meas tran b0 find v(code0) at=$&t_read
+let code = 128*(b7 gt 0.9) + 64*(b6 gt 0.9) + 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
+print code
+.endc
+.end

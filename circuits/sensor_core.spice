@@ -1,0 +1,13 @@
+*-----------------------------------------------------------------------------
+* sensor_core.spice  PTAT and CTAT sensor pair
+*-----------------------------------------------------------------------------
+.subckt sensor_core vdd vss en vptat vctat
+
+Xptat vdd vss en vptat ptat_cell
+Xctat vdd vss en vctat ctat_cell
+
+* wire loads to the gain stage inputs
+Cwp   vptat vss 5f
+Cwc   vctat vss 5f
+
+.ends sensor_core

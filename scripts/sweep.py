@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sweep.py  channel commands run as signoff command benches
+# ============================================================================
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from tsense import channel, sweeps  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["wide", "fine", "fine_span", "curvature", "channel", "trim"])
+    parser.add_argument("--range", choices=["wide", "fine"], default="wide")
+    parser.add_argument("--centre", type=int, default=16)
+    parser.add_argument("--offset", type=int, default=0)
+    arguments = parser.parse_args()
+    try:
+        if arguments.what == "wide":
+            sweeps.wide()
+        elif arguments.what == "fine":
+            sweeps.fine()
+        elif arguments.what == "fine_span":
+            sweeps.fine_span()
+        elif arguments.what == "curvature":
+            sweeps.curvature()
+        elif arguments.what == "trim":
+            sweeps.trim_point(arguments.range)
+        else:
+            temperature = sweeps.environment_number("SIGNOFF_TEMP", "27")
+            sweeps.one(temperature, arguments.range == "fine", arguments.centre, arguments.offset)
+    except (channel.RunError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+# ============================================================================
+# sweeps.py  temperature sweeps, trim and curvature through the channel
+# ============================================================================
+import math
+import os
+import pathlib
+
+from . import channel, fit, trim
+
+WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
+WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
+FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
+TRIAL_CENTRES = [0, 8, 16, 24, 31]
+TC2_ZERO = pathlib.Path(__file__).resolve().parents[2] / "benches" / "tc2_zero.inc"
+CORE_SCHEMATIC = ["sensor_core.spice", "ptat_cell.spice", "ctat_cell.spice"]
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def _in_range(result):
+    return trim.CODE_LOW <= result.code <= trim.CODE_HIGH
+
+
+def _check(results):
+    bad = [f"{result.setting.name} reads {result.code}" for result in results if not _in_range(result)]
+    if bad:
+        raise channel.RunError("code out of range, so no reading: " + "; ".join(bad))
+    for result in results:
+        if result.setting.offset == 0 and result.code != result.count:
+            raise channel.RunError(f"{result.setting.name}: the logic's code {result.code} disagrees with the decisions counted in the transient ({result.count})")
+
+
+def residuals(results):
+    """(interpolated, integer) residual in % of span."""
+    temperatures = [result.setting.temperature for result in results]
+    interpolated = [result.interpolated for result in results]
+    if not all(math.isfinite(value) for value in interpolated):
+        raise channel.RunError("an interpolated code is missing")
+    return fit.residual_pct(temperatures, interpolated), fit.residual_pct(temperatures, [result.code for result in results])
+
+
+def wide(settings_extra=None):
+    results = channel.run_all([channel.Setting(temperature) for temperature in WIDE_TEMPERATURES])
+    _check(results)
+    for result in results:
+        show(f"code_{result.setting.temperature:g}c".replace("-", "m"), result.code)
+        show(f"interp_{result.setting.temperature:g}c".replace("-", "m"), result.interpolated)
+    interpolated, integer = residuals(results)
+    show("residual_pct", interpolated)
+    show("residual_int_pct", integer)
+
+    by_temperature = {result.setting.temperature: result for result in results}
+    offset = trim.offset_for(by_temperature[trim.WIDE.trim_c].code, trim.WIDE)
+    show("offset", offset)
+    codes = [trim.logic_code(by_temperature[t].count, offset) for t in WIDE_ERROR_POINTS]
+    for temperature, error in zip(WIDE_ERROR_POINTS, trim.errors(WIDE_ERROR_POINTS, codes, trim.WIDE, 0)):
+        show("error_c", error)
+        show(f"error_{temperature:g}c".replace("-", "m"), error)
+    slope = fit.line([r.setting.temperature for r in results], [r.interpolated for r in results])[0]
+    show("codes_per_c", slope)
+
+
+def centring():
+    """Centring code and offset for the fine range at its trim point."""
+    trials = channel.run_all([channel.Setting(trim.FINE.trim_c, fine=True, centre=centre) for centre in TRIAL_CENTRES])
+    codes = {result.setting.centre: result.code for result in trials}
+    for centre, code in codes.items():
+        show(f"trial_code_c{centre}", code)
+    centre = trim.choose_centre(codes)
+    return centre, {result.setting.centre: result for result in trials}
+
+
+def fine():
+    centre, trials = centring()
+    show("centre", centre)
+    wanted = [t for t in FINE_ERROR_POINTS if not (t == trim.FINE.trim_c and centre in trials)]
+    results = channel.run_all([channel.Setting(t, fine=True, centre=centre) for t in wanted])
+    by_temperature = {result.setting.temperature: result for result in results}
+    by_temperature.setdefault(trim.FINE.trim_c, trials.get(centre))
+    _check(list(by_temperature.values()))
+    offset = trim.offset_for(by_temperature[trim.FINE.trim_c].code, trim.FINE)
+    show("offset", offset)
+    codes = [trim.logic_code(by_temperature[t].count, offset) for t in FINE_ERROR_POINTS]
+    for temperature, code, error in zip(FINE_ERROR_POINTS, codes, trim.errors(FINE_ERROR_POINTS, codes, trim.FINE, 0)):
+        show(f"code_{temperature:g}c", code)
+        show("error_c", error)
+        show(f"error_{temperature:g}c", error)
+
+
+def fine_span():
+    results = channel.run_all([channel.Setting(t, fine=True, centre=trim.DESIGN_CENTRE) for t in (30.0, 45.0)])
+    for result in results:
+        show("code", result.code)
+    show("span_codes", results[1].code - results[0].code)
+
+
+def curvature():
+    core = [channel.ROOT / "circuits" / name for name in CORE_SCHEMATIC]
+    if not TC2_ZERO.is_file():
+        raise channel.RunError(f"{TC2_ZERO} is missing")
+    drawn = [channel.Setting(t, tag="drawn", ahead=tuple(core)) for t in WIDE_TEMPERATURES]
+    flat = [channel.Setting(t, tag="tc2zero", ahead=tuple(core), extra=f'.include "{TC2_ZERO}"') for t in WIDE_TEMPERATURES]
+    results = channel.run_all(drawn + flat)
+    _check(results)
+    as_drawn = residuals(results[: len(drawn)])
+    without = residuals(results[len(drawn):])
+    show("residual_pct", as_drawn[0])
+    show("residual_int_pct", as_drawn[1])
+    show("residual_tc2zero_pct", without[0])
+    show("residual_tc2zero_int_pct", without[1])
+    show("residual_ratio", without[0] / as_drawn[0])
+
+
+def one(temperature, fine_range, centre, offset):
+    result = channel.run_all([channel.Setting(temperature, fine=fine_range, centre=centre, offset=offset)])[0]
+    show("code", result.code)
+    show("count", result.count)
+    show("interpolated", result.interpolated)
+    show("time_us", result.time_us)
+    show("power_mw", result.power_mw)
+
+
+def trim_point(range_name):
+    if range_name == "fine":
+        centre, trials = centring()
+        result = trials.get(centre) or channel.run_all([channel.Setting(trim.FINE.trim_c, fine=True, centre=centre)])[0]
+        show("centre", centre)
+        show("offset", trim.offset_for(result.code, trim.FINE))
+    else:
+        result = channel.run_all([channel.Setting(trim.WIDE.trim_c)])[0]
+        show("offset", trim.offset_for(result.code, trim.WIDE))
+
+
+def environment_number(name, default):
+    text = os.environ.get(name, default)
+    try:
+        return float(text)
+    except ValueError:
+        raise channel.RunError(f"{name} = {text!r} is not a number") from None

@@ -1,0 +1,7 @@
+# ============================================================================
+# conftest.py  puts the measurement scripts on the path
+# ============================================================================
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))

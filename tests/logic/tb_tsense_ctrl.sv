@@ -1,0 +1,168 @@
+// ============================================================================
+// tb_tsense_ctrl.sv  self-checking bench of the conversion logic
+// ============================================================================
+`timescale 1ns/1ps
+
+module tb_tsense_ctrl;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       en = 1'b1;
+    logic       start = 1'b0;
+    logic       fine = 1'b0;
+    logic [4:0] trim = 5'd0;
+    logic [7:0] offset = 8'd0;
+    logic       cmp = 1'b0;
+    logic [7:0] code;
+    logic       done, busy;
+    logic       phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst;
+    logic       phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine;
+    logic [4:0] centre;
+
+    int failures = 0;
+    int checks = 0;
+    int trip_at = -1;
+    int decisions = 0;
+
+    tsense_ctrl dut (.*);
+
+    always #500 clk = ~clk;
+
+    // Comparator: decision n of the ramp is made at its falling edge
+    always @(negedge clk) begin
+        if (phase_rrst)
+            decisions <= 0;
+        else begin
+            if (trip_at >= 0 && decisions >= trip_at)
+                cmp <= 1'b1;
+            decisions <= decisions + 1;
+        end
+    end
+
+    always @(posedge phase_rrst) cmp <= 1'b0;
+
+    task automatic expect_equal(input string what, input int seen, input int wanted);
+        checks++;
+        if (seen !== wanted) begin
+            failures++;
+            $display("FAIL %s: %0d, expected %0d", what, seen, wanted);
+        end
+    endtask
+
+    task automatic convert(input int trip, input logic signed [7:0] add, input logic range, input logic [4:0] centring);
+        trip_at = trip;
+        offset = add;
+        fine = range;
+        trim = centring;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (done === 1'b1);
+        @(negedge clk);
+    endtask
+
+    initial begin
+        // Reset: no unknown output
+        repeat (3) @(negedge clk);
+        checks++;
+        if ($isunknown({code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
+                        phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre})) begin
+            failures++;
+            $display("FAIL unknown output in reset");
+        end
+        rst_n = 1'b1;
+        repeat (8) @(negedge clk);
+        checks++;
+        if ($isunknown({code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
+                        phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre})) begin
+            failures++;
+            $display("FAIL unknown output after reset");
+        end
+
+        // In range, with offsets of both signs
+        convert(100, 8'sd0, 1'b0, 5'd9);
+        expect_equal("code, count 100", code, 100);
+        expect_equal("wide range ignores centring", centre, 0);
+        convert(100, 8'sd5, 1'b0, 5'd0);
+        expect_equal("code, count 100 offset +5", code, 105);
+        convert(100, -8'sd3, 1'b1, 5'd21);
+        expect_equal("code, count 100 offset -3", code, 97);
+        expect_equal("fine centring registered", centre, 21);
+
+        // Clamps and range flags
+        convert(2, -8'sd10, 1'b0, 5'd0);
+        expect_equal("clamped to 1", code, 1);
+        convert(250, 8'sd20, 1'b0, 5'd0);
+        expect_equal("clamped to 254", code, 254);
+        convert(0, 8'sd7, 1'b0, 5'd0);
+        expect_equal("under range with offset +7", code, 0);
+        convert(-1, -8'sd9, 1'b0, 5'd0);
+        expect_equal("over range with offset -9", code, 255);
+        convert(255, 8'sd0, 1'b0, 5'd0);
+        expect_equal("last decision trips", code, 254);
+
+        // Start while busy is ignored
+        trip_at = 60;
+        offset = 8'd0;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (40) @(negedge clk);
+        start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (3) @(negedge clk);
+        expect_equal("still in the first sample-to-ramp sequence", phase_rrst, 0);
+        wait (done === 1'b1);
+        expect_equal("code after a start while busy", code, 60);
+
+        // Reset in mid-conversion
+        trip_at = 30;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (25) @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        expect_equal("reset clears busy", busy, 0);
+        expect_equal("reset clears done", done, 0);
+        expect_equal("reset shorts Cf", phase_rst, 1);
+        expect_equal("reset holds the ramp", phase_rrst, 1);
+        expect_equal("reset ends amplify", phase_amp, 0);
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        convert(40, 8'sd0, 1'b0, 5'd0);
+        expect_equal("code after a reset in mid-conversion", code, 40);
+
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+
+    // Phase order in every conversion
+    int cycle = -1;
+    always @(posedge clk) begin
+        if (busy && cycle >= 0)
+            cycle <= cycle + 1;
+        else if (busy)
+            cycle <= 1;
+        else
+            cycle <= -1;
+    end
+
+    always @(negedge clk) begin
+        if (busy && cycle >= 1) begin
+            checks++;
+            if (phase_smpe !== (cycle >= 1 && cycle <= 8) || phase_amp !== (cycle >= 10)
+                || phase_rrst !== (cycle < 18) || phase_rst !== (cycle <= 8)) begin
+                failures++;
+                $display("FAIL phases at cycle %0d: smpe %b amp %b rrst %b rst %b", cycle, phase_smpe, phase_amp, phase_rrst, phase_rst);
+            end
+            if (phase_smp && phase_amp) begin
+                failures++;
+                $display("FAIL sample and amplify overlap at cycle %0d", cycle);
+            end
+            if ((phase_cm1 || phase_cm2) && cycle > 8) begin
+                failures++;
+                $display("FAIL CMFB refresh at cycle %0d", cycle);
+            end
+        end
+    end
+
+endmodule

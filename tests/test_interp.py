@@ -1,0 +1,58 @@
+# ============================================================================
+# test_interp.py  count and interpolated code from a transient
+# ============================================================================
+import numpy as np
+import pytest
+
+from tsense import interp
+
+PERIOD = 1e-6
+VDD = 1.8
+
+
+def transient(trip_time, ramp_start=20e-6, cycles=300, step=5e-9):
+    """Clock with falling edges at k + 0.5 us, ramp released at ramp_start,
+    preamplifier crossing zero at trip_time, comparator deciding at the falling edges."""
+    time = np.arange(0, cycles * PERIOD, step)
+    clk = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    reset = np.where(time < ramp_start, VDD, 0.0)
+    preamp = (time - trip_time) * 1e3
+    falling = np.arange(ramp_start + PERIOD / 2, cycles * PERIOD, PERIOD)
+    decided = falling[falling > trip_time][0] if np.any(falling > trip_time) else np.inf
+    comparator = np.where(time > decided + 50e-9, VDD, 0.0)
+    return time, clk, reset, comparator, preamp
+
+
+def test_count_and_fraction():
+    # Ramp released at 20 us, first decision at 20.5 us, trip between decisions 99 and 100
+    time, clk, reset, comparator, preamp = transient(20e-6 + 99.8e-6)
+    assert interp.count(time, clk, reset, comparator, VDD / 2) == 100
+    value = interp.interpolated(time, clk, reset, comparator, preamp, VDD / 2)
+    assert value == pytest.approx(100 - 0.7, abs=0.01)
+
+
+def test_fraction_is_not_doubled_or_reversed():
+    time, clk, reset, comparator, preamp = transient(20e-6 + 49.6e-6)
+    value = interp.interpolated(time, clk, reset, comparator, preamp, VDD / 2)
+    assert value == pytest.approx(50 - 0.9, abs=0.01)
+    early = interp.interpolated(*transient(20e-6 + 49.1e-6), VDD / 2)
+    assert early < value
+
+
+def test_over_range_saturates():
+    time, clk, reset, comparator, preamp = transient(1.0)
+    assert interp.count(time, clk, reset, comparator, VDD / 2) == 256
+    with pytest.raises(interp.ConversionError):
+        interp.interpolated(time, clk, reset, comparator, preamp, VDD / 2)
+
+
+def test_short_run_fails():
+    time, clk, reset, comparator, preamp = transient(1.0, cycles=200)
+    with pytest.raises(interp.ConversionError):
+        interp.count(time, clk, reset, comparator, VDD / 2)
+
+
+def test_ramp_never_released_fails():
+    time, clk, reset, comparator, preamp = transient(50e-6, ramp_start=1.0)
+    with pytest.raises(interp.ConversionError):
+        interp.count(time, clk, reset, comparator, VDD / 2)
