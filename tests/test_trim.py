@@ -55,6 +55,11 @@ def test_choose_centre_from_a_line():
     assert trim.choose_centre(reversed_order) == 18
 
 
+def test_choose_centre_from_one_reading_uses_the_design_step():
+    assert trim.choose_centre({10: 255, 16: 168, 22: 0}) == 18
+    assert trim.choose_centre({10: 255, 16: 88, 22: 0}) == 14
+
+
 def test_choose_centre_needs_a_reading():
     with pytest.raises(ValueError):
         trim.choose_centre({0: 255, 31: 0})

@@ -10,7 +10,7 @@ from . import channel, fit, trim
 WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
 WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
 FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
-TRIAL_CENTRES = [0, 8, 16, 24, 31]
+TRIAL_CENTRES = [10, 16, 22]
 TC2_ZERO = pathlib.Path(__file__).resolve().parents[2] / "benches" / "tc2_zero.inc"
 CORE_SCHEMATIC = ["sensor_core.spice", "ptat_cell.spice", "ctat_cell.spice"]
 

@@ -33,6 +33,10 @@ CODE_LOW, CODE_HIGH, FULL_COUNT = 1, 254, 256
 DESIGN_CENTRE = 16
 TARGET_CODE = 128
 
+# Fine codes moved by one centring step: 6.2 fF a side against the 0.59 pF
+# fine feedback capacitor, 25.2 mV of held output at 1.255 mV a code.
+CENTRE_STEP = -20.0
+
 
 def logic_code(count, offset):
     """The code that the logic forms from a count and a two's-complement offset."""
@@ -70,15 +74,18 @@ def errors(temperatures, raw_codes, transfer, offset):
 def choose_centre(codes, target=TARGET_CODE):
     """Centring code whose reading lands nearest the target, from {trim: code} of trial runs.
 
-    Codes in range give the step of one trim unit, and the chosen trim is the
-    nearest whole code to the target on that line."""
+    Two codes in range give the step of one trim unit (one alone uses the
+    design step), and the chosen trim is the nearest whole code to the target
+    on that line."""
     usable = sorted((trim, code) for trim, code in codes.items() if CODE_LOW <= code <= CODE_HIGH)
     if not usable:
         raise ValueError(f"every trial centring code reads out of range: {codes}")
+    trim_a, code_a = usable[0]
     if len(usable) == 1:
-        return usable[0][0]
-    (trim_a, code_a), (trim_b, code_b) = usable[0], usable[-1]
-    step = (code_b - code_a) / (trim_b - trim_a)
+        step = CENTRE_STEP
+    else:
+        trim_b, code_b = usable[-1]
+        step = (code_b - code_a) / (trim_b - trim_a)
     if step == 0:
         raise ValueError("the centring code does not move the reading")
     best = round(trim_a + (target - code_a) / step)
