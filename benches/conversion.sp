@@ -54,6 +54,7 @@ cl0 code0 0 50f
 cld done  0 50f
 
 .control
+option klu
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd)
 tran 20n 330u uic

@@ -49,3 +49,107 @@ the same circuits.
    A decoupling capacitor on vstart slowed its recovery from the ramp reset
    (0.58 mV left after 18 us). It was removed, and the vref divider is now 60
    units of 5 kohm.
+
+2. Gain stage
+=============
+
+These failures were met on the schematic in the gain_tran and ota_loop benches
+and in the whole-channel conversion.
+
+2.1 Mirror ratios off by 20 to 25%
+   The kit's models depend on width, and nf did not correct it. Every mirror
+   is now built from identical unit devices, repeated.
+
+2.2 Output common mode 33 mV high
+   The NMOS feeding the PMOS reference diode saw 1.1 V of Vds while the sinks
+   saw 0.2 V, a 0.8 uA imbalance. The reference mirrors are cascoded from the
+   fold-node cascode bias, and the output common mode is now within 9 mV.
+
+2.3 DC gain of 55 dB at 125 C
+   The fold node rose with temperature and pushed the NMOS cascode into triode
+   at a 0.36 V output. Wide, long NMOS units (sinks 16/4, cascodes 32/8), a
+   1 uA output branch, a longer input pair and a lower fold-node bias restored
+   72.8 dB at the worst corner.
+
+2.4 CMFB phase margin of 49 degrees
+   The CMFB gate capacitance was comparable to the main CMFB capacitors and the
+   larger cascodes added a pole at the fold node. The CMFB capacitors are 1 pF
+   with 2 pF from the control node to vss.
+
+2.5 Loop bench transient stalled
+   The very large inductors that hold the operating point in the AC copies
+   stopped the transient time step. They are small during the transient and
+   raised by alter before the operating point and AC runs.
+
+2.6 Bias loop with a zero-current state
+   In the first whole-channel conversion from discharged capacitors the gain
+   stage never biased: ib sat at vdd and the outputs at -0.22 V. The reference
+   cascode is gated by cn, which comes from bp, which needs the cascode, so all
+   three could stay off. The block benches started from an operating point and
+   never saw it. A start-up inverter on cn now pulls bp down until the loop
+   conducts, and the conversion bench starts every block from zero.
+
+2.7 Fine range off centre
+   At centring code 16 the typical fine codes were 175 at 30 C and over range
+   at 45 C. The fixed centring capacitor was raised from 0.47 to 0.54 units a
+   side, which gave 32 and 229.
+
+3. Ramp and comparator
+======================
+
+These failures were met on the schematic in the ramp_tran, ramp_loop and
+comparator_trip benches and in scratch decks of the same blocks.
+
+3.1 Ramp loop phase margin of 33 degrees
+   With the compensation capacitor from the gate to vdd the zero lay above the
+   crossover. A Miller capacitor with a series resistor (pole splitting) gives
+   about 75 degrees.
+
+3.2 Reference node overshoot at power-up
+   The reference node rose to 1.46 V and only the switched capacitor could
+   discharge it. A 6 pF filter capacitor, a 1 uA degenerated OTA tail and 1 pF
+   from the gate to vdd removed it.
+
+3.3 Reference OTA offset of 75 mV
+   The degenerated OTA's load mirror did not match the reference units' Vsg.
+   It was resized with L = 8 um, which also cut the slope drift at ff from
+   0.24% to 0.07%.
+
+3.4 PMOS latch never regenerated
+   The pfet_01v8 cross-coupled pair stayed off and the strong tail drove the
+   input pair into triode. An NMOS latch behind PMOS followers, with its tail
+   node reset, replaced it.
+
+3.5 Decisions changed with the time step
+   At a 2 ns maximum step, inputs of 1 mV were decided wrongly. 0.5 pF on the
+   latch outputs slowed regeneration to what the simulator resolves.
+
+3.6 Latch set and clear together, 4 mV offset
+   Set and clear pulsed together until the inverters after the latch were
+   skewed, and unequal gate loads on the latch outputs gave about 4 mV of
+   offset until those inverters were matched.
+
+3.7 Slow followers at ff
+   At ff the followers shifted only 0.2 V and the latch did not decide within
+   500 ns. Narrower, longer followers and a W/L = 1/1 tail fixed it.
+
+4. Channel and benches
+======================
+
+4.1 d_cosim bit order
+   d_cosim takes the first node of a bracketed list as the most significant
+   bit of the Verilog vector. The first top netlist listed the least
+   significant bit first, and the phases came out of the wrong pins. The top
+   is now typed out by scripts/gen_top.py with the most significant bit first.
+
+4.2 Icarus state lost in a second analysis
+   A second transient in one ngspice run restarts d_cosim with no ports, so a
+   channel bench cannot change temperature between conversions. Every
+   whole-channel bench that needs two temperatures runs one ngspice process a
+   conversion (scripts/sweep.py).
+
+4.3 Mismatch bench without its own centring
+   At the design centring code a sample's offset put its held fine output
+   above 0.6 V at 45 C, where the OTA saturates, so the bench read a trim error
+   that a trimmed part would not have. The bench now chooses the centring code
+   for each sample from a first run at 37 C, as the trim does.

@@ -10,7 +10,7 @@ from . import channel, fit, trim
 WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
 WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
 FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
-TRIAL_CENTRES = [10, 16, 22]
+TRIAL_STEP = 8
 TC2_ZERO = pathlib.Path(__file__).resolve().parents[2] / "benches" / "tc2_zero.inc"
 CORE_SCHEMATIC = ["sensor_core.spice", "ptat_cell.spice", "ctat_cell.spice"]
 
@@ -63,13 +63,25 @@ def wide(settings_extra=None):
 
 
 def centring():
-    """Centring code and offset for the fine range at its trim point."""
-    trials = channel.run_all([channel.Setting(trim.FINE.trim_c, fine=True, centre=centre) for centre in TRIAL_CENTRES])
-    codes = {result.setting.centre: result.code for result in trials}
-    for centre, code in codes.items():
-        show(f"trial_code_c{centre}", code)
-    centre = trim.choose_centre(codes)
-    return centre, {result.setting.centre: result for result in trials}
+    """Centring code for the fine range at its trim point.
+
+    One conversion at the design code. A reading in range gives the code at
+    once through the design step; a reading over or under range is followed
+    by conversions further up or down the centring scale."""
+    trials = {}
+    centre = trim.DESIGN_CENTRE
+    while True:
+        result = channel.run_all([channel.Setting(trim.FINE.trim_c, fine=True, centre=centre)])[0]
+        trials[centre] = result
+        show(f"trial_code_c{centre}", result.code)
+        if _in_range(result):
+            break
+        following = centre + (TRIAL_STEP if result.code == 255 else -TRIAL_STEP)
+        following = min(max(following, 0), 31)
+        if following in trials:
+            raise channel.RunError(f"no centring code brings the {trim.FINE.trim_c:g} C reading into range")
+        centre = following
+    return trim.choose_centre({key: value.code for key, value in trials.items()}), trials
 
 
 def fine():
