@@ -18,102 +18,106 @@ SIZES = {
 }
 
 
-def mos(name, d, g, s, b, model, w, l, note=''):
-    ad = round(w * 0.29, 4); pd = round(2 * (w + 0.29), 4)
-    line = f"X{name:<7} {d:<4} {g:<4} {s:<4} {b:<4} sky130_fd_pr__{model:<14} w={w:<5g} l={l:<5g} ad={ad:<6g} as={ad:<6g} pd={pd:<6g} ps={pd:<6g}"
-    return (line + (f"  $ {note}" if note else '')).rstrip() + "\n"
-def res(name, a, b, l, note='', model='res_high_po_0p35'):
+def mos(name, d, g, s, b, model, w, l, note=""):
+    """One MOSFET with junctions of a 0.29 um diffusion strip."""
+    area = round(w * 0.29, 4)
+    perimeter = round(2 * (w + 0.29), 4)
+    line = (f"X{name:<7} {d:<4} {g:<4} {s:<4} {b:<4} sky130_fd_pr__{model:<14} w={w:<5g} l={l:<5g} "
+            f"ad={area:<6g} as={area:<6g} pd={perimeter:<6g} ps={perimeter:<6g}")
+    return (line + (f"  $ {note}" if note else "")).rstrip() + "\n"
+
+
+def res(name, a, b, l, note="", model="res_high_po_0p35"):
     line = f"X{name:<7} {a:<4} {b:<4} vss  sky130_fd_pr__{model} l={l:g}"
-    return line + (f"  $ {note}" if note else '') + "\n"
-def cell(name, title, p):
-    o = []
-    o.append("*" + "-" * 77 + "\n")
-    o.append(f"* {name}.spice  {title}\n")
-    o.append("*" + "-" * 77 + "\n")
-    o.append(f".subckt {name} vdd vss en out\n\n")
-    o.append("* enable inverter\n")
-    o.append(mos('mip', 'enb', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 0.15))
-    o.append(mos('min', 'enb', 'en', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
-    o.append("\n* PTAT loop, weak inversion\n")
-    o.append(mos('mp1', 'pa', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'long L for mirror accuracy'))
-    o.append(mos('mp2', 'n1', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
-    o.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', p['wn'], 1, 'weak inversion at 0.8 uA'))
+    return line + (f"  $ {note}" if note else "") + "\n"
+
+
+def hold_and_start():
+    """Off switches and start-up branch shared by every self-biased loop."""
+    lines = []
+    lines.append("\n* hold at zero current while en is low\n")
+    lines.append(mos('moffp', 'pa', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 1, 'long L, a short one leaks into pa when hot'))
+    lines.append(mos('moffn', 'n1', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 1))
+    lines.append("\n* start-up\n")
+    lines.append(mos('msu1', 'su1', 'enb', 'vdd', 'vdd', 'pfet_01v8', 0.42, 20, 'weak pull-up, four in series, about 0.1 uA'))
+    lines.append(mos('msu2', 'su2', 'enb', 'su1', 'vdd', 'pfet_01v8', 0.42, 20))
+    lines.append(mos('msu3', 'su3', 'enb', 'su2', 'vdd', 'pfet_01v8', 0.42, 20))
+    lines.append(mos('msu4', 'sd', 'enb', 'su3', 'vdd', 'pfet_01v8', 0.42, 20))
+    lines.append(mos('msd', 'sd', 'n1', 'vss', 'vss', 'nfet_01v8', 40, 1, 'outruns the pull-up once the loop conducts'))
+    lines.append(mos('msh', 'sd', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
+    lines.append(mos('mkick', 'pa', 'sd', 'n1', 'vss', 'nfet_01v8', 0.42, 1))
+    return lines
+
+
+def cell(name, title, size):
+    lines = []
+    lines.append("*" + "-" * 77 + "\n")
+    lines.append(f"* {name}.spice  {title}\n")
+    lines.append("*" + "-" * 77 + "\n")
+    lines.append(f".subckt {name} vdd vss en out\n\n")
+    lines.append("* enable inverter\n")
+    lines.append(mos('mip', 'enb', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 0.15))
+    lines.append(mos('min', 'enb', 'en', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
+    lines.append("\n* PTAT loop, weak inversion\n")
+    lines.append(mos('mp1', 'pa', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'long L for mirror accuracy'))
+    lines.append(mos('mp2', 'n1', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
+    lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', size['wn'], 1, 'weak inversion at 0.8 uA'))
     for i in range(8):
-        o.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', p['wn'], 1, 'ratio 8 to mn1' if i == 0 else ''))
-    o.append(res('r1', 's2', 'vss', p['r1'], 'loop current about 0.8 uA'))
-    o.append("\n* output branch\n")
-    for i in range(p['mo']):
-        o.append(mos(f'mp3_{i}', 'out', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, f"{p['mo']} units of mp1" if i == 0 else ''))
-    o.append(mos('mn3', 'out', 'g', 'vss', 'vss', 'nfet_01v8', p['w3'], 1, 'shunt device, low output impedance'))
-    n = p.get('nsega', 0)
-    if n:
-        o.append("* ra is mostly short segments. Their heads have no temperature coefficient, so ra\n")
-        o.append("* carries a smaller tc2 than r1, and the PTAT drop gets the negative quadratic term\n")
-        o.append("* that cancels the curvature of the MOS devices.\n")
-        nodes = ['out'] + [f'a{i}' for i in range(1, n)] + ['ga']
-        for i in range(n):
-            o.append(res(f'ra_{i}', nodes[i], nodes[i + 1], p['lsega'], 'head about 35% of the segment' if i == 0 else ''))
-        o.append(res('ra', 'ga', 'g', p['ra'], 'trims the VGS multiple'))
+        lines.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', size['wn'], 1, 'ratio 8 to mn1' if i == 0 else ''))
+    lines.append(res('r1', 's2', 'vss', size['r1'], 'loop current about 0.8 uA'))
+    lines.append("\n* output branch\n")
+    for i in range(size['mo']):
+        lines.append(mos(f'mp3_{i}', 'out', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, f"{size['mo']} units of mp1" if i == 0 else ''))
+    lines.append(mos('mn3', 'out', 'g', 'vss', 'vss', 'nfet_01v8', size['w3'], 1, 'shunt device, low output impedance'))
+    segments = size.get('nsega', 0)
+    if segments:
+        lines.append("* ra is mostly short segments. Their heads have no temperature coefficient, so ra\n")
+        lines.append("* carries a smaller tc2 than r1, and the PTAT drop gets the negative quadratic term\n")
+        lines.append("* that cancels the curvature of the MOS devices.\n")
+        nodes = ['out'] + [f'a{i}' for i in range(1, segments)] + ['ga']
+        for i in range(segments):
+            lines.append(res(f'ra_{i}', nodes[i], nodes[i + 1], size['lsega'], 'head about 35% of the segment' if i == 0 else ''))
+        lines.append(res('ra', 'ga', 'g', size['ra'], 'trims the VGS multiple'))
     else:
-        o.append(res('ra', 'out', 'g', p['ra'], 'sets the VGS multiple with rb'))
-    o.append(res('rb', 'g', 'vss', p['rb']))
-    for i in range(p['ms']):
-        o.append(mos(f'ms_{i}', 'g', 'n1', 'vss', 'vss', 'nfet_01v8', p['wn'], 1, 'sink through ra, PTAT drop' if i == 0 else ''))
-    o.append("\n* hold at zero current while en is low\n")
-    o.append(mos('moffp', 'pa', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 1, 'long L, a short one leaks into pa when hot'))
-    o.append(mos('moffn', 'n1', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 1))
-    o.append("\n* start-up\n")
-    o.append(mos('msu1', 'su1', 'enb', 'vdd', 'vdd', 'pfet_01v8', 0.42, 20, 'weak pull-up, four in series, about 0.1 uA'))
-    o.append(mos('msu2', 'su2', 'enb', 'su1', 'vdd', 'pfet_01v8', 0.42, 20))
-    o.append(mos('msu3', 'su3', 'enb', 'su2', 'vdd', 'pfet_01v8', 0.42, 20))
-    o.append(mos('msu4', 'sd', 'enb', 'su3', 'vdd', 'pfet_01v8', 0.42, 20))
-    o.append(mos('msd', 'sd', 'n1', 'vss', 'vss', 'nfet_01v8', 40, 1, 'outruns the pull-up once the loop conducts'))
-    o.append(mos('msh', 'sd', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
-    o.append(mos('mkick', 'pa', 'sd', 'n1', 'vss', 'nfet_01v8', 0.42, 1))
-    o.append("\n.ends " + name + "\n")
-    return ''.join(o)
+        lines.append(res('ra', 'out', 'g', size['ra'], 'sets the VGS multiple with rb'))
+    lines.append(res('rb', 'g', 'vss', size['rb']))
+    for i in range(size['ms']):
+        lines.append(mos(f'ms_{i}', 'g', 'n1', 'vss', 'vss', 'nfet_01v8', size['wn'], 1, 'sink through ra, PTAT drop' if i == 0 else ''))
+    lines += hold_and_start()
+    lines.append("\n.ends " + name + "\n")
+    return ''.join(lines)
 
 
 def bias_gen():
-    o = []
-    o.append("*" + "-" * 77 + "\n* bias_gen.spice  bias and references, generated by scripts/gen_sensor.py\n" + "*" + "-" * 77 + "\n")
-    o.append(".subckt bias_gen vdd vss en vref ib_gain ib_ramp ib_comp vcm vstart\n\n")
-    o.append("* enable inverter\n")
-    o.append(mos('mip', 'enb', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 0.15))
-    o.append(mos('min', 'enb', 'en', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
-    o.append("\n* beta multiplier, 1 uA a branch\n")
-    o.append(mos('mp1', 'pa', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'long L for mirror accuracy'))
-    o.append(mos('mp2', 'n1', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
-    o.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', 20, 1, 'weak inversion at 1 uA'))
+    lines = []
+    lines.append("*" + "-" * 77 + "\n* bias_gen.spice  bias and references, generated by scripts/gen_sensor.py\n" + "*" + "-" * 77 + "\n")
+    lines.append(".subckt bias_gen vdd vss en vref ib_gain ib_ramp ib_comp vcm vstart\n\n")
+    lines.append("* enable inverter\n")
+    lines.append(mos('mip', 'enb', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 0.15))
+    lines.append(mos('min', 'enb', 'en', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
+    lines.append("\n* beta multiplier, 1 uA a branch\n")
+    lines.append(mos('mp1', 'pa', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'long L for mirror accuracy'))
+    lines.append(mos('mp2', 'n1', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
+    lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', 20, 1, 'weak inversion at 1 uA'))
     for i in range(8):
-        o.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', 20, 1, 'ratio 8 to mn1' if i == 0 else ''))
-    o.append(res('r1', 's2', 'vss', 66, 'sets 1 uA at 27 C'))
-    o.append("\n* current outputs\n")
-    o.append(mos('mgain', 'ib_gain', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'unit of mp1'))
-    o.append(mos('mramp', 'ib_ramp', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
-    o.append(mos('mcomp', 'ib_comp', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
-    o.append("\n* hold at zero current while en is low\n")
-    o.append(mos('moffp', 'pa', 'en', 'vdd', 'vdd', 'pfet_01v8', 0.42, 1, 'long L, a short one leaks into pa when hot'))
-    o.append(mos('moffn', 'n1', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 1))
-    o.append("\n* start-up\n")
-    o.append(mos('msu1', 'su1', 'enb', 'vdd', 'vdd', 'pfet_01v8', 0.42, 20, 'weak pull-up, four in series, about 0.1 uA'))
-    o.append(mos('msu2', 'su2', 'enb', 'su1', 'vdd', 'pfet_01v8', 0.42, 20))
-    o.append(mos('msu3', 'su3', 'enb', 'su2', 'vdd', 'pfet_01v8', 0.42, 20))
-    o.append(mos('msu4', 'sd', 'enb', 'su3', 'vdd', 'pfet_01v8', 0.42, 20))
-    o.append(mos('msd', 'sd', 'n1', 'vss', 'vss', 'nfet_01v8', 40, 1, 'outruns the pull-up once the loop conducts'))
-    o.append(mos('msh', 'sd', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
-    o.append(mos('mkick', 'pa', 'sd', 'n1', 'vss', 'nfet_01v8', 0.42, 1))
-    o.append("\n* vref divider, 60 units of 5 kohm\n")
-    o.append("* Units of one length keep the ratios exact, heads included: vcm at 25/60 and vstart\n")
-    o.append("* at 21/60 of vref. The switch at the bottom opens the divider while en is low.\n")
+        lines.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', 20, 1, 'ratio 8 to mn1' if i == 0 else ''))
+    lines.append(res('r1', 's2', 'vss', 66, 'sets 1 uA at 27 C'))
+    lines.append("\n* current outputs\n")
+    lines.append(mos('mgain', 'ib_gain', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'unit of mp1'))
+    lines.append(mos('mramp', 'ib_ramp', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
+    lines.append(mos('mcomp', 'ib_comp', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
+    lines += hold_and_start()
+    lines.append("\n* vref divider, 60 units of 5 kohm\n")
+    lines.append("* Units of one length keep the ratios exact, heads included: vcm at 25/60 and vstart\n")
+    lines.append("* at 21/60 of vref. The switch at the bottom opens the divider while en is low.\n")
     names = ['vref'] + [f'd{i}' for i in range(1, 60)] + ['dbot']
     names[60 - 25] = 'vcm'
     names[60 - 21] = 'vstart'
     for i in range(60):
-        o.append(res(f'rd{i}', names[i], names[i + 1], 4.6, 'unit, low source impedance for the ramp reset' if i == 0 else ''))
-    o.append(mos('mdiv', 'dbot', 'en', 'vss', 'vss', 'nfet_01v8', 8, 0.15, 'about 150 ohm, 0.05% of the bottom leg'))
-    o.append("\n.ends bias_gen\n")
-    return ''.join(o)
+        lines.append(res(f'rd{i}', names[i], names[i + 1], 4.6, 'unit, low source impedance for the ramp reset' if i == 0 else ''))
+    lines.append(mos('mdiv', 'dbot', 'en', 'vss', 'vss', 'nfet_01v8', 8, 0.15, 'about 150 ohm, 0.05% of the bottom leg'))
+    lines.append("\n.ends bias_gen\n")
+    return ''.join(lines)
 
 
 def main():

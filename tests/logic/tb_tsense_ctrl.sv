@@ -49,6 +49,15 @@ module tb_tsense_ctrl;
         end
     endtask
 
+    task automatic expect_known(input string when);
+        checks++;
+        if ($isunknown({code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
+                        phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre})) begin
+            failures++;
+            $display("FAIL unknown output %s", when);
+        end
+    endtask
+
     task automatic convert(input int trip, input logic signed [7:0] add, input logic range, input logic [4:0] centring);
         trip_at = trip;
         offset = add;
@@ -63,20 +72,10 @@ module tb_tsense_ctrl;
     initial begin
         // Reset: no unknown output
         repeat (3) @(negedge clk);
-        checks++;
-        if ($isunknown({code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
-                        phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre})) begin
-            failures++;
-            $display("FAIL unknown output in reset");
-        end
+        expect_known("in reset");
         rst_n = 1'b1;
         repeat (8) @(negedge clk);
-        checks++;
-        if ($isunknown({code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
-                        phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre})) begin
-            failures++;
-            $display("FAIL unknown output after reset");
-        end
+        expect_known("after reset");
 
         // In range, with offsets of both signs
         convert(100, 8'sd0, 1'b0, 5'd9);
