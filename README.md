@@ -27,7 +27,44 @@ the run that made it. `signoff run` is the CI run of
 cap high) and ff (1.9 V, 125 C, res and cap low); worst means the worst of
 those corners and of the temperatures a row names.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 197 | codes | tt | fine_span | schematic | met on the schematic |
+| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 229 | codes | tt | fine_span | schematic | met on the schematic |
+| One whole conversion, start to done | at most 300 | 275.5 | us | ss | conversion | schematic | met on the schematic |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 245 | codes | ff | conversion | schematic | met on the schematic |
+| Average supply power over a conversion | at most 0.7 | 0.075684 | mW | tt | conversion | schematic | met on the schematic |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.23996 | % | ss | sweep_wide | schematic | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 2.2667 |  | tt | curvature | schematic | missed on the schematic |
+| Wide range error after trim at 27 C | at least -5, at most 5 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic |
+| Wide range error after trim, stretch | at least -3, at most 3 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic (stretch) |
+| Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
+| Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic (stretch) |
+| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.14233 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
+| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.20471 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
+| ADC INL, wide range, on the model | at most 1 |  | LSB |  | model | - | not built (pending) |
+| ADC INL, fine range, on the model | at most 1 |  | LSB |  | model | - | not built (pending) |
+| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  | sweep_wide | - | not built (pending) |
+| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  | sweep_fine | - | not built (pending) |
+| Gain-stage differential loop, wide and fine gain | at least 60 | 84.574 | deg | ff temp=-40 | ota_loop | schematic | met on the schematic |
+| Gain-stage common-mode loop | at least 45 | 58.988 | deg | ff temp=-40 | ota_loop | schematic | met on the schematic |
+| Ramp current reference loop | at least 60 | 69.112 | deg | ff temp=125 | ramp_loop | schematic | met on the schematic |
+| PTAT cell start-up from a supply ramp | at most 50 | 16.79 | us | ss temp=-40 | startup | schematic | met on the schematic |
+| CTAT cell start-up from a supply ramp | at most 50 | 17.67 | us | ss temp=-40 | startup | schematic | met on the schematic |
+| Bias generator start-up from a supply ramp | at most 50 | 10.69 | us | ss temp=-40 | startup | schematic | met on the schematic |
+| Self-checking logic bench around the model | at most 0 |  |  |  | logic_bench | - | not built (pending) |
+| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  | logic_bench | - | not built (pending) |
+| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not built (pending) |
+| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not built (pending) |
+| Routed logic, violations | at most 0 |  |  |  | logic_flow | - | not built (pending) |
+| Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6377 | mV/C | ff | sensor_dc | schematic | met on the schematic |
+| Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.13919 | % | ss | sensor_dc | schematic | met on the schematic |
+| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic |
+| Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
+| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic (figure from the fault-free run, before as_printed was set) |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030752 | % | tt | ramp_tran | schematic | met on the schematic |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.15276 | mV | ss | ramp_tran | schematic | met on the schematic |
+| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.70606 | mV | ff | comparator_trip | schematic | missed on the schematic |
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which
 CI prints.
