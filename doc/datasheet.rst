@@ -74,3 +74,28 @@ code 16. A reading in range gives the centring code that lands nearest code
 under range is followed by conversions 8 centring units up or down. The
 offset then puts the reading at the chosen code on the ideal code for 37 C.
 The wide trim converts once at 27 C and sets the offset alone.
+
+5. Performance
+==============
+
+The table below gives the main rows of the specification from the CI run of
+the first circuit (signoff run, fresh clone, schematic, worst of tt, ss and
+ff). The README results table holds every row.
+
+===================================================  ==========  ==========
+Figure                                               Limit       Schematic
+===================================================  ==========  ==========
+Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    0.94 C
+Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.082 C
+Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.20 C
+Sensor-pair residual from the code                   0.8 %       0.24 %
+Curvature gain (tt)                                  2.5         2.27
+Conversion time                                      300 us      275.5 us
+Average supply power (tt)                            0.7 mW      0.076 mW
+===================================================  ==========  ==========
+
+Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 33
+(ss, -40 C) and 245 (ff, 125 C), and the trim offsets of the wide sweep were
+0 (tt), +10 (ss) and -11 (ff) codes, about 9 C. The curvature gain misses its
+row, as recorded in ``doc/records/curvature_gain.rst``. The ADC INL rows wait
+for the behavioural model.

@@ -153,3 +153,17 @@ comparator_trip benches and in scratch decks of the same blocks.
    above 0.6 V at 45 C, where the OTA saturates, so the bench read a trim error
    that a trimmed part would not have. The bench now chooses the centring code
    for each sample from a first run at 37 C, as the trim does.
+
+4.4 Channel benches timed out in CI
+   In the first full run every whole-channel bench was stopped at the
+   30-minute default limit. With the sweeps' conversions, curvature and the
+   conversion decks all started at once, about forty ngspice processes shared
+   the 8 cores and none finished in time. The channel benches now allow 60
+   (conversion) and 90 minutes (the command benches). The whole run then took
+   64 minutes.
+
+4.5 Centring search cost
+   The first centring search converted at three trial codes in parallel and
+   then at the chosen one. It now converts at the design code and uses the
+   design step of 20 codes a centring unit, and moves 8 units up or down only
+   when the reading is out of range (ss and ff needed one such step).
