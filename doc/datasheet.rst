@@ -31,24 +31,24 @@ names the run that made it.
 The channel top is ``cabslopetherm`` in ``circuits/cabslopetherm.spice``. Its
 pins are listed below.
 
-=================  =========  ==================================================
-Pin                Direction  Function
-=================  =========  ==================================================
-vdd, vss           supply     1.7 to 1.9 V
-vref               analog in  1.2 V reference from the bench
-en                 in         bias on; clk must run while en is high, and a
-                              conversion may start 50 us after en rises
-clk                in         1 MHz conversion clock
-rst_n              in         asynchronous reset of the logic
-start              in         starts a conversion; ignored while busy
-fine_in            in         1 selects the fine range
-trim4 to trim0     in         fine-range centring code, registered at start
-offset7 to offset0 in         digital offset, two's complement
-code7 to code0     out        result (0 under range, 255 over range, else the
-                              count plus the offset held within 1 to 254)
-done               out        high from the end of a conversion until the next
-                              start
-=================  =========  ==================================================
+===================  =========  ==================================================
+Pin                  Direction  Function
+===================  =========  ==================================================
+vdd, vss             supply     1.7 to 1.9 V
+vref                 analog in  1.2 V reference from the bench
+en                   in         bias on; clk must run while en is high, and a
+                                conversion may start 50 us after en rises
+clk                  in         1 MHz conversion clock
+rst_n                in         asynchronous reset of the logic
+start                in         starts a conversion; ignored while busy
+fine_in              in         1 selects the fine range
+trim4 to trim0       in         fine-range centring code, registered at start
+offset7 to offset0   in         digital offset, two's complement
+code7 to code0       out        result (0 under range, 255 over range, else the
+                                count plus the offset held within 1 to 254)
+done                 out        high from the end of a conversion until the next
+                                start
+===================  =========  ==================================================
 
 3. Transfer function
 ====================
