@@ -1,4 +1,7 @@
 sensor_dc: sensor pair over temperature, -40 to 125 C
+*============================================================================
+* sensor_dc.sp  sensor pair over temperature
+*============================================================================
 * Temperature is swept here, so the corner temperature does not apply.
 .include ../circuits/sensor_core.spice
 .include ../circuits/ptat_cell.spice

@@ -1,4 +1,7 @@
 sensor_dc_tc2zero: sensor pair over temperature with poly tc2 at zero
+*============================================================================
+* sensor_dc_tc2zero.sp  sensor pair with poly tc2 at zero
+*============================================================================
 * Temperature is swept here, so the corner temperature does not apply.
 .include ../circuits/sensor_core.spice
 .include ../circuits/ptat_cell.spice

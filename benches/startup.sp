@@ -1,4 +1,7 @@
 startup: start-up of the sensor cells and the bias generator
+*============================================================================
+* startup.sp  start-up of the sensor cells and bias
+*============================================================================
 .include ../circuits/sensor_core.spice
 .include ../circuits/ptat_cell.spice
 .include ../circuits/ctat_cell.spice
