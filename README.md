@@ -38,7 +38,7 @@ on 8 cores, above the 30 minutes that CI aims at (see
 | Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 245 | codes | ff | conversion | schematic | met on the schematic |
 | Average supply power over a conversion | at most 0.7 | 0.075684 | mW | tt | conversion | schematic | met on the schematic |
 | Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.23996 | % | ss | sweep_wide | schematic | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 2.2667 |  | tt | curvature | schematic | missed on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 2.2667 |  | tt | curvature | schematic | missed on the schematic (pending) |
 | Wide range error after trim at 27 C | at least -5, at most 5 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic |
 | Wide range error after trim, stretch | at least -3, at most 3 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic (stretch) |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
@@ -62,12 +62,12 @@ on 8 cores, above the 30 minutes that CI aims at (see
 | Routed logic, violations | at most 0 |  |  |  | logic_flow | - | not built (pending) |
 | Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6377 | mV/C | ff | sensor_dc | schematic | met on the schematic |
 | Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.13919 | % | ss | sensor_dc | schematic | met on the schematic |
-| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic |
+| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic (pending) |
 | Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
 | Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic (that run stopped at the unit check; the bench now declares the figure as printed) |
 | Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030752 | % | tt | ramp_tran | schematic | met on the schematic |
 | Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.15276 | mV | ss | ramp_tran | schematic | met on the schematic |
-| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.70606 | mV | ff | comparator_trip | schematic | missed on the schematic |
+| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.70606 | mV | ff | comparator_trip | schematic | missed on the schematic (pending) |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. The wide and fine errors above come from the integer code
