@@ -14,7 +14,7 @@ RECORDS := doc/records
 RANGES  := wide fine
 CORNERS := tt ss ff
 
-.PHONY: all rtl top channel sweep trim test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
+.PHONY: all rtl top channel sweep trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
 
 all: rtl top
 
@@ -59,6 +59,11 @@ sweep: check-range check-corner all
 
 trim: check-range check-corner all
 	CABSLOPETHERM_RANGE=$(RANGE) signoff sim $(CONFIG) trim --corner $(CORNER)
+
+plots: doc/plots/wide_sweep.png
+
+doc/plots/wide_sweep.png: scripts/plot_sweeps.py doc/records/sweeps_first_circuit.rst
+	$(PYTHON) scripts/plot_sweeps.py $(RECORDS)/sweeps_first_circuit.rst $@
 
 core-lvs core-pex:
 	@echo "error: the sensor core is not drawn yet, so there is no layout for $@ (listed in signoff/pending)" >&2; exit 1

@@ -64,6 +64,13 @@ wide     0.8427 C/code   -77.15 C     27 C      sweep_wide, tt, integer codes
 fine     0.07614 C/code  27.254 C     37 C      fine_span, tt (code 128 at 37 C)
 =======  ==============  ===========  ========  ===================================
 
+.. figure:: plots/wide_sweep.png
+
+   Wide range at tt, ss and ff, schematic: interpolated code (upper) and
+   error after the one-point trim at 27 C from the integer codes (lower), from
+   the sweep_wide runs of the CI run of the first circuit. Drawn by
+   ``scripts/plot_sweeps.py`` (``make plots``).
+
 4. Trim
 =======
 
