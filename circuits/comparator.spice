@@ -17,16 +17,16 @@ XT2B   s2b    pb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=8    ad=
 * pair 1, inp against vramp
 XM1A   pre_p  inp    s1a    s1a    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bulk on source for headroom
 XM1B   pre_n  vramp  s1b    s1b    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bulk on source for headroom
-XRD1  s1a   s1b   vss sky130_fd_pr__res_high_po_0p35 l=180  $ 0.2 Mohm, linear over 80 mV
+XRD1  s1a   s1b   vss sky130_fd_pr__res_high_po_0p35 l=90  $ 0.1 Mohm, 0.5 uA swing at 70 mV of a 2 uA tail; halved with the loads to keep the gain
 
 * pair 2, inn against vstart
 XM2A   pre_n  inn    s2a    s2a    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bulk on source for headroom
 XM2B   pre_p  vstart s2b    s2b    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bulk on source for headroom
-XRD2  s2a   s2b   vss sky130_fd_pr__res_high_po_0p35 l=180  $ matched to XRD1
+XRD2  s2a   s2b   vss sky130_fd_pr__res_high_po_0p35 l=90  $ matched to XRD1
 
 * preamplifier loads
-XRLP  pre_p vss   vss sky130_fd_pr__res_high_po_0p35 l=90  $ 0.1 Mohm keeps pre_p near 0.4 V for the pair at 0.3 V
-XRLN  pre_n vss   vss sky130_fd_pr__res_high_po_0p35 l=90  $ matched to XRLP
+XRLP  pre_p vss   vss sky130_fd_pr__res_high_po_0p35 l=45  $ 50 kohm puts pre_p near 0.15 V: pair 2 at its lowest gate (0.35 V) keeps 0.4 V drain-source at ff, 125 C
+XRLN  pre_n vss   vss sky130_fd_pr__res_high_po_0p35 l=45  $ matched to XRLP
 
 * level shift into the latch
 XFSP   fp     pb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
@@ -38,8 +38,8 @@ XFN    vss    pre_n  fn     fn     sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=
 * The latch is made slow on purpose (about 100 ns) so that its decision does not
 * depend on the simulator's time step in the long channel runs.
 XLT    tl     lat    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ moderate tail, decides within 100 ns at ff
-XLI1   d1     fp     tl     vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, fp and fn sit near 0.5 V at ff
-XLI2   d2     fn     tl     vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, fp and fn sit near 0.5 V at ff
+XLI1   d1     fp     tl     vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, fp and fn sit near 0.83 V at ff, 125 C
+XLI2   d2     fn     tl     vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, fp and fn sit near 0.83 V at ff, 125 C
 XLN1   o1     o2     d1     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for gain, regenerates in tens of ns
 XLN2   o2     o1     d2     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for gain, regenerates in tens of ns
 XLP1   o1     o2     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long L for gain, regenerates in tens of ns

@@ -89,7 +89,9 @@ tt, 125 C    0.225 / 0.026 / -1.124              0.394         12.7
 ff, 125 C    0.374 / 0.024 / -2.026              0.706         13.0
 ===========  ==================================  ============  ==========
 
-The linearity target of 0.31 mV (0.25 LSB) is missed hot. The cause is not
-found yet. It grows with the held voltage and with more degeneration, so the
-row comparator_trip_linearity is pending. The input range of each pair and its
-linearity over 80 mV were not measured on their own.
+The linearity target of 0.31 mV (0.25 LSB) was missed hot in this first
+comparator. The cause (the second pair's short devices at 0.26 V
+drain-source, hot and fast) and the changed loads and degeneration that meet
+the row at every corner are in ``doc/records/comparator_trip_linearity.rst``.
+The input range of each pair and its linearity over 80 mV were not measured
+on their own.
