@@ -133,6 +133,20 @@ comparator_trip benches and in scratch decks of the same blocks.
    At ff the followers shifted only 0.2 V and the latch did not decide within
    500 ns. Narrower, longer followers and a W/L = 1/1 tail fixed it.
 
+3.8 Trip error grew hot with the held voltage
+   At ff and 125 C the trip moved by -2.0 mV at 0.30 V held against +0.37 mV
+   at 0.05 V, a linearity error of 0.71 mV. At the highest held voltage the
+   second pair has its lowest gate (0.35 V); hot and fast its sources fell to
+   0.55 V over loads at 0.29 V, and its short (L = 0.5 um) devices worked at
+   0.26 V drain-source, where drain-induced barrier lowering moved their Vsg
+   and so their share of the current. DC sweeps of the preamplifier alone
+   reproduced the figure (0.69 mV). Longer input devices cured it at ff but
+   raised the first pair's sources into its tails' headroom at ss, 1.7 V and
+   -40 C (1.3 mV at L = 2 um). Loads of 50 kohm put pre_p and pre_n near
+   0.15 V instead, which gives the second pair 0.4 V, and degeneration of
+   0.1 Mohm keeps the preamplifier gain at 0.42 to 0.53. The block bench now
+   reads 0.082 mV at ff (doc/records/comparator_trip_linearity.rst).
+
 4. Channel and benches
 ======================
 
@@ -167,3 +181,17 @@ comparator_trip benches and in scratch decks of the same blocks.
    then at the chosen one. It now converts at the design code and uses the
    design step of 20 codes a centring unit, and moves 8 units up or down only
    when the reading is out of range (ss and ff needed one such step).
+
+4.6 Interpolated code locked on the latch's kickback
+   With the comparator of note 3.8 the curvature bench read a curvature gain
+   of 1.78 at tt, down from 2.27, and four of the seven interpolated codes
+   as drawn ended in .502. The latch resets at the rising clock edge, half a
+   period before each deciding edge, and its kickback moves the preamplifier
+   output by about 0.7 mV, more than the output moves in a period near the
+   trip. The interpolation took the last zero of the raw waveform in the
+   deciding period, which was then the end of that glitch. It now samples
+   the preamplifier output 50 ns ahead of the deciding edge and of the edge
+   before it, where the output has settled, and places the crossing on the
+   line between the two samples (scripts/tsense/interp.py, with a test of a
+   1 mV glitch of either sign at every rising edge). Read from the same
+   transients, the curvature gain is 3.70 (doc/records/curvature_gain.rst).

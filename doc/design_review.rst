@@ -40,12 +40,14 @@ in the README results table with the run that made them.
        0.8% residual row, and make the curvature ratio meaningless.
      - serious
      - Residual and curvature rows read the interpolated code (count less the
-       fraction of the deciding period since the preamplifier crossed zero);
-       the integer-code residual is printed beside it. Curvature runs the
-       core's schematic ahead of the sign-off netlist.
-     - sweep_wide, curvature, tests of the interpolation and fit
-       (tests/test_interp.py, tests/test_fit.py), sensor_dc and
-       sensor_dc_tc2zero benches.
+       fraction of the deciding period since the preamplifier crossed zero,
+       the crossing placed between samples taken 50 ns ahead of the deciding
+       edge and the edge before, clear of the latch's kickback); the
+       integer-code residual is printed beside it. Curvature runs the core's
+       schematic ahead of the sign-off netlist.
+     - sweep_wide, curvature, tests of the interpolation (with a kickback
+       glitch of either sign) and fit (tests/test_interp.py,
+       tests/test_fit.py), sensor_dc and sensor_dc_tc2zero benches.
    * - R3
      - A plain .ac run of a switched-capacitor loop linearises a state with no
        current in the switched capacitor and floating summing nodes.

@@ -56,3 +56,29 @@ def test_ramp_never_released_fails():
     time, clk, reset, comparator, preamp = transient(50e-6, ramp_start=1.0)
     with pytest.raises(interp.ConversionError):
         interp.count(time, clk, reset, comparator, VDD / 2)
+
+
+def kicked(preamp, time, size=-1.0, width=30e-9):
+    """preamp with a kickback glitch of size mV after every rising clock edge."""
+    since_rise = time % PERIOD
+    return preamp + np.where(since_rise < width, size, 0.0)
+
+
+def test_kickback_glitch_is_not_taken_for_the_crossing():
+    # A 1 mV glitch at each rising edge, 0.5 us before each deciding edge,
+    # ends in a zero crossing of its own; the crossing is still 0.7 periods back.
+    time, clk, reset, comparator, preamp = transient(20e-6 + 99.8e-6)
+    value = interp.interpolated(time, clk, reset, comparator, kicked(preamp, time), VDD / 2)
+    assert value == pytest.approx(100 - 0.7, abs=0.01)
+
+
+def test_kickback_glitch_the_other_way():
+    time, clk, reset, comparator, preamp = transient(20e-6 + 49.6e-6)
+    value = interp.interpolated(time, clk, reset, comparator, kicked(preamp, time, size=+1.0), VDD / 2)
+    assert value == pytest.approx(50 - 0.9, abs=0.01)
+
+
+def test_preamp_that_does_not_rise_fails():
+    time, clk, reset, comparator, preamp = transient(20e-6 + 99.8e-6)
+    with pytest.raises(interp.ConversionError):
+        interp.interpolated(time, clk, reset, comparator, -preamp, VDD / 2)

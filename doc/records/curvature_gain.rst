@@ -35,3 +35,40 @@ levers remain for the next attempts: a larger tc2-zero residual of the sensor
 pair (the design target of 1%, now 0.515%), and the chain's own curvature
 (the comparator's trip error, which grows with the held voltage, and the ramp
 INL of about 0.13 mV). The row stays in signoff/pending with its best figure.
+
+2. Attempt 2: the comparator of its trip-linearity record
+=========================================================
+
+The comparator's loads and degeneration were halved for its trip linearity
+hot (``doc/records/comparator_trip_linearity.rst``). The curvature bench
+was then run through ``signoff sim ... curvature --corner tt`` (schematic):
+
+==========================  ==============  ==============  =========
+Run                         Residual %      Integer %       Ratio
+==========================  ==============  ==============  =========
+as drawn                    0.212           0.289
+tc2 at zero                 0.378           0.336
+ratio                                                       1.78
+==========================  ==============  ==============  =========
+
+The ratio fell. Four of the seven interpolated codes as drawn ended in
+.502: the interpolation had taken the end of the latch's kickback glitch at
+the rising clock edge for the preamplifier's zero crossing (design notes,
+"Interpolated code locked on the latch's kickback"). The measurement was
+mended to sample the preamplifier output 50 ns ahead of the deciding edge and
+the edge before it. Read again from the same raw files (schematic, tt):
+
+==========================  ==============  =========
+Run                         Residual %      Ratio
+==========================  ==============  =========
+as drawn                    0.095
+tc2 at zero                 0.352
+ratio                                       3.70
+==========================  ==============  =========
+
+With the sample taken 20, 100 and 200 ns ahead instead of 50 ns, the ratio
+is 3.76, 3.50 and 3.19, so the figure does not hang on the sampling instant.
+The first attempt's 2.27 was read with the old interpolation and may have
+been lowered by the same glitch; its raw files were not kept, so that was
+not checked. The row is met on this reading; the CI run that confirms it is
+named in the README's table of results.

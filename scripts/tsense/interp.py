@@ -4,7 +4,14 @@
 """The comparator decides at each falling clock edge of the ramp. The
 integer count is the number of decisions before the first trip. The
 interpolated code subtracts the fraction of the clock period by which the
-preamplifier's output crossed zero before the deciding edge."""
+preamplifier's output crossed zero before the deciding edge.
+
+The crossing is found between two samples of the preamplifier output, taken
+a short time ahead of the deciding edge and of the edge before it, where the
+output has settled from the clock's kickback. The latch resets at the rising
+edge and its kickback moves the preamplifier output by more than it moves in
+a period near the trip, so the first zero of the raw waveform is often the
+end of a kickback glitch rather than the crossing."""
 
 import numpy as np
 
@@ -54,8 +61,11 @@ def count(time, clk, ramp_reset, comparator, threshold, limit=256):
     return limit
 
 
-def interpolated(time, clk, ramp_reset, comparator, preamp, threshold, limit=256):
-    """Count less the fraction of a period by which preamp crossed zero before the deciding edge."""
+def interpolated(time, clk, ramp_reset, comparator, preamp, threshold, limit=256, ahead=50e-9):
+    """Count less the fraction of a period by which preamp crossed zero before the deciding edge.
+
+    preamp is sampled ahead seconds before the deciding edge and the edge
+    before it; the crossing is linear between the two samples."""
     falling, outcome = decisions(time, clk, ramp_reset, comparator, threshold)
     tripped = np.nonzero(outcome[:limit])[0]
     if tripped.size == 0:
@@ -63,13 +73,12 @@ def interpolated(time, clk, ramp_reset, comparator, preamp, threshold, limit=256
     decided = int(tripped[0])
     if decided == 0:
         raise ConversionError("tripped at the first decision, so there is nothing to interpolate (under range)")
-    period = float(np.median(np.diff(falling[: decided + 2]))) if falling.size > 2 else None
-    if not period or period <= 0:
-        raise ConversionError("the clock period can't be found")
+    period = falling[decided] - falling[decided - 1]
+    if not 0 < ahead < period / 2:
+        raise ConversionError(f"the sample {ahead:g} s ahead of the edge is not within the half period {period / 2:g} s")
 
-    deciding = falling[decided]
-    window = (time > deciding - period) & (time <= deciding)
-    rising = edges(time[window], np.asarray(preamp)[window], 0.0, +1)
-    if rising.size == 0:
-        raise ConversionError("the preamplifier output did not cross zero in the deciding period")
-    return decided - (deciding - rising[-1]) / period
+    before, at = np.interp([falling[decided - 1] - ahead, falling[decided] - ahead], time, np.asarray(preamp))
+    if not at > before:
+        raise ConversionError("the preamplifier output did not rise over the deciding period")
+    crossing = falling[decided] - ahead - period * at / (at - before)
+    return decided - (falling[decided] - crossing) / period
