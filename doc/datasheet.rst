@@ -68,7 +68,8 @@ fine     0.07614 C/code  27.254 C     37 C      fine_span, tt (code 128 at 37 C)
 
    Wide range at tt, ss and ff, schematic: interpolated code (upper) and
    error after the one-point trim at 27 C from the integer codes (lower), from
-   the sweep_wide runs of the CI run of the first circuit. Drawn by
+   the sweep_wide runs of the CI run of the halved comparator
+   (``doc/records/sweeps_halved_comparator.rst``). Drawn by
    ``scripts/plot_sweeps.py`` (``make plots``).
 
 4. Trim
@@ -86,8 +87,8 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-the first circuit (signoff run, fresh clone, schematic, worst of tt, ss and
-ff). The README results table holds every row.
+the halved comparator (signoff run, fresh clone, schematic, worst of tt, ss
+and ff). The README results table holds every row.
 
 ===================================================  ==========  ==========
 Figure                                               Limit       Schematic
@@ -95,14 +96,15 @@ Figure                                               Limit       Schematic
 Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    0.94 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.082 C
 Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.20 C
-Sensor-pair residual from the code                   0.8 %       0.24 %
-Curvature gain (tt)                                  2.5         2.27
+Sensor-pair residual from the code                   0.8 %       0.16 %
+Curvature gain (tt)                                  2.5         3.70
 Conversion time                                      300 us      275.5 us
 Average supply power (tt)                            0.7 mW      0.076 mW
 ===================================================  ==========  ==========
 
 Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 33
-(ss, -40 C) and 245 (ff, 125 C), and the trim offsets of the wide sweep were
-0 (tt), +10 (ss) and -11 (ff) codes, about 9 C. The curvature gain misses its
-row, as recorded in ``doc/records/curvature_gain.rst``. The ADC INL rows wait
+(ss, -40 C) and 249 (ff, 125 C), and the trim offsets of the wide sweep were
+0 (tt), +10 (ss) and -11 (ff) codes, about 9 C. The curvature gain is read
+from the interpolated code; its attempts are recorded in
+``doc/records/curvature_gain.rst``. The ADC INL rows wait
 for the behavioural model.

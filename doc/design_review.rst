@@ -34,7 +34,8 @@ in the README results table with the run that made them.
        started 80 mV below the output common mode, poly degeneration,
        pfet_01v8_lvt inputs.
      - comparator_trip bench (trip error at 0.05, 0.16 and 0.30 V, project
-       rows comparator_trip_linearity), INL rows on the model (pending).
+       row comparator_trip_linearity, met at tt, ss and ff), INL rows on the
+       model (pending).
    * - R2
      - Seven rounded 8-bit codes leave up to 0.8 LSB after the fit, half of the
        0.8% residual row, and make the curvature ratio meaningless.

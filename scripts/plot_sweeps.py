@@ -2,15 +2,16 @@
 # ============================================================================
 # plot_sweeps.py  main curves of the wide range from the sweep record
 # ============================================================================
-"""Draw doc/plots/wide_sweep.png from the wide-range code table of
-doc/records/sweeps_first_circuit.rst.
+"""Draw doc/plots/wide_sweep.png from the wide-range code table of a sweep
+record in doc/records/ (by default the latest, sweeps_halved_comparator.rst).
 
 The table holds, for each corner and temperature, the logic's integer code
 with offset 0 and the interpolated code of the residual rows. The upper panel
 is the interpolated code against temperature. The lower panel is the reading
 error after the one-point trim at 27 C, formed from the integer codes with
 the product's wide transfer and offset, as the sweep_wide bench forms it.
-The figures are schematic figures of the CI run of the first circuit.
+The figures are schematic figures; the plot's title names the record's
+run from the record's own title.
 
 Usage: python3 scripts/plot_sweeps.py [record] [png]   (make plots)
 Needs matplotlib, which only this generator imports; CI does not run it.
@@ -23,9 +24,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from tsense import trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RECORD = ROOT / "doc" / "records" / "sweeps_first_circuit.rst"
+RECORD = ROOT / "doc" / "records" / "sweeps_halved_comparator.rst"
 PNG = ROOT / "doc" / "plots" / "wide_sweep.png"
 WIDE_LIMIT_C = 5.0
+
+
+def title(text):
+    """The record's title: the line between its two rows of '=' at the top."""
+    lines = [line for line in text.splitlines() if not line.startswith("..")]
+    for index in range(len(lines) - 2):
+        if lines[index].startswith("===") and lines[index + 2].startswith("===") and lines[index + 1].strip():
+            return lines[index + 1].strip()
+    raise ValueError("the record has no title between two rows of '='")
 
 
 def wide_table(text):
@@ -61,7 +71,9 @@ def trimmed_errors(temperatures, codes):
 def main(argv):
     record = pathlib.Path(argv[1]) if len(argv) > 1 else RECORD
     png = pathlib.Path(argv[2]) if len(argv) > 2 else PNG
-    table = wide_table(record.read_text())
+    text = record.read_text()
+    table = wide_table(text)
+    name = title(text)
 
     import matplotlib
     matplotlib.use("Agg")
@@ -72,7 +84,7 @@ def main(argv):
         upper.plot(temperatures, interpolated, marker="o", label=corner)
         lower.plot(temperatures, trimmed_errors(temperatures, codes), marker="o", label=corner)
     upper.set_ylabel("interpolated code")
-    upper.set_title("Wide range, schematic (CI run of the first circuit)", fontsize=9)
+    upper.set_title(f"Wide range, schematic ({name})", fontsize=9)
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
     for level in (-WIDE_LIMIT_C, WIDE_LIMIT_C):

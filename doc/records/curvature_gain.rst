@@ -70,5 +70,8 @@ With the sample taken 20, 100 and 200 ns ahead instead of 50 ns, the ratio
 is 3.76, 3.50 and 3.19, so the figure does not hang on the sampling instant.
 The first attempt's 2.27 was read with the old interpolation and may have
 been lowered by the same glitch; its raw files were not kept, so that was
-not checked. The row is met on this reading; the CI run that confirms it is
-named in the README's table of results.
+not checked. The same bench through ``signoff sim`` with the mended
+interpolation, and then the CI run of the halved comparator (signoff run,
+fresh clone, schematic, tt), read 0.095% as drawn, 0.352% with tc2 at zero
+and a ratio of 3.70. The row is met on the schematic and left the pending
+list.

@@ -22,11 +22,13 @@ bench.
 ## 1. Results
 
 Every figure below comes from the schematic, because no block is drawn yet.
-All of them were made by one run, `signoff run signoff/cabslopetherm.toml` in
-a fresh clone of the first circuit (the CI command), at tt (1.8 V, 27 C), ss
+All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
+through `.ci/run` in a fresh clone with an empty HOME (the CI run of the
+halved comparator, whose sweeps are recorded in
+`doc/records/sweeps_halved_comparator.rst`), at tt (1.8 V, 27 C), ss
 (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C, res and cap low). The
 Bench column names the bench of that run, and Worst is the worst over the
-corners, temperatures and samples that the row names. The run took 64 minutes
+corners, temperatures and samples that the row names. The run took 59 minutes
 on 8 cores, above the 30 minutes that CI aims at (see
 `doc/records/conversion_sim_time.rst`).
 
@@ -35,10 +37,10 @@ on 8 cores, above the 30 minutes that CI aims at (see
 | Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 197 | codes | tt | fine_span | schematic | met on the schematic |
 | Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 229 | codes | tt | fine_span | schematic | met on the schematic |
 | One whole conversion, start to done | at most 300 | 275.5 | us | ss | conversion | schematic | met on the schematic |
-| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 245 | codes | ff | conversion | schematic | met on the schematic |
-| Average supply power over a conversion | at most 0.7 | 0.075684 | mW | tt | conversion | schematic | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.23996 | % | ss | sweep_wide | schematic | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 2.2667 |  | tt | curvature | schematic | missed on the schematic (pending) |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 249 | codes | ff | conversion | schematic | met on the schematic |
+| Average supply power over a conversion | at most 0.7 | 0.075729 | mW | tt | conversion | schematic | met on the schematic |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.16484 | % | ff | sweep_wide | schematic | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.704 |  | tt | curvature | schematic | met on the schematic |
 | Wide range error after trim at 27 C | at least -5, at most 5 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic |
 | Wide range error after trim, stretch | at least -3, at most 3 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic (stretch) |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
@@ -64,23 +66,23 @@ on 8 cores, above the 30 minutes that CI aims at (see
 | Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.13919 | % | ss | sensor_dc | schematic | met on the schematic |
 | Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic (pending) |
 | Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
-| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic (that run stopped at the unit check; the bench now declares the figure as printed) |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030752 | % | tt | ramp_tran | schematic | met on the schematic |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.15276 | mV | ss | ramp_tran | schematic | met on the schematic |
-| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.70606 | mV | ff | comparator_trip | schematic | missed on the schematic (pending) |
+| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.003035 | % | tt | ramp_tran | schematic | met on the schematic |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1537 | mV | ss | ramp_tran | schematic | met on the schematic |
+| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | comparator_trip | schematic | met on the schematic |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. The wide and fine errors above come from the integer code
 after the one-point trim. The residual rows read the interpolated code, and
 the integer-code residual is printed beside it in the sweep_wide and curvature
-logs (0.250% at tt). Block figures at more temperatures are in
+logs (0.289% at tt). Block figures at more temperatures are in
 `doc/records/block_benches.rst`.
 
 ![Wide range: interpolated code and error after the trim at 27 C at tt, ss and ff, schematic](doc/plots/wide_sweep.png)
 
 The plot above is drawn by `make plots` (`scripts/plot_sweeps.py`, which
 needs matplotlib) from the sweep_wide codes of the same CI run, recorded in
-`doc/records/sweeps_first_circuit.rst`; it is a schematic figure. The upper
+`doc/records/sweeps_halved_comparator.rst`; it is a schematic figure. The upper
 panel is the interpolated code, the lower one the error after the one-point
 trim at 27 C formed from the integer codes, with the ±5 C limit dashed.
 
