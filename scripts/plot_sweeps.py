@@ -3,7 +3,7 @@
 # plot_sweeps.py  main curves of the wide range from the sweep record
 # ============================================================================
 """Draw doc/plots/wide_sweep.png from the wide-range code table of a sweep
-record in doc/records/ (by default the latest, sweeps_halved_comparator.rst).
+record in doc/records/ (by default sweeps_halved_comparator.rst).
 
 The table holds, for each corner and temperature, the logic's integer code
 with offset 0 and the interpolated code of the residual rows. The upper panel
