@@ -8,8 +8,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RANGE   ?= wide
 CORNER  ?= tt
 TEMP    ?= 27
+ifeq ($(origin TEMP),environment)
+TEMP    := 27
+endif
 CENTRE  ?= 16
 RECORDS := doc/records
+
+# TEMP names the bench temperature here. Exported, it would become the folder of
+# temporary files of iverilog and other tools, and one from the environment is
+# such a folder, not a temperature.
+unexport TEMP
+
+# Cores: signoff runs its benches on SIGNOFF_JOBS of them, and the channel
+# commands run their extra ngspice processes in a pool of the rest, so that
+# no more ngspice processes run at once than there are cores.
+CORES       := $(shell nproc)
+SIGNOFF_JOBS = $(shell echo $$(( $(CORES) > 1 ? $(CORES) - $(CORES) / 2 : 1 )))
+export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 
 RANGES  := wide fine
 CORNERS := tt ss ff
@@ -52,13 +67,16 @@ channel: check-range check-corner check-temp all
 	CABSLOPETHERM_RANGE=$(RANGE) CABSLOPETHERM_CENTRE=$(CENTRE) \
 	  signoff sim $(CONFIG) channel --corner $(CORNER) --at temp=$(TEMP)
 
+# One bench runs alone here, so every core but its own is in the pool.
 sweep: check-range check-corner all
 	mkdir -p $(RECORDS)
-	set -o pipefail; signoff sim $(CONFIG) sweep_$(RANGE) --corner $(CORNER) 2>&1 \
+	set -o pipefail; CABSLOPETHERM_POOL=$$(( $(CORES) - 1 )) \
+	  signoff sim $(CONFIG) sweep_$(RANGE) --corner $(CORNER) 2>&1 \
 	  | tee $(RECORDS)/sweep_$(RANGE)_$(CORNER).txt
 
 trim: check-range check-corner all
-	CABSLOPETHERM_RANGE=$(RANGE) signoff sim $(CONFIG) trim --corner $(CORNER)
+	CABSLOPETHERM_RANGE=$(RANGE) CABSLOPETHERM_POOL=$$(( $(CORES) - 1 )) \
+	  signoff sim $(CONFIG) trim --corner $(CORNER)
 
 plots: doc/plots/wide_sweep.png
 
@@ -80,8 +98,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  CABSLOPETHERM_POOL=$$(( $(CORES) - $(SIGNOFF_JOBS) )) signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -43,6 +43,11 @@ module tsense_ctrl (
     logic       tripped;
     logic [7:0] offset_q;
     logic [1:0] pattern;
+    logic       finish;
+
+    // A conversion ends on the edge after the trip is registered, or after the
+    // last ramp cycle when the comparator never trips.
+    assign finish = busy && (tripped || cycle == 9'(LAST_CYCLE));
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -62,7 +67,7 @@ module tsense_ctrl (
                 centre     <= fine ? trim : 5'd0;
                 offset_q   <= offset;
             end
-        end else if (cycle == 9'(LAST_CYCLE)) begin
+        end else if (finish) begin
             busy  <= 1'b0;
             cycle <= '0;
         end else begin
@@ -107,7 +112,7 @@ module tsense_ctrl (
             done <= 1'b0;
         end else if (!busy && start && en) begin
             done <= 1'b0;
-        end else if (busy && cycle == 9'(LAST_CYCLE)) begin
+        end else if (finish) begin
             done <= 1'b1;
             if (under)
                 code <= 8'd0;
@@ -131,8 +136,8 @@ module tsense_ctrl (
     logic       next_busy;
     logic       refresh;
 
-    assign next_busy  = busy ? cycle != 9'(LAST_CYCLE) : start && en;
-    assign next_cycle = busy && cycle != 9'(LAST_CYCLE) ? cycle + 9'd1 : 9'd0;
+    assign next_busy  = busy ? !finish : start && en;
+    assign next_cycle = busy && !finish ? cycle + 9'd1 : 9'd0;
     assign refresh    = !next_busy || next_cycle <= 9'(SAMPLE_LAST);
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -58,7 +58,7 @@ def main():
 
     lines += rule("Logic, simulated in Icarus")
     stimulus = ["d_cmp"] + [f"d_offset{bit}" for bit in reversed(range(8))]
-    stimulus += [f"d_trim{bit}" for bit in reversed(range(5))] + ["d_fine", "d_start", "d_en", "d_rst_n", "d_clk"]
+    stimulus += [f"d_trim{bit}" for bit in reversed(range(5))] + ["d_fine_in", "d_start", "d_en", "d_rst_n", "d_clk"]
     analog_in = ["cmp"] + [f"offset{bit}" for bit in reversed(range(8))]
     analog_in += [f"trim{bit}" for bit in reversed(range(5))] + ["fine_in", "start", "en", "rst_n", "clk"]
     response = ["d_spare"] + [f"d_{name}" for name in reversed(CENTRE)]
@@ -85,12 +85,11 @@ def main():
         lines.append(f"xinv_{name:<5} q_{name:<5} {SUPPLY} {name + 'b':<6} sky130_fd_sc_hd__inv_1")
     lines.append("")
 
-    lines += rule("Output drivers")
+    lines += rule("Outputs")
+    lines.append("* The logic's own output flops drive the pins, so no buffer stands between.")
     outputs = [f"code{bit}" for bit in range(8)] + ["done"]
     lines.append("aout   [" + " ".join(f"d_{name}" for name in outputs) + "]")
-    lines.append("+      [" + " ".join(f"q_{name}" for name in outputs) + "] logic_out")
-    for name in outputs:
-        lines.append(f"xout_{name:<5} q_{name:<5} {SUPPLY} {name:<6} sky130_fd_sc_hd__buf_1")
+    lines.append("+      [" + " ".join(outputs) + "] logic_out")
     lines += ["", ".ends cabslopetherm", ""]
     TARGET.write_text("\n".join(lines))
 

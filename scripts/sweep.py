@@ -13,7 +13,7 @@ from tsense import channel, sweeps  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["wide", "fine", "fine_span", "curvature", "channel", "trim"])
+    parser.add_argument("what", choices=["wide", "fine", "fine_span", "curvature", "channel", "trim", "range_change"])
     parser.add_argument("--range", choices=["wide", "fine"], default="wide")
     parser.add_argument("--centre", type=int, default=16)
     parser.add_argument("--offset", type=int, default=0)
@@ -29,6 +29,8 @@ def main():
             sweeps.curvature()
         elif arguments.what == "trim":
             sweeps.trim_point(arguments.range)
+        elif arguments.what == "range_change":
+            sweeps.range_change(sweeps.environment_number("SIGNOFF_TEMP", "27"))
         else:
             temperature = sweeps.environment_number("SIGNOFF_TEMP", "27")
             sweeps.one(temperature, arguments.range == "fine", arguments.centre, arguments.offset)

@@ -3,10 +3,12 @@
 # ============================================================================
 import concurrent.futures
 import dataclasses
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -19,10 +21,12 @@ LOGIC = ROOT / "build" / "rtl" / "tsense_ctrl.vvp"
 # Bench timing, in seconds
 CLOCK_PERIOD = 1e-6
 SUPPLY_RISE = 10e-6
-EN_RISE = 20e-6
+EN_RISE = 10e-6
 START_DELAY = 50e-6
 CONVERSION = 276e-6
 EDGE = 5e-9
+READ_AFTER = 1e-6
+MAX_STEP = 100e-9
 
 SAVED = ["v(clk)", "v(xdut.rrst)", "v(xdut.cmp)", "v(xdut.xcomp.pre_p)", "v(xdut.xcomp.pre_n)",
          "v(done)", "v(xdut.vop)", "v(xdut.von)", "v(xdut.vptat)", "v(xdut.vctat)", "i(vsup)"]
@@ -44,6 +48,8 @@ class Setting:
     tag: str = ""
     extra: str = ""
     ahead: tuple = ()
+    before: tuple = ()
+    spacing: float = CONVERSION + 4 * CLOCK_PERIOD
 
     @property
     def name(self):
@@ -81,20 +87,42 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+def starts(setting):
+    """Start time of each conversion of a deck: the earlier ones of setting.before, then setting."""
+    times = [EN_RISE + START_DELAY]
+    for earlier in setting.before:
+        times.append(times[-1] + earlier.spacing)
+    return times
+
+
+def levels(name, values, times):
+    """A logic input that takes values[i] from 2 us before times[i] on, through 1 kohm."""
+    if len(set(values)) == 1:
+        source = f"v{name} {name}_src 0 {'{vdd}' if values[0] else '0'}"
+    else:
+        points = [f"0 {'{vdd}' if values[0] else '0'}"]
+        for previous, value, at in zip(values, values[1:], times[1:]):
+            if value != previous:
+                change = at - 2 * CLOCK_PERIOD
+                points += [f"{change:g} {'{vdd}' if previous else '0'}", f"{change + EDGE:g} {'{vdd}' if value else '0'}"]
+        source = f"v{name} {name}_src 0 pwl({' '.join(points)})"
+    return [source, f"r{name} {name}_src {name} 1k"]
+
+
 def deck(setting, header, netlist):
-    """A deck of one conversion: supply up at 0, en at EN_RISE, start START_DELAY later."""
-    start = EN_RISE + START_DELAY
-    stop = start + CONVERSION + 3 * CLOCK_PERIOD
+    """Supply up at 0, en at EN_RISE, then one conversion after another, START_DELAY after en.
+
+    The transient stops READ_AFTER past the last conversion's done, so that a
+    conversion ended early by its trip is not simulated to the full count."""
+    conversions = list(setting.before) + [setting]
+    times = starts(setting)
+    stop = times[-1] + CONVERSION + 3 * CLOCK_PERIOD
     top = TOP.read_text().replace("$ROOT/build/rtl/tsense_ctrl.vvp", "./tsense_ctrl.vvp")
-    trim = bits(setting.centre, 5)
-    offset = bits(setting.offset & 0xFF, 8)
-    statics = [("fine_in", int(setting.fine))]
-    statics += [(f"trim{4 - index}", bit) for index, bit in enumerate(trim)]
-    statics += [(f"offset{7 - index}", bit) for index, bit in enumerate(offset)]
 
     lines = [f"* cabslopetherm conversion {setting.name}"]
     lines += [f'.include "{path}"' for path in setting.ahead]
     lines += [f'.include "{header}"', f'.include "{netlist}"', setting.extra, top]
+    pulses = " ".join(f"{at:g} 0 {at + EDGE:g} {{vdd}} {at + 2e-6:g} {{vdd}} {at + 2e-6 + EDGE:g} 0" for at in times)
     lines += [
         "* Supplies and reference",
         f"vsup  vdd 0 pwl(0 0 {SUPPLY_RISE:g} {{vdd}})",
@@ -108,17 +136,28 @@ def deck(setting, header, netlist):
         "ren    en_src en 1k",
         f"vrst   rst_src 0 pwl(0 0 {SUPPLY_RISE / 2:g} 0 {SUPPLY_RISE / 2 + EDGE:g} {{vdd}})",
         "rrst   rst_src rst_n 1k",
-        f"vstart start_src 0 pwl(0 0 {start:g} 0 {start + EDGE:g} {{vdd}} {start + 2e-6:g} {{vdd}} {start + 2e-6 + EDGE:g} 0)",
+        f"vstart start_src 0 pwl(0 0 {pulses})",
         "rstart start_src start 1k",
     ]
-    for name, value in statics:
-        lines.append(f"v{name} {name}_src 0 {'{vdd}' if value else '0'}")
-        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += levels("fine_in", [int(item.fine) for item in conversions], times)
+    for bit in reversed(range(5)):
+        lines += levels(f"trim{bit}", [(item.centre >> bit) & 1 for item in conversions], times)
+    for bit in reversed(range(8)):
+        lines += levels(f"offset{bit}", [((item.offset & 0xFF) >> bit) & 1 for item in conversions], times)
     pins = ["vdd", "0", "vref", "en", "clk", "rst_n", "start", "fine_in"]
     pins += [f"trim{bit}" for bit in reversed(range(5))] + [f"offset{bit}" for bit in reversed(range(8))]
     pins += [f"code{bit}" for bit in reversed(range(8))] + ["done"]
     lines += ["", "xdut " + " ".join(pins) + " cabslopetherm", ""]
     lines += [f"cload_{name} {name} 0 50f" for name in [f"code{bit}" for bit in range(8)] + ["done"]]
+
+    # One pause at each done; an earlier conversion's pause is followed by one
+    # past the next start, where its done has fallen again.
+    pauses = ["stop when v(done) > 0.9", f"tran 20n {stop:g} 0 {MAX_STEP:g} uic"]
+    for at in times[1:]:
+        pauses += ["delete all", f"stop when time > {at + 3 * CLOCK_PERIOD:g}", "resume",
+                   "delete all", "stop when v(done) > 0.9", "resume"]
+    pauses += [f"let read_until = time[length(time) - 1] + {READ_AFTER * 1.2:g}", "delete all",
+               "stop when time > $&read_until", "resume"]
     lines += [
         "",
         ".control",
@@ -126,7 +165,7 @@ def deck(setting, header, netlist):
         "option klu",
         f"option temp={setting.temperature:g}",
         "save " + " ".join(SAVED),
-        f"tran 20n {stop:g} uic",
+        *pauses,
         "write conversion.raw",
         ".endc",
         ".end",
@@ -154,16 +193,17 @@ def measure(setting, folder):
     time = waves["time"]
     vdd = float(np.max(waves["v(clk)"]))
     threshold = vdd / 2
+    start = starts(setting)[-1]
     done_edges = interp.edges(time, waves["v(done)"], threshold, +1)
+    done_edges = done_edges[done_edges > start]
     if done_edges.size == 0:
         raise RunError(f"{setting.name}: done never rose")
     finished = done_edges[0]
-    after = np.searchsorted(time, finished + 1e-6)
+    after = np.searchsorted(time, finished + READ_AFTER)
     if after >= time.size:
         raise RunError(f"{setting.name}: the run ends before the code can be read")
     code = sum(int(waves[f"v(code{bit})"][after] > threshold) << bit for bit in range(8))
 
-    start = EN_RISE + START_DELAY
     window = (time >= start) & (time <= finished)
     current = -np.trapezoid(waves["i(vsup)"][window], time[window]) / (finished - start)
     count = interp.count(time, waves["v(clk)"], waves["v(xdut.rrst)"], waves["v(xdut.cmp)"], threshold)
@@ -175,10 +215,45 @@ def measure(setting, folder):
     return Result(setting, code, count, fraction, (finished - start) * 1e6, current * vdd * 1e3, folder)
 
 
-def run_all(settings, workers=None):
-    """Each setting in its own folder and ngspice process, in parallel."""
+def lanes(settings, work, pool_size=None, slots=None):
+    """work(setting) for every setting, in order of settings, on the bench's own lane and pool lanes.
+
+    signoff counts a command bench as one process. More processes run only
+    in pool lanes, each of which holds the lock of one slot file shared by
+    every bench of the run; the Makefile gives signoff that many fewer cores,
+    so that the ngspice processes never outnumber them."""
+    pool_size = int(os.environ.get("CABSLOPETHERM_POOL", "0")) if pool_size is None else pool_size
+    slots = pathlib.Path(os.environ.get("CABSLOPETHERM_SLOTS", ROOT / "build" / "slots")) if slots is None else slots
+    pending = list(enumerate(settings))
+    results = [None] * len(settings)
+    taking = threading.Lock()
+
+    def drain():
+        while True:
+            with taking:
+                if not pending:
+                    return
+                index, setting = pending.pop(0)
+            results[index] = work(setting)
+
+    def pool_lane(number):
+        slots.mkdir(parents=True, exist_ok=True)
+        with open(slots / f"slot{number}", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                drain()
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+    extra = min(pool_size, len(settings) - 1)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1 + max(extra, 0)) as pool:
+        jobs = [pool.submit(drain)] + [pool.submit(pool_lane, number) for number in range(max(extra, 0))]
+        for job in jobs:
+            job.result()
+    return results
+
+
+def run_all(settings):
+    """Each setting in its own folder and ngspice process."""
     place = environment()
-    workers = workers or int(os.environ.get("CABSLOPETHERM_WORKERS", "0")) or len(settings)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run, setting, place["header"], place["netlist"], place["folder"]) for setting in settings]
-        return [job.result() for job in jobs]
+    return lanes(settings, lambda setting: run(setting, place["header"], place["netlist"], place["folder"]))

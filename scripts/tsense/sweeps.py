@@ -125,6 +125,20 @@ def curvature():
     show("residual_ratio", without[0] / as_drawn[0])
 
 
+def range_change(temperature):
+    """A fine conversion then a wide one in one transient, against a lone wide conversion.
+
+    Below the fine range the fine conversion ends at its first decision, so the
+    wide one can start 40 cycles later."""
+    fine_first = channel.Setting(temperature, fine=True, centre=trim.DESIGN_CENTRE, spacing=40 * channel.CLOCK_PERIOD)
+    after, alone = channel.run_all([channel.Setting(temperature, tag="after_fine", before=(fine_first,)),
+                                    channel.Setting(temperature)])
+    _check([after, alone])
+    show("code_after_fine", after.code)
+    show("code_alone", alone.code)
+    show("change_lsb", abs(after.code - alone.code))
+
+
 def one(temperature, fine_range, centre, offset):
     result = channel.run_all([channel.Setting(temperature, fine=fine_range, centre=centre, offset=offset)])[0]
     show("code", result.code)

@@ -23,6 +23,7 @@ module tb_tsense_ctrl;
     int checks = 0;
     int trip_at = -1;
     int decisions = 0;
+    realtime busy_rise = 0;
 
     tsense_ctrl dut (.*);
 
@@ -41,6 +42,8 @@ module tb_tsense_ctrl;
 
     always @(posedge phase_rrst) cmp <= 1'b0;
 
+    always @(posedge busy) busy_rise = $realtime;
+
     task automatic expect_equal(input string what, input int seen, input int wanted);
         checks++;
         if (seen !== wanted) begin
@@ -51,10 +54,13 @@ module tb_tsense_ctrl;
 
     task automatic expect_known(input string when);
         checks++;
-        if ($isunknown({code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
-                        phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre})) begin
+        // Icarus 13's $isunknown once flagged a fully known vector here; a reduction XOR is x
+        // exactly when a bit is x or z.
+        if ((^{code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
+               phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre}) === 1'bx) begin
             failures++;
-            $display("FAIL unknown output %s", when);
+            $display("FAIL unknown output %s: code %b done %b busy %b phases %b%b%b%b%b%b%b%b%b range %b centre %b", when, code, done, busy,
+                     phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst, phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre);
         end
     endtask
 
@@ -66,6 +72,18 @@ module tb_tsense_ctrl;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         wait (done === 1'b1);
+        // The conversion ends on the edge after the trip is registered: 20 + count cycles,
+        // or 275 when the comparator never trips
+        expect_equal($sformatf("cycles to done, trip at %0d", trip), int'(($realtime - busy_rise) / 1000.0),
+                     trip >= 0 && trip < 256 ? 20 + trip : 275);
+        @(negedge clk);
+    endtask
+
+    task automatic wait_for_last_cycle(input int trip);
+        trip_at = trip;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (busy === 1'b1 && dut.finish === 1'b1);
         @(negedge clk);
     endtask
 
@@ -98,6 +116,46 @@ module tb_tsense_ctrl;
         expect_equal("over range with offset -9", code, 255);
         convert(255, 8'sd0, 1'b0, 5'd0);
         expect_equal("last decision trips", code, 254);
+
+        // Ends of the count, offsets of both signs
+        convert(0, -8'sd4, 1'b0, 5'd0);
+        expect_equal("count 0, offset -4", code, 0);
+        convert(1, 8'sd4, 1'b0, 5'd0);
+        expect_equal("count 1, offset +4", code, 5);
+        convert(1, -8'sd4, 1'b0, 5'd0);
+        expect_equal("count 1, offset -4", code, 1);
+        convert(254, -8'sd2, 1'b0, 5'd0);
+        expect_equal("count 254, offset -2", code, 252);
+        convert(254, 8'sd2, 1'b0, 5'd0);
+        expect_equal("count 254, offset +2", code, 254);
+        convert(255, -8'sd6, 1'b1, 5'd3);
+        expect_equal("count 255, offset -6", code, 249);
+        convert(-1, 8'sd6, 1'b0, 5'd0);
+        expect_equal("no trip, offset +6", code, 255);
+
+        // Start held across the ending edge is ignored
+        offset = 8'd0;
+        wait_for_last_cycle(12);
+        expect_equal("last cycle: done not yet", done, 0);
+        start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        expect_equal("start on the ending edge: idle", busy, 0);
+        expect_equal("start on the ending edge: code kept", code, 12);
+        repeat (2) @(negedge clk);
+        expect_equal("start on the ending edge: no second conversion", busy, 0);
+
+        // Reset in the ending cycle
+        wait_for_last_cycle(-1);
+        rst_n = 1'b0;
+        #1;
+        expect_equal("reset in the last cycle clears done", done, 0);
+        expect_equal("reset in the last cycle clears the code", code, 0);
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        expect_known("after a reset in the last cycle");
+        convert(77, 8'sd0, 1'b0, 5'd0);
+        expect_equal("code after a reset in the last cycle", code, 77);
 
         // Start while busy is ignored
         trip_at = 60;
