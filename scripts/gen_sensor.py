@@ -4,11 +4,18 @@
 # ============================================================================
 """Writes circuits/ptat_cell.spice, circuits/ctat_cell.spice and
 circuits/bias_gen.spice. The cells repeat unit devices and resistor
-segments, so they are typed out here from the sizes below."""
+segments, so they are typed out here from the sizes below. It also writes
+benches/sensor_heads.inc, the bench-only copy of the cells whose poly
+resistors are split into a plain head and a plain body."""
 
 import pathlib
 
-CIRCUITS = pathlib.Path(__file__).resolve().parent.parent / "circuits"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
+
+HIGH_PO = "sky130_fd_pr__res_high_po_0p35"
+HIGH_PO_HEADS = "res_high_po_0p35_heads"
 
 # Cell sizes: unit NMOS width, loop resistor length, output mirror units,
 # shunt NMOS width, ra segments and their length, ra trim, rb, sink units
@@ -27,8 +34,8 @@ def mos(name, d, g, s, b, model, w, l, note=""):
     return (line + (f"  $ {note}" if note else "")).rstrip() + "\n"
 
 
-def res(name, a, b, l, note="", model="res_high_po_0p35"):
-    line = f"X{name:<7} {a:<4} {b:<4} vss  sky130_fd_pr__{model} l={l:g}"
+def res(name, a, b, l, note="", device=HIGH_PO):
+    line = f"X{name:<7} {a:<4} {b:<4} vss  {device} l={l:g}"
     return line + (f"  $ {note}" if note else "") + "\n"
 
 
@@ -65,17 +72,17 @@ def hold_and_start():
     return lines
 
 
-def cell(name, title, size):
+def cell(name, title, size, device=HIGH_PO):
     lines = []
     lines.append("*" + "-" * 77 + "\n")
-    lines.append(f"* {name}.spice  {title}\n")
+    lines.append(f"* {title}\n")
     lines.append("*" + "-" * 77 + "\n")
     lines.append(f".subckt {name} vdd vss en out\n\n")
     lines += enable_and_mirror("PTAT loop, weak inversion")
     lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', size['wn'], 1, 'weak inversion at 0.8 uA'))
     for i in range(8):
         lines.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', size['wn'], 1, 'ratio 8 to mn1' if i == 0 else ''))
-    lines.append(res('r1', 's2', 'vss', size['r1'], 'loop current about 0.8 uA'))
+    lines.append(res('r1', 's2', 'vss', size['r1'], 'loop current about 0.8 uA', device))
     lines.append("\n* output branch\n")
     for i in range(size['mo']):
         lines.append(mos(f'mp3_{i}', 'out', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, f"{size['mo']} units of mp1" if i == 0 else ''))
@@ -87,11 +94,11 @@ def cell(name, title, size):
         lines.append("* that cancels the curvature of the MOS devices.\n")
         nodes = ['out'] + [f'a{i}' for i in range(1, segments)] + ['ga']
         for i in range(segments):
-            lines.append(res(f'ra_{i}', nodes[i], nodes[i + 1], size['lsega'], 'head about 35% of the segment' if i == 0 else ''))
-        lines.append(res('ra', 'ga', 'g', size['ra'], 'trims the VGS multiple'))
+            lines.append(res(f'ra_{i}', nodes[i], nodes[i + 1], size['lsega'], 'head about 35% of the segment' if i == 0 else '', device))
+        lines.append(res('ra', 'ga', 'g', size['ra'], 'trims the VGS multiple', device))
     else:
-        lines.append(res('ra', 'out', 'g', size['ra'], 'sets the VGS multiple with rb'))
-    lines.append(res('rb', 'g', 'vss', size['rb']))
+        lines.append(res('ra', 'out', 'g', size['ra'], 'sets the VGS multiple with rb', device))
+    lines.append(res('rb', 'g', 'vss', size['rb'], '', device))
     for i in range(size['ms']):
         lines.append(mos(f'ms_{i}', 'g', 'n1', 'vss', 'vss', 'nfet_01v8', size['wn'], 1, 'sink through ra, PTAT drop' if i == 0 else ''))
     lines += hold_and_start()
@@ -126,10 +133,70 @@ def bias_gen():
     return ''.join(lines)
 
 
+def sensor_core(name, ptat, ctat):
+    """Sensor pair as circuits/sensor_core.spice has it, on other cell names."""
+    lines = []
+    lines.append("*" + "-" * 77 + "\n* sensor pair\n" + "*" + "-" * 77 + "\n")
+    lines.append(f".subckt {name} vdd vss en vptat vctat\n\n")
+    lines.append(f"Xptat vdd vss en vptat {ptat}\n")
+    lines.append(f"Xctat vdd vss en vctat {ctat}\n")
+    lines.append("\n* wire loads to the gain stage inputs\n")
+    lines.append("Cwp   vptat vss 5f\n")
+    lines.append("Cwc   vctat vss 5f\n")
+    lines.append(f"\n.ends {name}\n")
+    return ''.join(lines)
+
+
+HEAD_SEGMENT = f"""\
+*-----------------------------------------------------------------------------
+* res_high_po segment, head and body apart
+*-----------------------------------------------------------------------------
+* The kit's sky130_fd_pr__res_high_po, retyped with its own parameters and
+* formulas, so that the values follow the res corners. Its head model carries
+* no temperature coefficient, and its head scale sw_poly_head_res holds a GAUSS
+* term that a later .param does not override. The head here takes head_tc1 and
+* head_tc2 from the bench instead, at the body's tnom. Mismatch terms are left
+* out, so this copy serves corner benches only.
+.subckt {HIGH_PO_HEADS} r0 r1 b l=1 w=0.35
+.param rhead_ps = 345.8312
++ rbody_dw = {{-0.001 + sw_polycd*2e6}}
++ weff     = {{w + rbody_dw - 0.0672*max(0.69 - w, 0) + 2*sw_polycd}}
++ leff     = {{l + 0.247}}
+
+Rhead  r0 rb  head_model  w={{weff + 0.1558}} l=1
+Rbody  rb r1  body_model  w={{weff}}          l={{leff}}
+
+Xc0    r0 b   sky130_fd_pr__model__parasitic__cap_p2ps w={{weff}} l={{l + 2.08}} m=0.5
+Xc1    r1 b   sky130_fd_pr__model__parasitic__cap_p2ps w={{weff}} l={{l + 2.08}} m=0.5
+
+.model head_model r rsh={{rhead_ps*sw_poly_head_res}}
++ tc1={{head_tc1}} tc2={{head_tc2}} tnom=30
+.model body_model r rsh={{sw_sky130_fd_pr__res_high_po_rs}}
++ tc1={{tc1sky130_fd_pr__res_generic_pobody}} tc2={{tc2sky130_fd_pr__res_generic_pobody}} tnom=30
+.ends {HIGH_PO_HEADS}
+"""
+
+
+def heads_include(sizes):
+    """Bench-only copy of the sensor pair with plain head and body resistors."""
+    text = "*" + "=" * 76 + "\n"
+    text += "* sensor_heads.inc  bench-only sensor cells, generated by scripts/gen_sensor.py\n"
+    text += "*" + "=" * 76 + "\n"
+    text += "* Plain resistors stand in for the kit's res_high_po here, and only here,\n"
+    text += "* because the kit's model cannot give its heads a temperature coefficient.\n"
+    text += "* The including bench must set head_tc1 and head_tc2.\n\n"
+    text += HEAD_SEGMENT + "\n"
+    text += cell("ptat_cell_heads", "PTAT cell, plain heads", sizes["ptat"], HIGH_PO_HEADS) + "\n"
+    text += cell("ctat_cell_heads", "CTAT cell, plain heads", sizes["ctat"], HIGH_PO_HEADS) + "\n"
+    text += sensor_core("sensor_core_heads", "ptat_cell_heads", "ctat_cell_heads")
+    return text
+
+
 def main():
-    (CIRCUITS / "ptat_cell.spice").write_text(cell("ptat_cell", "PTAT cell, generated by scripts/gen_sensor.py", SIZES["ptat"]))
-    (CIRCUITS / "ctat_cell.spice").write_text(cell("ctat_cell", "CTAT cell, generated by scripts/gen_sensor.py", SIZES["ctat"]))
+    (CIRCUITS / "ptat_cell.spice").write_text(cell("ptat_cell", "ptat_cell.spice  PTAT cell, generated by scripts/gen_sensor.py", SIZES["ptat"]))
+    (CIRCUITS / "ctat_cell.spice").write_text(cell("ctat_cell", "ctat_cell.spice  CTAT cell, generated by scripts/gen_sensor.py", SIZES["ctat"]))
     (CIRCUITS / "bias_gen.spice").write_text(bias_gen())
+    (BENCHES / "sensor_heads.inc").write_text(heads_include(SIZES))
 
 
 if __name__ == "__main__":
