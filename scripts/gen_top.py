@@ -51,7 +51,8 @@ def main():
 
     lines += rule("Latch clock")
     lines += [
-        f"xlat     clk {SUPPLY} lat  sky130_fd_sc_hd__inv_1",
+        "* The latch is clocked only while the ramp runs, and rests in reset otherwise.",
+        f"xlat     clk rrst {SUPPLY} lat  sky130_fd_sc_hd__nor2_1",
         f"xlatb    clk {SUPPLY} latb sky130_fd_sc_hd__buf_1",
         "",
     ]
@@ -70,7 +71,9 @@ def main():
         "+      [" + " ".join(stimulus) + "] logic_in",
         "alogic [" + " ".join(stimulus) + "]",
         "+      [" + " ".join(response) + "] tsense_ctrl",
-        '.model tsense_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"]',
+        "* With 2 ns from clock to output, no step that ngspice rejects reaches back past",
+        "* a time that Icarus has already simulated (a shorter delay did, at trtol 7).",
+        '.model tsense_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"] delay=2n',
         ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p",
         ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p",
         "",
