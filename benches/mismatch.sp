@@ -24,7 +24,7 @@ save v(vop) v(von) v(vdd)
 * one trim conversion would: one run at code 16, then the code whose step
 * (25.2 mV of held output) brings the reading nearest code 128 (0.16 V).
 option temp=37
-tran 20n 72u uic
+tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran first_37 find vd at=67.9u
 meas tran supply find v(vdd) at=67.9u
@@ -52,17 +52,17 @@ alter vctr0 = $&bit0 * $&supply
 
 * Held output at the end of cycle 17, at each temperature
 option temp=30
-tran 20n 72u uic
+tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran held_30 find vd at=67.9u
 set hold30 = $&held_30
 option temp=37
-tran 20n 72u uic
+tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran held_37 find vd at=67.9u
 set hold37 = $&held_37
 option temp=45
-tran 20n 72u uic
+tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran held_45 find vd at=67.9u
 set hold45 = $&held_45

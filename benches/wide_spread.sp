@@ -23,12 +23,12 @@ save v(vop) v(von)
 * Measures of an earlier run are out of view once the next one starts, so
 * they are carried in control variables.
 option temp=-40
-tran 20n 72u uic
+tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran held_m40 find vd at=67.9u
 set hold_m40 = $&held_m40
 option temp=125
-tran 20n 72u uic
+tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran held_125 find vd at=67.9u
 set hold_125 = $&held_125

@@ -50,6 +50,23 @@ the same circuits.
    (0.58 mV left after 18 us). It was removed, and the vref divider is now 60
    units of 5 kohm.
 
+1.8 Curvature correction resting on the heads
+   Note 1.1 credited the quadratic term to short segments whose heads carry
+   no temperature coefficient. In the loaded models that makes the heads the
+   whole temperature coefficient of ra/r1 (about -178 ppm/K), and with the
+   kit's draft head coefficients the residual of the pair is 4.51% at tt
+   (sensor_heads). The dependence is measured through a bench-only copy of
+   the cells whose segments are plain head and body resistors, because a
+   .param cannot override the kit's head scale, which carries a GAUSS term.
+   No correction has been taken yet (doc/records/sensor_heads.rst).
+
+1.9 Hot-end rise of the residual
+   vptat - vctat rose by 0.5 to 0.8 mV between 110 and 125 C in the attempts
+   with generic poly. Junction leakage of the eight mn2 drains of the PTAT
+   loop (35 um2 at pa, about 1 V reverse bias) adds to the mirror current
+   when hot; zeroing their junction areas in a copy removed the rise. Shared
+   drains halve it (attempt 3 of the heads record).
+
 2. Gain stage
 =============
 
@@ -147,6 +164,23 @@ comparator_trip benches and in scratch decks of the same blocks.
    0.1 Mohm keeps the preamplifier gain at 0.42 to 0.53. The block bench now
    reads 0.082 mV at ff (doc/records/comparator_trip_linearity.rst).
 
+3.9 Offset of the comparator passed to the input
+   The preamplifier's gain of 0.42 to 0.53 passes the latch and follower
+   mismatch to the input: 24.3 LSB of offset at one sigma and up to 5.4 LSB
+   of drift from 27 to 125 C at three sigma (comparator_offset, 30 samples,
+   tt). Three attempts with a second gain stage and a StrongARM latch cut it
+   to 5.3 LSB and about 1.2 LSB, but the best tripped at the first decision
+   at ff, so the present comparator stays (doc/records/comparator_offset.rst).
+   In the PMOS StrongARM of those attempts the tail node floated to -2.5 V in
+   reset until an NMOS reset was added to it.
+
+3.10 Trip moved with the time step in the offset bench
+   At the default reltol the preamplifier nodes near 0.15 to 0.4 V are
+   solved to about 0.3 mV referred to the input, and a nominal comparator
+   moved its trip by up to 0.5 LSB between a 5 ns and a 0.2 ns maximum step.
+   The offset bench sets reltol to 1e-4, which brings the two within
+   0.04 LSB.
+
 4. Channel and benches
 ======================
 
@@ -195,3 +229,30 @@ comparator_trip benches and in scratch decks of the same blocks.
    line between the two samples (scripts/tsense/interp.py, with a test of a
    1 mV glitch of either sign at every rising edge). Read from the same
    transients, the curvature gain is 3.70 (doc/records/curvature_gain.rst).
+
+4.7 Icarus time reversal at trtol 7
+   With trtol at ngspice's default of 7 (XSPICE forces 1 otherwise), the
+   Icarus shim printed four time reversals of under 0.1 ps in one conversion,
+   each just after a falling clock edge that moved the logic's
+   negative-edge register. d_cosim had stepped Icarus to the end of a time
+   step that ngspice then rejected. A clock-to-output delay of 2 ns on
+   d_cosim (1 ns by default) removes them, and a channel run fails on any
+   such error line.
+
+4.8 Decisions moved at trtol 7 with 100 ns steps
+   With trtol 7 and a 100 ns maximum step the latch decided 5 codes early at
+   125 C (code 235 against 240) while the preamplifier output was still
+   -3 mV. The latch's slow regeneration (note 3.5) is resolved only with
+   short steps. The channel decks keep a 20 ns maximum step, at which the
+   codes at -40, 27 and 125 C agree with the first circuit within 0.02 LSB.
+
+4.9 $isunknown on a known vector
+   In the reset test of the logic bench, Icarus 13's $isunknown returned 1 for
+   a 25-bit vector of outputs that printed with no x or z bit, once, after a
+   reset in the last cycle of a conversion. The bench tests the reduction XOR
+   of the outputs against x instead, which is x exactly when a bit is x or z.
+
+4.10 Scratch mismatch runs without the sign-off start-up file
+   ngspice run by hand without signoff's start-up file (ngbehavior=hsa,
+   numdgt=10) drew different mismatch from the same seed. Scratch mismatch
+   runs point SPICE_USERINIT_DIR at a copy of that file.

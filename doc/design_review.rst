@@ -113,3 +113,166 @@ in the README results table with the run that made them.
        settled at zero current, and reports the slower time. The sweeps start
        each conversion 50 us after such an en edge.
      - startup bench (both cases), sweep_wide, sweep_fine, fine_span.
+
+2. Review of the first circuit
+==============================
+
+The netlists, benches and records of the first circuit were read as at a
+design review. The only simulations of that reading were a lone resistor
+segment, a probe of a head-scale override, the sensor pair with plain heads
+of chosen coefficients, and the comparator alone with mismatch. Each finding
+is entered below with the run that now covers it. Figures are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The preamplifier gain of 0.42 to 0.53 passes the latch and follower
+       mismatch to the input. comparator_offset, 30 samples at tt: 24.3 LSB
+       of offset at one sigma, and a trip that moves from its 27 C value by
+       -3.54 to +3.46 LSB at -40 C and -4.42 to +5.43 LSB at 125 C at three
+       sigma, which the 27 C trim cannot remove.
+     - serious
+     - Not fixed. Three attempts with a second resistor-loaded stage and a
+       StrongARM latch (doc/records/comparator_offset.rst) reached 5.3 LSB of
+       offset and +-0.80 and -1.26/+1.12 LSB of drift, but the best of them
+       tripped at the first decision at ff, 125 C, so the present comparator
+       stays.
+     - comparator_offset bench, rows comparator_drift_m40,
+       comparator_drift_125 and comparator_offset (pending).
+   * - R12
+     - The curvature correction rests on the resistor heads, whose
+       temperature coefficient the loaded models set to zero. With the kit's
+       draft head coefficients the sensor residual is 4.51% at tt (4.41% ss,
+       4.66% ff); with heads that track the body 0.78%.
+     - serious
+     - Not fixed. A bench-only segment model (benches/sensor_heads.inc,
+       calibrated to the kit within 1e-6 mV) measures the dependence. Three
+       attempts at a correction from generic poly bodies
+       (doc/records/sensor_heads.rst); the third met every sensor gate with
+       draft heads at 0.19% but widened the slope spread to 1.43% and cut the
+       tc2-zero residual to 0.18%, so it was not taken. The datasheet names
+       the dependence as the main risk.
+     - sensor_heads bench, rows sensor_residual_draft_heads (pending) and
+       sensor_heads_calibration.
+   * - R13
+     - Over and under range are decided before the offset is added, and the
+       wide range has no centring. wide_spread, 30 samples at tt: the
+       untrimmed wide held output of the sensor pair and gain stage spreads
+       by 18.5 LSB at -40 C and 18.2 LSB at 125 C at one sigma, so a large
+       share of dies reads 255 at 125 C (ff sits at 250) or 0 at -40 C.
+     - serious
+     - Not fixed. The spread comes mostly from the sensor pair's untrimmed
+       offset; room for it needs a wide-range centring step, whose plan
+       (a fixed charge) the review of the changed plan showed too small
+       (case C1).
+     - wide_spread bench and rows wide_held_spread_m40, wide_held_spread_125,
+       comparator_offset, wide_room_low (met) and wide_room_high (pending).
+   * - R14
+     - The bridged copy of fine_in and the logic's registered range were both
+       named d_fine, so two drivers met on the range node.
+     - major
+     - The bridged copy is d_fine_in.
+     - range_change bench (a fine conversion then a wide one in one transient
+       against a lone wide conversion, row range_change), test_build (every
+       XSPICE output node has one driver).
+   * - R15
+     - The start-up of the gain stage's bias loop and of the ramp's reference
+       loop was shown only inside whole conversions.
+     - major
+     - See the startup bench rows.
+     - startup bench (supply ramp and en on a standing supply), rows
+       startup_gain and startup_ramp.
+   * - R16
+     - Noise unmeasured (R7 of the plan).
+     - major
+     - See the noise row.
+     - noise bench, an estimate from .noise and the sampled kT/C.
+   * - R17
+     - The mismatch row holds the sensor pair and the gain stage only, while
+       the comparator's offset and the ramp's mismatch also move a trimmed
+       reading with temperature.
+     - major
+     - Recorded once, outside CI, with every block mismatched.
+     - doc/records/channel_mismatch.rst.
+
+3. Review of the changed plan
+=============================
+
+The changes proposed after the first circuit (a second preamplifier stage in
+the comparator, an early end of conversion, a fixed centring charge in the
+wide range, and command benches whose ngspice processes are bounded by the
+run's count) were read by a reviewer with no part in them, given only the
+specification, the plan and the changes. Of these, the early end of
+conversion and the bounded process count were built. The comparator change
+was attempted and not taken (R11), and the fixed wide centring charge was not
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A comparator offset of 24 LSB at one sigma and the sensor pair's spread
+       exceed the 18 codes that a fixed wide centring charge leaves at each
+       end, and the second preamplifier stage multiplies its own pair offset
+       by the inverse of the first stage's gain.
+     - serious
+     - Rows on the comparator's offset (at most 4 LSB at one sigma) and the
+       wide held spread; the fixed charge was not built.
+     - comparator_offset, wide_spread, wide_room_low and wide_room_high.
+   * - C2
+     - A second stage with res_high_po loads on a mirrored tail does not hold
+       its output at 0.5 V over temperature, which can starve an NMOS latch at
+       ss, 1.7 V, -40 C.
+     - major
+     - Not built (R11 attempts kept the followers or used a PMOS latch).
+     - comparator_trip at ss, if a new comparator is taken.
+   * - C3
+     - A comparator drift of 1 LSB (0.84 C) added to the 4.27 C of the wide
+       budget at 125 C gives 5.11 C, over the 5 C row.
+     - major
+     - The drift rows are held at +-1 LSB as the finding of R11 asks; the
+       budget keeps 0.4 LSB as the design target.
+     - comparator_drift_m40, comparator_drift_125.
+   * - C4
+     - The early end and a larger step alone leave a conversion at 77 to
+       123 s, and running each command bench's conversions in series puts the
+       14 of curvature on one lane.
+     - major
+     - Latch clock gated by the ramp reset, trtol back to ngspice's default of
+       7 (with 20 ns steps, since 100 ns moved the 125 C decision), and a
+       pool of lanes shared by every command bench, sized so that signoff's
+       cores and the pool add up to the machine's (doc/records/conversion_sim_time.rst).
+     - conversion_sim_time record; CI time in the README; test_lanes.
+   * - C5
+     - A wide-spread row built from whole conversions of 30 samples would
+       cost more than the run.
+     - major
+     - The spread is taken from the sample-and-amplify deck in the wide range
+       at -40 and 125 C, and from the comparator bench, as root sum of
+       squares in the room rows.
+     - wide_spread, comparator_offset.
+   * - C6
+     - "18 + count + 3" would put done after cycle 274 for counts 254 and 255,
+       and logic that ends on the cycle number could then read 255 for an
+       in-range input.
+     - minor
+     - One rule: the conversion ends on the edge after the trip is
+       registered, or at cycle 274 with no trip, so done comes 20 + count
+       cycles after start (275 with no trip).
+     - logic bench: counts 0, 1, 254, 255 and no trip with offsets of both
+       signs, the length of every conversion, a start held across the ending
+       edge and a reset in the last cycle.

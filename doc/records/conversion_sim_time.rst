@@ -6,17 +6,44 @@
 Simulation time of one conversion
 ==================================
 
-One wide conversion at tt and 27 C (``make channel``, schematic, about
-350 us of transient with the logic in Icarus through d_cosim) was timed on one
-core of this machine. The design target is 60 s, so that the sweeps fit the CI
-time. It is not met.
+One wide conversion at tt and 27 C (``make channel``, schematic, the logic in
+Icarus through d_cosim) is the unit of cost of every sign-off run, which
+holds about fifty-five of them. The design target is 60 s of one core.
+
+1. Where the time goes
+======================
+
+These figures were read from the first circuit, 100 us of its conversion deck
+at tt and 27 C with ``rusage all``, and from ``perf record`` of 30 us of the
+same deck.
+
+* 71% of the time is device evaluation (matrix load), 10% factorisation and
+  4% the solve. Icarus, its shim and the XSPICE digital models take less than
+  0.3% of the samples.
+* About 137 accepted time points a clock cycle with a 100 ns maximum step (167
+  with 20 ns), almost all of them within 20 ns of a clock edge: the clock
+  edge, the switch drivers, and the latch regenerating into its 0.5 pF loads
+  for about 100 ns after the falling edge.
+* 3.8 Newton iterations a time point, and one time point rejected for every
+  three accepted.
+* About 370 MOSFETs, a third of them in the kit's standard cells.
+
+2. Attempts
+===========
+
+Times of attempts 5 to 9 are of 100 us of the conversion deck, run side by
+side on this machine, so they compare with each other but carry the load of
+the machine. The codes were read from whole conversions at tt, and a speed
+change is kept only where the interpolated code at -40, 27 and 125 C agrees
+with that of the first circuit within 0.1 LSB.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 40 18 36
 
    * - Attempt
      - Change
-     - Wall time
+     - Time
      - Outcome
    * - 1
      - First integration: sky130_fd_sc_hd__buf_2 and inv_2 drivers, default
@@ -24,20 +51,115 @@ time. It is not met.
      - 343 s
      - 52,901 time points, clustered at the clock edges
    * - 2
-     - buf_1 and inv_1 drivers (about 100 fewer transistors) and the KLU solver
-     - 245 s
+     - buf_1 and inv_1 drivers and the KLU solver
+     - 245 s, 392 s when timed again on this machine
      - kept
    * - 3
-     - xtrtol = 7 in place of the trtol = 1 that XSPICE devices force
+     - xtrtol = 7 in place of the trtol = 1 that XSPICE forces
      - 40 s for the first 100 us
-     - rejected: the Icarus shim reports time reversal and the logic state is
-       lost
+     - rejected then: the Icarus shim reported time reversal (see 9)
    * - 4
-     - larger maximum time step (tstep 100 ns)
+     - larger tstep (100 ns)
      - no gain
-     - the time points sit at the clock edges, about 107 a cycle
+     - the time points sit at the clock edges
+   * - 5
+     - 100 ns maximum step between edges (tran tmax)
+     - 112 s against 124 s
+     - kept; 125 C code 240, interpolated 239.514 against 239.489
+   * - 6
+     - Gear integration, with and without the 100 ns step
+     - 143 s and 117 s
+     - rejected, slower
+   * - 7
+     - device bypass (option bypass=1)
+     - 72 s against 95 s
+     - rejected: the interpolated code at 125 C moved by -0.25 LSB with a
+       20 ns step and by -1.05 LSB with 100 ns
+   * - 8
+     - dac_bridge edges of 1 ns in place of 200 ps
+     - no gain (13,978 time points against 13,700)
+     - rejected
+   * - 9
+     - The conversion ends on the edge after the trip; en rises at 10 us on
+       the standing supply and the conversion starts 50 us later (was 20 and
+       70 us); the decks pause at done and stop 1.2 us later; the output
+       pins are driven by the logic's own model without kit buffers
+     - 214 s a whole conversion at 27 C
+     - kept; codes in the table below
+   * - 10
+     - Latch clock gated by the ramp reset (nor2_1), so that the latch
+       rests in reset outside the ramp
+     - 189 s against 214 s
+     - kept; 27 C code 124, interpolated 123.108 against 123.102
+   * - 11
+     - xtrtol = 7, the default of ngspice's trtol, which the ngspice manual
+       says costs a factor of two when XSPICE sets it to 1, with the 100 ns
+       step of attempt 5
+     - 91 s against 189 s at 27 C
+     - rejected: at 125 C the latch decided 5 codes early (235 against 240,
+       interpolated 240.34) with the preamplifier still at -3 mV; with the
+       latch clock not gated it read 236 (design notes 4.8). With the
+       default d_cosim delay of 1 ns the shim also printed four time
+       reversals of under 0.1 ps in one conversion (three with 0.1 ns, none
+       with 2, 3 and 5 ns in the first 80 us).
+   * - 12
+     - xtrtol = 3 and 2 with the 100 ns step, at 125 C
+     - 213 s and 223 s against 310 s
+     - correct codes (239.502 and 239.514) but slower than attempt 13
+   * - 13
+     - xtrtol = 7 with a 20 ns maximum step, d_cosim delay 2 ns
+     - 185 s against 310 s at 125 C; ``make channel`` 120 s
+     - kept; codes in the table below
+   * - 14
+     - as 13 with a 50 ns maximum step
+     - 133 s at 125 C, 82 s at 27 C
+     - rejected: 125 C read 235, interpolated 240.30
 
-The sweeps run their temperature points in parallel, so CI takes about four
-conversion times for each sweep rather than seven or fourteen. The remaining
-lever is the number of transistors switching at every clock edge (the latch
-clock drivers, the comparator latch and the twenty control drivers).
+The interpolated codes at tt, before the changes (the first circuit's CI run
+in ``doc/records/sweeps_halved_comparator.rst``) and after them, are given
+below. The integer codes are equal (44, 124 and 240).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - First circuit
+     - After 5 and 9
+     - After 9, 10 and 13 (kept)
+   * - -40 C
+     - 43.233
+     - 43.229
+     - 43.230
+   * - 27 C
+     - 123.109
+     - 123.100
+     - 123.110
+   * - 125 C
+     - 239.489
+     - 239.510
+     - 239.500
+
+3. Result
+=========
+
+``make channel`` (wide, tt, 27 C, schematic) took 392 s of one core on this
+machine before these changes and 120 s after them (``/usr/bin/time``, user
+time, with other simulations running on the machine). The 60 s target is
+missed after the attempts above, with 120 s as the best figure kept. The
+remaining time is the clock edges (about 100 time points a cycle while the
+ramp runs) and the 60 us of power-up and settling before each start, which
+the pin table's 50 us after en sets. The startup bench shows that the ramp's
+reference loop needs up to 71 us at ss and -40 C, so the settling cannot be
+shortened either.
+
+4. Sample-and-amplify decks
+===========================
+
+The mismatch and wide_spread decks run the sensor pair and the gain stage
+through 72 us of power-up, sampling and amplification, four and two times a
+sample, 30 samples each. With a 100 ns maximum step in place of 20 ns they
+take 1,576 time points a transient in place of 4,269. At ss (schematic, no
+mismatch, ``signoff sim`` of both decks side by side) the fine errors moved
+from -0.027433 to -0.027312 C at 30 C and from 0.011408 to 0.011104 C at
+45 C, and the wide held output from 34.123 and 232.93 LSB to the same values
+within 0.001 LSB. The 100 ns step is kept in both.
