@@ -19,8 +19,8 @@ XMP2    g      oa     vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=6.8   l=8     a
 
 * compensation
 XCG     g      vdd                sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF holds g near vdd at power-up
-XRZ     g      gz     vss         sky130_fd_pr__res_high_po_0p35 l=500  $ 0.55 Mohm moves the zero into the left half plane
-XCC     gz     x                  sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF Miller capacitor
+XRZ     g      gz     vss         sky130_fd_pr__res_high_po_0p35 l=800  $ 0.88 Mohm moves the zero into the left half plane
+XCC     gz     x                  sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5  $ 5 pF Miller capacitor, Rz Cc of 4.4 us for start-up within 50 us
 
 * reference mirror, ten units
 XMR1    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion

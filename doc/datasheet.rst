@@ -9,7 +9,8 @@ cabslopetherm datasheet (preliminary)
 1. Description
 ==============
 
-cabslopetherm converts die temperature to an 8-bit code in 275 clock cycles.
+cabslopetherm converts die temperature to an 8-bit code in 20 clock cycles
+plus one for each count, at most 275.
 Two self-biased MOS cells of one architecture give vptat and vctat. In each a
 PMOS mirror sets the gate drive of an NMOS through res_high_po resistors, and
 short resistor segments, whose heads carry no temperature coefficient, set the
@@ -19,8 +20,9 @@ differential switched-capacitor stage subtracts the two outputs with a gain of
 set by the 5-bit centring code, is subtracted before the gain. The held output
 is compared with a ramp whose current comes from vref across a switched
 capacitor, so the code does not depend on the poly sheet resistance, the MIM
-capacitance or the clock frequency. The logic counts the decisions and adds a
-digital offset.
+capacitance or the clock frequency. The comparator's latch is clocked only
+while the ramp runs. The logic counts the decisions until the first trip,
+ends the conversion on the next clock edge, and adds a digital offset.
 
 All figures in this preliminary datasheet come from the schematic. Each table
 names the run that made it.
@@ -47,7 +49,8 @@ offset7 to offset0   in         digital offset, two's complement
 code7 to code0       out        result (0 under range, 255 over range, else the
                                 count plus the offset held within 1 to 254)
 done                 out        high from the end of a conversion until the next
-                                start
+                                start; rises 20 + count cycles after the start
+                                is registered, 275 with no trip
 ===================  =========  ==================================================
 
 3. Transfer function

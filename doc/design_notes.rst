@@ -67,6 +67,12 @@ the same circuits.
    when hot; zeroing their junction areas in a copy removed the rise. Shared
    drains halve it (attempt 3 of the heads record).
 
+1.10 Sensor noise far above kT/C
+   The PTAT loop amplifies its own device noise to about 1 uV per root hertz
+   at 100 kHz, about 0.9 mV rms across Cs, which is about 0.54 C rms in the
+   fine range against the 0.025 C of the budget. The plan sized Cs for kT/C
+   alone. No fix yet (noise row pending).
+
 2. Gain stage
 =============
 
@@ -181,6 +187,12 @@ comparator_trip benches and in scratch decks of the same blocks.
    The offset bench sets reltol to 1e-4, which brings the two within
    0.04 LSB.
 
+3.11 Ramp reference start-up beyond 50 us
+   Node x settled with the 5.5 us time constant of the Rz-Cc pair, and while
+   en was low it drifted toward the supply because no phase runs then.
+   Start-up took 70.8 us at ss and -40 C. Cc of 5 pF with Rz of 0.88 Mohm
+   (4.4 us) gives 50.0 us, with at least 66 degrees of phase margin.
+
 4. Channel and benches
 ======================
 
@@ -256,3 +268,8 @@ comparator_trip benches and in scratch decks of the same blocks.
    ngspice run by hand without signoff's start-up file (ngbehavior=hsa,
    numdgt=10) drew different mismatch from the same seed. Scratch mismatch
    runs point SPICE_USERINIT_DIR at a copy of that file.
+
+4.11 KLU stalled the startup transient at 125 C
+   With the gain stage, ramp and comparator added to the startup bench, the
+   KLU solver advanced 3 us in 15 minutes at 125 C. The startup deck uses the
+   default solver.

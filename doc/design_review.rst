@@ -187,14 +187,23 @@ schematic.
      - The start-up of the gain stage's bias loop and of the ramp's reference
        loop was shown only inside whole conversions.
      - major
-     - See the startup bench rows.
+     - Both loops are started in the startup bench with the real bias
+       generator and loads. The ramp's reference loop took 70.8 us at ss and
+       -40 C; its Miller capacitor is now 5 pF with 0.88 Mohm (was 10 pF and
+       0.55 Mohm), which gives 50.0 us there and at least 66 degrees of
+       margin (doc/records/startup_loops.rst).
      - startup bench (supply ramp and en on a standing supply), rows
        startup_gain and startup_ramp.
    * - R16
-     - Noise unmeasured (R7 of the plan).
+     - Noise unmeasured (R7 of the plan). Now estimated at 2.30 C at three
+       sigma at tt (1.89 C ss, 2.82 C ff) against the 0.21 C of the fine
+       budget. The sensor pair's own noise, about 0.9 mV rms across Cs, is the
+       cause; the OTA and kT/C give 0.20 C.
      - major
-     - See the noise row.
-     - noise bench, an estimate from .noise and the sampled kT/C.
+     - Not fixed. The plan sized Cs for kT/C alone; the sensor's noise needs
+       a filter or averaging of its own.
+     - noise bench, an estimate from .noise and the sampled kT/C, row
+       noise_3sigma (pending).
    * - R17
      - The mismatch row holds the sensor pair and the gain stage only, while
        the comparator's offset and the ramp's mismatch also move a trimmed

@@ -101,6 +101,11 @@ make test               # pytest, then signoff run on every configuration
 
 `.ci/run` installs what is missing and runs `make test`.
 
+`make test` gives signoff half of the machine's cores (`signoff run -j`), and
+the channel's command benches run their extra ngspice processes in a pool of
+the other half, so that no more ngspice processes run at once than there are
+cores. The pool is a set of lock files in `build/slots`, one for each lane.
+
 ## 3. Commands
 
 The commands below drive the benches through `signoff sim`, so each run gets
@@ -108,7 +113,7 @@ the corner's models and the schematic netlists.
 
 | Command | What it does |
 |---|---|
-| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power |
+| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (about 2 minutes of one core) |
 | `make sweep RANGE=wide CORNER=ss` | seven temperatures (wide) or the centring search and 30, 37, 45 C (fine), residual and error after trim, recorded in `doc/records/` |
 | `make trim RANGE=fine [CORNER=tt]` | the one-point trim: centring code and offset at 37 C (fine) or offset at 27 C (wide) |
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
