@@ -54,15 +54,16 @@ cl0 code0 0 50f
 cld done  0 50f
 
 .control
-* XSPICE sets trtol to 1 where code models are present; 7 is ngspice's default.
-option klu xtrtol=7
+* XSPICE forces trtol to 1 where code models are present; at 3 the codes agree
+* with it within 0.07 LSB, at ngspice's default of 7 the latch decides wrongly.
+option klu xtrtol=3
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd)
 
 * The conversion ends early once the comparator trips, so the transient is
 * paused at done and carried on only as far as the code is read.
 stop when v(done) > 0.9
-tran 20n 330u 0 20n uic
+tran 20n 330u 0 100n uic
 let read_until = time[length(time) - 1] + 1.2u
 delete all
 stop when time > $&read_until

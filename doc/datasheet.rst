@@ -111,3 +111,31 @@ Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 33
 from the interpolated code; its attempts are recorded in
 ``doc/records/curvature_gain.rst``. The ADC INL rows wait
 for the behavioural model.
+
+6. Main risks
+=============
+
+The figures above are those of a nominal die at each corner. The runs listed
+below show where a real die can still fail, and each stands open in
+``signoff/pending``.
+
+=============================  =====================================================
+Risk                           What the runs show (schematic)
+=============================  =====================================================
+Resistor heads                 The curvature correction rests on the heads of the
+                               short res_high_po segments, which the loaded models
+                               give no temperature coefficient. With the kit's draft
+                               head coefficients the sensor residual is 4.4 to 4.7%
+                               (sensor_heads, tt, ss and ff).
+Sensor offset                  The untrimmed sensor pair and gain stage spread by
+                               18.5 LSB at one sigma in the wide range (wide_spread,
+                               30 samples), about 11 times that in the fine range, so
+                               a share of dies clips in the wide range and cannot be
+                               centred in the fine range.
+Comparator offset and drift    24.3 LSB of offset at one sigma, and up to 5.4 LSB of
+                               drift from 27 to 125 C at three sigma
+                               (comparator_offset, 30 samples).
+Noise                          About 2.3 C at three sigma in the fine range at tt, an
+                               estimate from .noise and the sampled kT/C (noise), set
+                               by the sensor pair's own noise.
+=============================  =====================================================

@@ -82,3 +82,19 @@ def test_preamp_that_does_not_rise_fails():
     time, clk, reset, comparator, preamp = transient(20e-6 + 99.8e-6)
     with pytest.raises(interp.ConversionError):
         interp.interpolated(time, clk, reset, comparator, -preamp, VDD / 2)
+
+
+def shifted_decision(trip_time, periods):
+    """As transient, with the comparator deciding the given number of periods late (negative: early)."""
+    time, clk, reset, _, preamp = transient(trip_time)
+    falling = np.arange(20e-6 + PERIOD / 2, 300 * PERIOD, PERIOD)
+    decided = falling[falling > trip_time][0] + periods * PERIOD
+    comparator = np.where(time > decided + 50e-9, VDD, 0.0)
+    return time, clk, reset, comparator, preamp
+
+
+def test_wrong_decision_fails():
+    for periods in (-3, -1, 2):
+        with pytest.raises(interp.ConversionError):
+            interp.interpolated(*shifted_decision(20e-6 + 99.8e-6, periods), VDD / 2)
+    assert interp.interpolated(*shifted_decision(20e-6 + 99.8e-6, 0), VDD / 2) == pytest.approx(99.3, abs=0.01)

@@ -26,7 +26,7 @@ START_DELAY = 50e-6
 CONVERSION = 276e-6
 EDGE = 5e-9
 READ_AFTER = 1e-6
-MAX_STEP = 20e-9
+MAX_STEP = 100e-9
 
 SAVED = ["v(clk)", "v(xdut.rrst)", "v(xdut.cmp)", "v(xdut.xcomp.pre_p)", "v(xdut.xcomp.pre_n)",
          "v(done)", "v(xdut.vop)", "v(xdut.von)", "v(xdut.vptat)", "v(xdut.vctat)", "i(vsup)"]
@@ -162,9 +162,10 @@ def deck(setting, header, netlist):
         "",
         ".control",
         "set num_threads=1",
-        # XSPICE sets trtol to 1 where code models are present; 7 is ngspice's
-        # default, and the codes move by less than 0.01 LSB with it.
-        "option klu xtrtol=7",
+        # XSPICE forces trtol to 1 where code models are present. At 3 the codes
+        # agree with it within 0.07 LSB; at ngspice's default of 7 the latch
+        # decided wrongly at ff.
+        "option klu xtrtol=3",
         f"option temp={setting.temperature:g}",
         "save " + " ".join(SAVED),
         *pauses,

@@ -20,6 +20,11 @@ class ConversionError(ValueError):
     pass
 
 
+# A decision more than a quarter period away from the preamplifier's crossing
+# is a wrong decision of the latch, not a fraction.
+SLIP = 0.25
+
+
 def edges(time, signal, threshold, direction):
     """Times at which signal crosses threshold (direction +1 rising, -1 falling)."""
     above = np.asarray(signal) > threshold
@@ -81,4 +86,8 @@ def interpolated(time, clk, ramp_reset, comparator, preamp, threshold, limit=256
     if not at > before:
         raise ConversionError("the preamplifier output did not rise over the deciding period")
     crossing = falling[decided] - ahead - period * at / (at - before)
-    return decided - (falling[decided] - crossing) / period
+    fraction = (falling[decided] - crossing) / period
+    if not -SLIP <= fraction <= 1 + SLIP:
+        raise ConversionError(f"the comparator decided at decision {decided} while the preamplifier crossed zero "
+                              f"{fraction:.2f} periods earlier, so the decision and the crossing disagree")
+    return decided - fraction

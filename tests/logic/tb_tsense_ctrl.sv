@@ -79,6 +79,12 @@ module tb_tsense_ctrl;
         @(negedge clk);
     endtask
 
+    task automatic convert_and_expect(input string what, input int trip, input logic signed [7:0] add,
+                                      input logic range, input logic [4:0] centring, input int wanted);
+        convert(trip, add, range, centring);
+        expect_equal(what, code, wanted);
+    endtask
+
     task automatic wait_for_last_cycle(input int trip);
         trip_at = trip;
         @(negedge clk) start = 1'b1;
@@ -118,20 +124,13 @@ module tb_tsense_ctrl;
         expect_equal("last decision trips", code, 254);
 
         // Ends of the count, offsets of both signs
-        convert(0, -8'sd4, 1'b0, 5'd0);
-        expect_equal("count 0, offset -4", code, 0);
-        convert(1, 8'sd4, 1'b0, 5'd0);
-        expect_equal("count 1, offset +4", code, 5);
-        convert(1, -8'sd4, 1'b0, 5'd0);
-        expect_equal("count 1, offset -4", code, 1);
-        convert(254, -8'sd2, 1'b0, 5'd0);
-        expect_equal("count 254, offset -2", code, 252);
-        convert(254, 8'sd2, 1'b0, 5'd0);
-        expect_equal("count 254, offset +2", code, 254);
-        convert(255, -8'sd6, 1'b1, 5'd3);
-        expect_equal("count 255, offset -6", code, 249);
-        convert(-1, 8'sd6, 1'b0, 5'd0);
-        expect_equal("no trip, offset +6", code, 255);
+        convert_and_expect("count 0, offset -4", 0, -8'sd4, 1'b0, 5'd0, 0);
+        convert_and_expect("count 1, offset +4", 1, 8'sd4, 1'b0, 5'd0, 5);
+        convert_and_expect("count 1, offset -4", 1, -8'sd4, 1'b0, 5'd0, 1);
+        convert_and_expect("count 254, offset -2", 254, -8'sd2, 1'b0, 5'd0, 252);
+        convert_and_expect("count 254, offset +2", 254, 8'sd2, 1'b0, 5'd0, 254);
+        convert_and_expect("count 255, offset -6", 255, -8'sd6, 1'b1, 5'd3, 249);
+        convert_and_expect("no trip, offset +6", -1, 8'sd6, 1'b0, 5'd0, 255);
 
         // Start held across the ending edge is ignored
         offset = 8'd0;
