@@ -54,9 +54,7 @@ cl0 code0 0 50f
 cld done  0 50f
 
 .control
-* XSPICE forces trtol to 1 where code models are present; at 3 the codes agree
-* with it within 0.07 LSB, at ngspice's default of 7 the latch decides wrongly.
-option klu xtrtol=3
+option klu
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd)
 

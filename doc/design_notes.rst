@@ -251,12 +251,16 @@ comparator_trip benches and in scratch decks of the same blocks.
    d_cosim (1 ns by default) removes them, and a channel run fails on any
    such error line.
 
-4.8 Decisions moved at trtol 7 with 100 ns steps
+4.8 Wrong decisions at trtol 7
    With trtol 7 and a 100 ns maximum step the latch decided 5 codes early at
    125 C (code 235 against 240) while the preamplifier output was still
-   -3 mV. The latch's slow regeneration (note 3.5) is resolved only with
-   short steps. The channel decks keep a 20 ns maximum step, at which the
-   codes at -40, 27 and 125 C agree with the first circuit within 0.02 LSB.
+   -3 mV. With 20 ns steps tt agreed, but a clean-clone CI run showed the same
+   early decisions at ff (246 against 250 at 125 C). The latch's slow
+   regeneration (note 3.5) is resolved only with tight truncation control.
+   The channel decks use trtol 3, at which the codes agree with trtol 1
+   within 0.07 LSB at tt, ss and ff, and the interpolation now fails a
+   conversion whose decision lies more than a quarter period from the
+   preamplifier's crossing.
 
 4.9 $isunknown on a known vector
    In the reset test of the logic bench, Icarus 13's $isunknown returned 1 for

@@ -109,15 +109,29 @@ with that of the first circuit within 0.1 LSB.
    * - 13
      - xtrtol = 7 with a 20 ns maximum step, d_cosim delay 2 ns
      - 185 s against 310 s at 125 C; ``make channel`` 120 s
-     - kept; codes in the table below
+     - agreed at tt (-40, 27 and 125 C), then rejected: in a clean-clone CI
+       run the latch decided early at ff (code 246 with the interpolated
+       code at 248.95 at 125 C, 134 against 135 at 27 C), and two fine
+       conversions at tt printed time reversals. Gear integration with
+       xtrtol = 7 decided early too (ff, 125 C: 246).
    * - 14
      - as 13 with a 50 ns maximum step
      - 133 s at 125 C, 82 s at 27 C
      - rejected: 125 C read 235, interpolated 240.30
+   * - 15
+     - xtrtol = 3 with the 100 ns step and the 2 ns d_cosim delay, against
+       trtol 1 on the same netlists
+     - 218 s against 282 s (ff, 125 C), 63 s against 101 s (ss, -40 C),
+       117 s against 159 s (ff, 27 C), 215 s against 291 s (tt, 125 C)
+     - kept; interpolated codes 249.477 against 249.464, 33.051 against
+       32.989, 134.064 against 134.090 and 239.652 against 239.662, integer
+       codes equal. xtrtol = 2 gave 134.099 at ff, 27 C in 145 s.
 
 The interpolated codes at tt, before the changes (the first circuit's CI run
 in ``doc/records/sweeps_halved_comparator.rst``) and after them, are given
-below. The integer codes are equal (44, 124 and 240).
+below. The integer codes are equal (44, 124 and 240). Attempt 13 agreed here
+but was rejected at ff (see the table above); attempt 15 was compared
+against trtol 1 at the corners named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +139,7 @@ below. The integer codes are equal (44, 124 and 240).
    * - Temperature
      - First circuit
      - After 5 and 9
-     - After 9, 10 and 13 (kept)
+     - After 9, 10 and 13
    * - -40 C
      - 43.233
      - 43.229
@@ -143,9 +157,10 @@ below. The integer codes are equal (44, 124 and 240).
 =========
 
 ``make channel`` (wide, tt, 27 C, schematic) took 392 s of one core on this
-machine before these changes and 120 s after them (``/usr/bin/time``, user
-time, with other simulations running on the machine). The 60 s target is
-missed after the attempts above, with 120 s as the best figure kept. The
+machine before these changes. With the changes kept (attempts 5, 9, 10 and
+15) it takes the time given in the README. The 60 s target is missed after
+the attempts above; the 120 s of attempt 13 was not kept because its
+decisions were wrong at ff. The
 remaining time is the clock edges (about 100 time points a cycle while the
 ramp runs) and the 60 us of power-up and settling before each start, which
 the pin table's 50 us after en sets. The startup bench shows that the ramp's

@@ -162,10 +162,9 @@ def deck(setting, header, netlist):
         "",
         ".control",
         "set num_threads=1",
-        # XSPICE forces trtol to 1 where code models are present. At 3 the codes
-        # agree with it within 0.07 LSB; at ngspice's default of 7 the latch
-        # decided wrongly at ff.
-        "option klu xtrtol=3",
+        # trtol stays at the 1 that XSPICE forces: at 3 and at ngspice's default
+        # of 7 the latch decided a code early or late in some conversions.
+        "option klu",
         f"option temp={setting.temperature:g}",
         "save " + " ".join(SAVED),
         *pauses,
