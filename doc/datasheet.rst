@@ -90,27 +90,30 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-the halved comparator (signoff run, fresh clone, schematic, worst of tt, ss
-and ff). The README results table holds every row.
+the early end of conversion (signoff run, fresh clone, schematic, worst of tt,
+ss and ff). The README results table holds every row.
 
 ===================================================  ==========  ==========
 Figure                                               Limit       Schematic
 ===================================================  ==========  ==========
 Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    0.94 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.082 C
-Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.20 C
+Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.21 C
 Sensor-pair residual from the code                   0.8 %       0.16 %
-Curvature gain (tt)                                  2.5         3.70
-Conversion time                                      300 us      275.5 us
-Average supply power (tt)                            0.7 mW      0.076 mW
+Curvature gain (tt)                                  2.5         3.41
+Conversion time (ff, code 250)                       300 us      270.5 us
+Average supply power (tt)                            0.7 mW      0.075 mW
 ===================================================  ==========  ==========
 
 Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 33
-(ss, -40 C) and 249 (ff, 125 C), and the trim offsets of the wide sweep were
-0 (tt), +10 (ss) and -11 (ff) codes, about 9 C. The curvature gain is read
-from the interpolated code; its attempts are recorded in
-``doc/records/curvature_gain.rst``. The ADC INL rows wait
-for the behavioural model.
+(ss, -40 C) and 250 (ff, 125 C), and the trim offsets of the wide sweep were
+0 (tt), +10 (ss) and -11 (ff) codes, about 9 C. The conversion time falls
+with the code, from 20 us at code 0 to 275 us over range. The curvature gain
+is read from the interpolated code; its attempts are recorded in
+``doc/records/curvature_gain.rst``. The ADC INL rows wait for the behavioural
+model. With every block mismatched, 2 of 10 samples could not be centred in
+the fine range and one trimmed sample read -0.69 C at 30 C
+(``doc/records/channel_mismatch.rst``, outside CI).
 
 6. Main risks
 =============

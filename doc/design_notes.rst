@@ -248,8 +248,9 @@ comparator_trip benches and in scratch decks of the same blocks.
    each just after a falling clock edge that moved the logic's
    negative-edge register. d_cosim had stepped Icarus to the end of a time
    step that ngspice then rejected. A clock-to-output delay of 2 ns on
-   d_cosim (1 ns by default) removes them, and a channel run fails on any
-   such error line.
+   d_cosim (1 ns by default) removed them in one wide conversion but not in
+   the fine ones of a CI run. With trtol 1, which the decks keep (note 4.8),
+   none was seen, and a channel run fails on any such error line.
 
 4.8 Wrong decisions at trtol 7
    With trtol 7 and a 100 ns maximum step the latch decided 5 codes early at
@@ -257,8 +258,9 @@ comparator_trip benches and in scratch decks of the same blocks.
    -3 mV. With 20 ns steps tt agreed, but a clean-clone CI run showed the same
    early decisions at ff (246 against 250 at 125 C). The latch's slow
    regeneration (note 3.5) is resolved only with tight truncation control.
-   The channel decks use trtol 3, at which the codes agree with trtol 1
-   within 0.07 LSB at tt, ss and ff, and the interpolation now fails a
+   At trtol 3 four spot checks agreed with trtol 1, but a CI run then showed
+   a code late at ff, 90 C and a code early at tt, 90 C. The channel decks
+   keep the trtol of 1 that XSPICE forces, and the interpolation now fails a
    conversion whose decision lies more than a quarter period from the
    preamplifier's crossing.
 

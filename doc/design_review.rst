@@ -261,10 +261,11 @@ built.
        123 s, and running each command bench's conversions in series puts the
        14 of curvature on one lane.
      - major
-     - Latch clock gated by the ramp reset, trtol back to ngspice's default of
-       7 (with 20 ns steps, since 100 ns moved the 125 C decision), and a
-       pool of lanes shared by every command bench, sized so that signoff's
-       cores and the pool add up to the machine's (doc/records/conversion_sim_time.rst).
+     - Latch clock gated by the ramp reset and a pool of lanes shared by
+       every command bench, sized so that signoff's cores and the pool add up
+       to the machine's. A looser trtol (3 or 7) made the latch decide wrongly
+       in some conversions and was not kept (doc/records/conversion_sim_time.rst),
+       so the CPU time of a run is still over its bound (README).
      - conversion_sim_time record; CI time in the README; test_lanes.
    * - C5
      - A wide-spread row built from whole conversions of 30 samples would

@@ -123,9 +123,14 @@ with that of the first circuit within 0.1 LSB.
        trtol 1 on the same netlists
      - 218 s against 282 s (ff, 125 C), 63 s against 101 s (ss, -40 C),
        117 s against 159 s (ff, 27 C), 215 s against 291 s (tt, 125 C)
-     - kept; interpolated codes 249.477 against 249.464, 33.051 against
-       32.989, 134.064 against 134.090 and 239.652 against 239.662, integer
-       codes equal. xtrtol = 2 gave 134.099 at ff, 27 C in 145 s.
+     - agreed on those four conversions (interpolated codes 249.477 against
+       249.464, 33.051 against 32.989, 134.064 against 134.090 and 239.652
+       against 239.662, integer codes equal; xtrtol = 2 gave 134.099 at ff,
+       27 C in 145 s), then rejected: in the next clean-clone CI run the
+       latch decided a code late at ff, 90 C (210 with the interpolated code
+       at 208.567) and a code early at tt, 90 C with tc2 at zero (198 against
+       198.395), which the interpolation's check of the decision against the
+       preamplifier's crossing failed. That run took 170 minutes of CPU time.
 
 The interpolated codes at tt, before the changes (the first circuit's CI run
 in ``doc/records/sweeps_halved_comparator.rst``) and after them, are given
@@ -157,10 +162,13 @@ against trtol 1 at the corners named in its row.
 =========
 
 ``make channel`` (wide, tt, 27 C, schematic) took 392 s of one core on this
-machine before these changes. With the changes kept (attempts 5, 9, 10 and
-15) it takes the time given in the README. The 60 s target is missed after
-the attempts above; the 120 s of attempt 13 was not kept because its
-decisions were wrong at ff. The
+machine before these changes. With the changes kept (attempts 5, 9 and 10,
+trtol at 1) it takes the time given in the README. The 60 s target is missed
+after the attempts above. Every attempt that loosened the truncation error
+control (11, 13, 14 and 15) made the latch decide wrongly in some conversion,
+because its slow regeneration (design notes 3.5) is resolved correctly only
+with tight control, so the comparator, not the simulator settings, is where
+the next gain lies. The
 remaining time is the clock edges (about 100 time points a cycle while the
 ramp runs) and the 60 us of power-up and settling before each start, which
 the pin table's 50 us after en sets. The startup bench shows that the ramp's

@@ -24,65 +24,90 @@ bench.
 Every figure below comes from the schematic, because no block is drawn yet.
 All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
 through `.ci/run` in a fresh clone with an empty HOME (the CI run of the
-halved comparator, whose sweeps are recorded in
-`doc/records/sweeps_halved_comparator.rst`), at tt (1.8 V, 27 C), ss
-(1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C, res and cap low). The
-Bench column names the bench of that run, and Worst is the worst over the
-corners, temperatures and samples that the row names. The run took 59 minutes
-on 8 cores, above the 30 minutes that CI aims at (see
-`doc/records/conversion_sim_time.rst`).
+early end of conversion, with the ramp's compensation for a 50 us start), at
+tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
+res and cap low). The Bench column names the bench of that run, and Worst is
+the worst over the corners, temperatures and samples that the row names.
+
+That run took 44 minutes of wall time on 8 cores and 4.1 hours (14,802 s) of CPU time (user
+plus system, from `/usr/bin/time -v bash .ci/run`). The CPU time is over the
+2 hours that CI allows for a 2-core machine, and the wall time is over the 30
+minutes that CI aims at. One conversion (`make channel`, wide, tt, 27 C)
+takes 176 s of one core (user time, alone on the machine), from 392 s before this work, against a target
+of 60 s. The attempts, and why every looser truncation control was rejected,
+are in `doc/records/conversion_sim_time.rst`.
 
 | Row | Limit | Worst | Unit | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 197 | codes | tt | fine_span | schematic | met on the schematic |
 | Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 229 | codes | tt | fine_span | schematic | met on the schematic |
-| One whole conversion, start to done | at most 300 | 275.5 | us | ss | conversion | schematic | met on the schematic |
-| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 249 | codes | ff | conversion | schematic | met on the schematic |
-| Average supply power over a conversion | at most 0.7 | 0.075729 | mW | tt | conversion | schematic | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.16484 | % | ff | sweep_wide | schematic | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.704 |  | tt | curvature | schematic | met on the schematic |
+| One whole conversion, start to done | at most 300 | 270.5 | us | ff | conversion | schematic | met on the schematic |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 250 | codes | ff | conversion | schematic | met on the schematic |
+| Average supply power over a conversion | at most 0.7 | 0.075465 | mW | tt | conversion | schematic | met on the schematic |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.15854 | % | ff | sweep_wide | schematic | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.4144 |  | tt | curvature | schematic | met on the schematic |
 | Wide range error after trim at 27 C | at least -5, at most 5 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic |
 | Wide range error after trim, stretch | at least -3, at most 3 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic (stretch) |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic (stretch) |
-| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.14233 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
-| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.20471 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
-| ADC INL, wide range, on the model | at most 1 |  | LSB |  | model | - | not built (pending) |
-| ADC INL, fine range, on the model | at most 1 |  | LSB |  | model | - | not built (pending) |
-| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  | sweep_wide | - | not built (pending) |
-| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  | sweep_fine | - | not built (pending) |
+| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.14232 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
+| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.20515 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
+| ADC INL, wide range, on the model | at most 1 |  | LSB |  | model | - | not measured |
+| ADC INL, fine range, on the model | at most 1 |  | LSB |  | model | - | not measured |
+| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  | sweep_wide | - | not measured |
+| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  | sweep_fine | - | not measured |
 | Gain-stage differential loop, wide and fine gain | at least 60 | 84.574 | deg | ff temp=-40 | ota_loop | schematic | met on the schematic |
 | Gain-stage common-mode loop | at least 45 | 58.988 | deg | ff temp=-40 | ota_loop | schematic | met on the schematic |
-| Ramp current reference loop | at least 60 | 69.112 | deg | ff temp=125 | ramp_loop | schematic | met on the schematic |
-| PTAT cell start-up from a supply ramp | at most 50 | 16.79 | us | ss temp=-40 | startup | schematic | met on the schematic |
-| CTAT cell start-up from a supply ramp | at most 50 | 17.67 | us | ss temp=-40 | startup | schematic | met on the schematic |
-| Bias generator start-up from a supply ramp | at most 50 | 10.69 | us | ss temp=-40 | startup | schematic | met on the schematic |
-| Self-checking logic bench around the model | at most 0 |  |  |  | logic_bench | - | not built (pending) |
-| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  | logic_bench | - | not built (pending) |
-| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not built (pending) |
-| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not built (pending) |
-| Routed logic, violations | at most 0 |  |  |  | logic_flow | - | not built (pending) |
+| Ramp current reference loop | at least 60 | 66.174 | deg | ff temp=125 | ramp_loop | schematic | met on the schematic |
+| PTAT cell start-up from a supply ramp | at most 50 | 32.042 | us | ss temp=125 | startup | schematic | met on the schematic |
+| CTAT cell start-up from a supply ramp | at most 50 | 32.211 | us | ss temp=125 | startup | schematic | met on the schematic |
+| Bias generator start-up from a supply ramp | at most 50 | 23.501 | us | ss temp=-40 | startup | schematic | met on the schematic |
+| Self-checking logic bench around the model | at most 0 |  |  |  | logic_bench | - | not measured |
+| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  | logic_bench | - | not measured |
+| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not measured |
+| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not measured |
+| Routed logic, violations | at most 0 |  |  |  | logic_flow | - | not measured |
 | Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6377 | mV/C | ff | sensor_dc | schematic | met on the schematic |
 | Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.13919 | % | ss | sensor_dc | schematic | met on the schematic |
-| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic (pending) |
+| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic |
+| Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 4.6559 | % | ff | sensor_heads | schematic | missed on the schematic |
+| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 8.7651e-07 | mV | tt | sensor_heads | schematic | met on the schematic |
 | Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
 | Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.003035 | % | tt | ramp_tran | schematic | met on the schematic |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1537 | mV | ss | ramp_tran | schematic | met on the schematic |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030589 | % | tt | ramp_tran | schematic | met on the schematic |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.12897 | mV | ss | ramp_tran | schematic | met on the schematic |
 | Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | comparator_trip | schematic | met on the schematic |
+| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -3.5375 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
+| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 5.4278 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
+| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 24.313 | LSB | tt, sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
+| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 47.8 | us | ss temp=-40 | startup | schematic | met on the schematic |
+| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 50 | us | ss temp=-40 | startup | schematic | met on the schematic |
+| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 2.817 | C | ff | noise | schematic | missed on the schematic |
+| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | range_change | schematic | met on the schematic |
+| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 18.519 | LSB | tt, sigma of 30 samples | wide_spread (30 samples) | schematic | missed on the schematic |
+| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 18.167 | LSB | tt, sigma of 30 samples | wide_spread (30 samples) | schematic | missed on the schematic |
+| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | sweep_wide | schematic | met on the schematic |
+| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 250 | codes | ff | sweep_wide | schematic | missed on the schematic |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
-which CI prints. The wide and fine errors above come from the integer code
+which CI prints. Every binding row that is built is met at tt, ss and ff. The
+wide and fine errors equal those of the first circuit's run; the curvature
+gain went from 3.70 to 3.41 with the ramp's new compensation, and the start-up
+times of the sensor cells rose from about 17 to 32 us once the startup bench
+loaded them with the real gain stage. The wide and fine errors above come from the integer code
 after the one-point trim. The residual rows read the interpolated code, and
 the integer-code residual is printed beside it in the sweep_wide and curvature
-logs (0.289% at tt). Block figures at more temperatures are in
-`doc/records/block_benches.rst`.
+logs. Block figures at more temperatures are in
+`doc/records/block_benches.rst`, at the crossings of the corners in
+`doc/records/crossings.rst`, and with every block mismatched in
+`doc/records/channel_mismatch.rst`.
 
 ![Wide range: interpolated code and error after the trim at 27 C at tt, ss and ff, schematic](doc/plots/wide_sweep.png)
 
 The plot above is drawn by `make plots` (`scripts/plot_sweeps.py`, which
-needs matplotlib) from the sweep_wide codes of the same CI run, recorded in
-`doc/records/sweeps_halved_comparator.rst`; it is a schematic figure. The upper
+needs matplotlib) from the sweep_wide codes of the earlier CI run of the
+halved comparator, recorded in `doc/records/sweeps_halved_comparator.rst`; it
+is a schematic figure and was not redrawn from the run above. The upper
 panel is the interpolated code, the lower one the error after the one-point
 trim at 27 C formed from the integer codes, with the ±5 C limit dashed.
 
