@@ -23,7 +23,7 @@ unexport TEMP
 # commands run their extra ngspice processes in a pool of the rest, so that
 # no more ngspice processes run at once than there are cores.
 CORES       := $(shell nproc)
-SIGNOFF_JOBS = $(shell echo $$(( $(CORES) > 1 ? $(CORES) - $(CORES) / 2 : 1 )))
+SIGNOFF_JOBS = $(shell echo $$(( $(CORES) - $(CORES) / 2 )))
 export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 
 RANGES  := wide fine

@@ -83,10 +83,6 @@ def environment():
     return found
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
 def starts(setting):
     """Start time of each conversion of a deck: the earlier ones of setting.before, then setting."""
     times = [EN_RISE + START_DELAY]
@@ -247,9 +243,9 @@ def lanes(settings, work, pool_size=None, slots=None):
             finally:
                 fcntl.flock(handle, fcntl.LOCK_UN)
 
-    extra = min(pool_size, len(settings) - 1)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1 + max(extra, 0)) as pool:
-        jobs = [pool.submit(drain)] + [pool.submit(pool_lane, number) for number in range(max(extra, 0))]
+    extra = max(0, min(pool_size, len(settings) - 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1 + extra) as pool:
+        jobs = [pool.submit(drain)] + [pool.submit(pool_lane, number) for number in range(extra)]
         for job in jobs:
             job.result()
     return results
