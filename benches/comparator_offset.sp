@@ -12,12 +12,10 @@ vdd4   vdd4   0  {vdd}
 iib    vdd1   ib 1u
 
 *------------------------------------------------------------------------------
-* latch clock, the inverted 1 MHz clock through kit buffers
+* latch clock, the inverted 1 MHz clock through a kit buffer
 *------------------------------------------------------------------------------
 vlat   lats   0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-vlatb  latbs  0  pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 xblat  lats   0 0 vdd4 vdd4 lat   sky130_fd_sc_hd__buf_2
-xblatb latbs  0 0 vdd4 vdd4 latb  sky130_fd_sc_hd__buf_2
 
 *------------------------------------------------------------------------------
 * start level and held input, 0.16 V about 0.5 V, through 1 kohm
@@ -43,7 +41,7 @@ rr     rs     ramp 1k
 *------------------------------------------------------------------------------
 * comparator
 *------------------------------------------------------------------------------
-xc     vdd1 0 ib inp inn ramp vstart lat latb out comparator
+xc     vdd1 0 ib inp inn ramp vstart lat out comparator
 
 .control
 set num_threads=1

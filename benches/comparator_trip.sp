@@ -19,12 +19,10 @@ iib2   vdd2   ib2 1u
 iib3   vdd3   ib3 1u
 
 *------------------------------------------------------------------------------
-* latch clock, the inverted 1 MHz clock through kit buffers
+* latch clock, the inverted 1 MHz clock through a kit buffer
 *------------------------------------------------------------------------------
 vlat   lats   0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-vlatb  latbs  0  pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 xblat  lats   0 0 vdd4 vdd4 lat   sky130_fd_sc_hd__buf_2
-xblatb latbs  0 0 vdd4 vdd4 latb  sky130_fd_sc_hd__buf_2
 
 *------------------------------------------------------------------------------
 * start level and held inputs through 1 kohm
@@ -57,9 +55,9 @@ rr3    r3s    ramp3 1k
 *------------------------------------------------------------------------------
 * comparators
 *------------------------------------------------------------------------------
-xc1    vdd1 0 ib1 inp1 inn1 ramp1 vstart lat latb out1 comparator
-xc2    vdd2 0 ib2 inp2 inn2 ramp2 vstart lat latb out2 comparator
-xc3    vdd3 0 ib3 inp3 inn3 ramp3 vstart lat latb out3 comparator
+xc1    vdd1 0 ib1 inp1 inn1 ramp1 vstart lat out1 comparator
+xc2    vdd2 0 ib2 inp2 inn2 ramp2 vstart lat out2 comparator
+xc3    vdd3 0 ib3 inp3 inn3 ramp3 vstart lat out3 comparator
 
 .control
 set num_threads=1

@@ -36,7 +36,6 @@ vp2b   p2bs   0  pulse({vdd} 0 2u 5n 5n 995n 4u)
 vrr    rrs    0  pwl(0 {vdd} 68u {vdd} 68.005u 0 324u 0 324.005u {vdd})
 vrrb   rrbs   0  pwl(0 0 68u 0 68.005u {vdd} 324u {vdd} 324.005u 0)
 vlat   lats   0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-vlatb  latbs  0  pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 xbp1   p1s    0 0 vdd4 vdd4 p1    sky130_fd_sc_hd__buf_2
 xbp1b  p1bs   0 0 vdd4 vdd4 p1b   sky130_fd_sc_hd__buf_2
 xbp2   p2s    0 0 vdd4 vdd4 p2    sky130_fd_sc_hd__buf_2
@@ -44,7 +43,6 @@ xbp2b  p2bs   0 0 vdd4 vdd4 p2b   sky130_fd_sc_hd__buf_2
 xbrr   rrs    0 0 vdd4 vdd4 rrst  sky130_fd_sc_hd__buf_2
 xbrrb  rrbs   0 0 vdd4 vdd4 rrstb sky130_fd_sc_hd__buf_2
 xblat  lats   0 0 vdd4 vdd4 lat   sky130_fd_sc_hd__buf_2
-xblatb latbs  0 0 vdd4 vdd4 latb  sky130_fd_sc_hd__buf_2
 
 *------------------------------------------------------------------------------
 * ramp under test, and a copy with the clocks stopped for leakage
@@ -57,8 +55,8 @@ vinp   inps   0  0.58
 vinn   inns   0  0.42
 rinp   inps   inp 1k
 rinn   inns   inn 1k
-xcomp  vdd3 0 ib3 inp inn vramp vstart lat latb out comparator
-xload  vdd3 0 ib3 inp inn vleak vstart lat latb outl comparator
+xcomp  vdd3 0 ib3 inp inn vramp vstart lat out comparator
+xload  vdd3 0 ib3 inp inn vleak vstart lat outl comparator
 
 .control
 set num_threads=1

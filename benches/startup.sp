@@ -53,7 +53,7 @@ Vgga   vdda vdga 0
 Xga    vdga 0 igad vpa vca vrefa vcma vopa vona rsta rstba smpea smpeba smpa smpba ampa ampba
 +      cm1a cm1ba cm2a cm2ba finea fineba ctra ctrba ctra ctrba ctra ctrba ctra ctrba ctra ctrba gain_stage
 Xra    vdda 0 ira vrefa vsta p1a p1ba p2a p2ba rrsta rrstba vrampa ramp
-Xca    vdda 0 ica vopa vona vrampa vsta lata latba cmpa comparator
+Xca    vdda 0 ica vopa vona vrampa vsta lata cmpa comparator
 
 * switch drivers
 Xbrsta  qhi 0 0 vdda vdda rsta   sky130_fd_sc_hd__buf_1
@@ -79,7 +79,6 @@ Xicm1a  qp1 0 0 vdda vdda cm1ba  sky130_fd_sc_hd__inv_1
 Xbcm2a  qp2 0 0 vdda vdda cm2a   sky130_fd_sc_hd__buf_1
 Xicm2a  qp2 0 0 vdda vdda cm2ba  sky130_fd_sc_hd__inv_1
 Xilata  qhi 0 0 vdda vdda lata   sky130_fd_sc_hd__inv_1
-Xblata  qhi 0 0 vdda vdda latba  sky130_fd_sc_hd__buf_1
 
 * wire loads
 Cwopa   vopa   0 20f
@@ -115,7 +114,7 @@ Vggb   vddb vdgb 0
 Xgb    vdgb 0 igbd vpb vcb vrefb vcmb vopb vonb rstb rstbb smpeb smpebb smpb smpbb ampb ampbb
 +      cm1b cm1bb cm2b cm2bb fineb finebb ctrb ctrbb ctrb ctrbb ctrb ctrbb ctrb ctrbb ctrb ctrbb gain_stage
 Xrb    vddb 0 irb vrefb vstb p1b p1bb p2b p2bb rrstb rrstbb vrampb ramp
-Xcb    vddb 0 icb vopb vonb vrampb vstb latb latbb cmpb comparator
+Xcb    vddb 0 icb vopb vonb vrampb vstb latb cmpb comparator
 
 Xbrstb  qhi 0 0 vddb vddb rstb   sky130_fd_sc_hd__buf_1
 Xirstb  qhi 0 0 vddb vddb rstbb  sky130_fd_sc_hd__inv_1
@@ -140,7 +139,6 @@ Xicm1b  qp1 0 0 vddb vddb cm1bb  sky130_fd_sc_hd__inv_1
 Xbcm2b  qp2 0 0 vddb vddb cm2b   sky130_fd_sc_hd__buf_1
 Xicm2b  qp2 0 0 vddb vddb cm2bb  sky130_fd_sc_hd__inv_1
 Xilatb  qhi 0 0 vddb vddb latb   sky130_fd_sc_hd__inv_1
-Xblatb  qhi 0 0 vddb vddb latbb  sky130_fd_sc_hd__buf_1
 
 Cwopb   vopb   0 20f
 Cwonb   vonb   0 20f

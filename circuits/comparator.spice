@@ -1,7 +1,7 @@
 *===========================================================================
 * comparator.spice  differential-difference preamplifier and clocked latch
 *===========================================================================
-.subckt comparator vdd vss ib inp inn vramp vstart lat latb out
+.subckt comparator vdd vss ib inp inn vramp vstart lat out
 
 * bias from ib
 XMNB   ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA diode
@@ -34,7 +34,7 @@ XFSN   fn     pb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=
 XFP    vss    pre_p  fp     fp     sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ follower, also blocks kickback
 XFN    vss    pre_n  fn     fn     sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ follower, also blocks kickback
 
-* latch, evaluates while lat is high (latb is not needed)
+* latch, evaluates while lat is high
 * The latch is made slow on purpose (about 100 ns) so that its decision does not
 * depend on the simulator's time step in the long channel runs.
 XLT    tl     lat    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ moderate tail, decides within 100 ns at ff

@@ -279,3 +279,38 @@ comparator_trip benches and in scratch decks of the same blocks.
    With the gain stage, ramp and comparator added to the startup bench, the
    KLU solver advanced 3 us in 15 minutes at 125 C. The startup deck uses the
    default solver.
+
+4.12 An unused latch-clock buffer cost a fifth of every conversion
+   The top drove the comparator's latb pin, which no device inside the
+   comparator used, from the clock through a kit buf_1. Driven by the 5 ns
+   edges of the clock pin, that buffer alone added about 5,000 accepted and
+   3,000 rejected time points to a wide conversion at 27 C (21,407 accepted
+   against 26,564, 5,671 rejected against 8,677; 78 s against 106 s of one
+   core, plain ngspice on the sign-off netlists, tt, schematic). The pin and
+   its buffers are gone from the comparator, the top and the block benches.
+
+4.13 Held output common mode set by how en rises
+   The same wide conversion at tt with en rising together with the supply
+   (0 to 10 us) instead of at 10 us on a standing supply read 0.15, 0.31 and
+   0.39 LSB higher at -40, 27 and 125 C (interpolated 43.393, 123.491 and
+   240.058 against 43.242, 123.180 and 239.670; the integer code at 125 C
+   241 against 240; plain ngspice on the sign-off netlists, schematic).
+   Starting 20 us later changed neither reading by more than 0.001 LSB, so
+   it is not slow settling. The held difference vop - von was the same in
+   both (0.15556 V at 27 C), but its common mode was 0.495 V in one and
+   0.555 V in the other, and the comparator's preamplifier passes part of
+   that to its trip. The gain stage's common-mode feedback therefore keeps a
+   state from power-up that no phase resets. Not traced further; it stays
+   listed in signoff/pending (held_cm_power_up). The sweeps raise en at
+   10 us; the conversion bench raises it with the supply, so both paths are
+   run in CI.
+
+4.14 Looser truncation control moved the fine held value at ff
+   32 single conversions of a CI run at tt and ff were rerun from their own
+   decks with xtrtol = 7 and the 100 ns maximum step (the ss decks did not
+   load outside their run folder, and the run was stopped there). 18 of them
+   disagreed with trtol 1: wrong decisions at 55 to 125 C (235 against 240 at
+   tt, 125 C), and in the fine range at ff the interpolated codes moved by
+   +1.04 to +1.25 LSB with the decisions in step with them, so the held value
+   too, not only the latch, needs the tight control. trtol stays at 1
+   (doc/records/conversion_sim_time.rst, attempt 16).

@@ -36,16 +36,16 @@ def main():
         "xgain   vdd vss ib_gain vptat vctat vref vcm vop von rst rstb smpe smpeb smp smpb amp ampb",
         "+       cm1 cm1b cm2 cm2b fine fineb " + " ".join(f"{name} {name}b" for name in CENTRE) + " gain_stage",
         "xramp   vdd vss ib_ramp vref vstart p1 p1b p2 p2b rrst rrstb vramp ramp",
-        "xcomp   vdd vss ib_comp vop von vramp vstart lat latb cmp comparator",
+        "xcomp   vdd vss ib_comp vop von vramp vstart lat cmp comparator",
         "",
     ]
 
     lines += rule("Estimated wire loads")
     for node in ["vptat", "vctat", "vop", "von", "vramp", "vstart", "vcm", "cmp"]:
         lines.append(f"cw_{node:<8} {node:<8} vss 20f")
-    for node in CONTROLS + CENTRE + ["lat", "latb"]:
+    for node in CONTROLS + CENTRE + ["lat"]:
         lines.append(f"cw_{node:<8} {node:<8} vss 10f")
-        if node not in ("lat", "latb"):
+        if node != "lat":
             lines.append(f"cw_{node + 'b':<8} {node + 'b':<8} vss 10f")
     lines.append("")
 
@@ -53,7 +53,6 @@ def main():
     lines += [
         "* The latch is clocked only while the ramp runs, and rests in reset otherwise.",
         f"xlat     clk rrst {SUPPLY} lat  sky130_fd_sc_hd__nor2_1",
-        f"xlatb    clk {SUPPLY} latb sky130_fd_sc_hd__buf_1",
         "",
     ]
 

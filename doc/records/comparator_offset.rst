@@ -10,8 +10,9 @@ Comparator offset and drift attempts
 ========
 
 The comparator_offset bench drives one comparator as comparator_trip does
-(held inputs, ramp and start level through 1 kohm, lat and latb through kit
-buffers) with 0.16 V held about 0.5 V. The ramp input is a DC level, held
+(held inputs, ramp and start level through 1 kohm, lat through a kit
+buffer; until the unused latb pin was removed, latb through a second one)
+with 0.16 V held about 0.5 V. The ramp input is a DC level, held
 5 mV low for the first decision and stepped up before the second one, which
 is read 350 ns after its edge. A binary search on that level finds the trip
 at 27 C (13 steps over +-128 mV), then at -40 C and 125 C (10 steps over
@@ -150,3 +151,24 @@ No candidate meets every row, so the present comparator stays in the
 design, and both drift rows remain missed with it. The best figures are
 those of attempt 3, which misses drift_125_lsb (-1.26 to 1.12 LSB) and
 breaks the trip-linearity row at ff.
+
+7. After the latb pin was removed
+=================================
+
+The comparator's latb pin, which no device inside it used, was removed with
+the kit buffer that drove it in this bench (design notes 4.12). The same 30
+seeds then drew other mismatch, because that buffer's devices no longer take
+their draws, and the present comparator read (``signoff sim`` at tt,
+schematic, 30 samples):
+
+==============  ===================================
+Figure (LSB)    Mean -/+ 3 sigma
+==============  ===================================
+offset_lsb      -61.1 / 66.9 (sigma 33.4)
+drift_m40_lsb   -4.01 / 3.90 (sigma 1.32)
+drift_125_lsb   -4.86 / 4.92 (sigma 1.63)
+==============  ===================================
+
+The drift sigmas agree with attempt 0 within the spread of a 30-sample
+estimate; the offset sigma is 1.37 times that of attempt 0, at the edge of
+that spread (about +-26% at 95% for 30 samples). All three rows stay missed.

@@ -131,6 +131,42 @@ with that of the first circuit within 0.1 LSB.
        at 208.567) and a code early at tt, 90 C with tc2 at zero (198 against
        198.395), which the interpolation's check of the decision against the
        preamplifier's crossing failed. That run took 170 minutes of CPU time.
+   * - 16
+     - xtrtol = 7 with the 100 ns step, on 32 conversion decks of the last CI
+       run (trtol 1) at tt and ff, rerun as they were
+     - 60 s against 106 s at tt, 27 C; the other decks took 30 to 120 s
+     - rejected: 18 of 32 disagreed. Decisions 1 to 5 codes early at 55 to
+       125 C (tt, 125 C: 235 against 240), and in the fine range at ff the
+       interpolated codes moved by +1.04 to +1.25 LSB (41.271 to 42.310 at
+       30 C) with the decisions in step, so the held value moved too
+       (design notes 4.14). Four time reversals in the fine 30 C deck at tt.
+   * - 17
+     - The comparator's latb pin, used by no device in it, and the kit buf_1
+       that drove it from the clock, removed from the comparator, the top
+       and the block benches
+     - 78 s against 106 s at 27 C (plain ngspice on the same sign-off
+       netlists, one core, machine otherwise idle); 21,407 accepted and
+       5,671 rejected time points against 26,564 and 8,677
+     - kept; interpolated codes at tt 43.242, 123.180 and 239.670 against
+       43.243, 123.183 and 239.662 (``make channel``), integer codes equal;
+       the whole wide sweep at tt agreed within 0.01 LSB at every
+       temperature
+   * - 18
+     - A store of conversions in ``build/conversions``: a conversion is
+       named by its deck past the title line, with each input netlist's
+       path replaced by a hash of its contents, and by the logic image; the
+       first bench that needs it simulates it under a lock, and the others
+       read its waveforms (``scripts/tsense/channel.py``,
+       ``tests/test_store.py``)
+     - 10 of the 54 conversions of a CI run are not simulated again: the
+       seven as-drawn conversions of the curvature bench (the wide sweep's
+       own at tt), the lone wide conversion of range_change and the fine
+       span's two (the fine sweep's own at tt when its centring code is
+       16)
+     - kept; the same deck on the same netlists gives the same waveforms,
+       so no figure moves. The curvature bench no longer includes the core
+       schematic a second time ahead of the sign-off netlists, which made
+       its decks differ from the sweep's; both took the same subcircuits
 
 The interpolated codes at tt, before the changes (the first circuit's CI run
 in ``doc/records/sweeps_halved_comparator.rst``) and after them, are given
@@ -162,18 +198,18 @@ against trtol 1 at the corners named in its row.
 =========
 
 ``make channel`` (wide, tt, 27 C, schematic) took 392 s of one core on this
-machine before these changes. With the changes kept (attempts 5, 9 and 10,
+machine before these changes. With the changes kept (attempts 5, 9, 10, 17 and 18,
 trtol at 1) it takes the time given in the README. The 60 s target is missed
 after the attempts above. Every attempt that loosened the truncation error
-control (11, 13, 14 and 15) made the latch decide wrongly in some conversion,
-because its slow regeneration (design notes 3.5) is resolved correctly only
-with tight control, so the comparator, not the simulator settings, is where
-the next gain lies. The
-remaining time is the clock edges (about 100 time points a cycle while the
-ramp runs) and the 60 us of power-up and settling before each start, which
-the pin table's 50 us after en sets. The startup bench shows that the ramp's
-reference loop needs up to 71 us at ss and -40 C, so the settling cannot be
-shortened either.
+control (11, 13, 14, 15 and 16) made the latch decide wrongly in some
+conversion, because its slow regeneration (design notes 3.5) is resolved
+correctly only with tight control, and attempt 16 moved the fine held value
+at ff by a whole LSB as well, so the truncation control stays tight. The
+remaining time is the clock edges (about 125 time points a cycle while the
+ramp runs, after attempt 17) and the 60 us of power-up and settling before
+each start, which the pin table's 50 us after en sets. The startup bench
+shows that the ramp's reference loop needs 50.0 us at ss and -40 C, so the
+settling cannot be shortened either.
 
 4. Sample-and-amplify decks
 ===========================

@@ -4,6 +4,7 @@
 import concurrent.futures
 import dataclasses
 import fcntl
+import hashlib
 import os
 import pathlib
 import re
@@ -17,6 +18,7 @@ from . import interp, rawfile
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOP = ROOT / "circuits" / "cabslopetherm.spice"
 LOGIC = ROOT / "build" / "rtl" / "tsense_ctrl.vvp"
+STORE = ROOT / "build" / "conversions"
 
 # Bench timing, in seconds
 CLOCK_PERIOD = 1e-6
@@ -47,7 +49,6 @@ class Setting:
     offset: int = 0
     tag: str = ""
     extra: str = ""
-    ahead: tuple = ()
     before: tuple = ()
     spacing: float = CONVERSION + 4 * CLOCK_PERIOD
 
@@ -116,7 +117,6 @@ def deck(setting, header, netlist):
     top = TOP.read_text().replace("$ROOT/build/rtl/tsense_ctrl.vvp", "./tsense_ctrl.vvp")
 
     lines = [f"* cabslopetherm conversion {setting.name}"]
-    lines += [f'.include "{path}"' for path in setting.ahead]
     lines += [f'.include "{header}"', f'.include "{netlist}"', setting.extra, top]
     pulses = " ".join(f"{at:g} 0 {at + EDGE:g} {{vdd}} {at + 2e-6:g} {{vdd}} {at + 2e-6 + EDGE:g} 0" for at in times)
     lines += [
@@ -165,24 +165,80 @@ def deck(setting, header, netlist):
         "save " + " ".join(SAVED),
         *pauses,
         "write conversion.raw",
+        "rusage all",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(setting, header, netlist, base):
-    folder = pathlib.Path(base) / setting.name
+def key(text, inputs):
+    """Name of a conversion by what it simulates: the deck past its title line,
+    with each input file's path replaced by a hash of its contents, and the logic."""
+    canonical = text.split("\n", 1)[1]
+    for path in sorted({str(item) for item in inputs}, key=len, reverse=True):
+        canonical = canonical.replace(path, hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest())
+    digest = hashlib.sha256(canonical.encode())
+    digest.update(LOGIC.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def included(setting):
+    """Files that setting.extra includes."""
+    return [pathlib.Path(name) for name in re.findall(r'(?m)^\s*\.include\s+"([^"]+)"', setting.extra)]
+
+
+def simulate(text, folder):
+    """ngspice on the deck text in folder; the folder is left with conversion.sp, .log and .raw."""
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "tsense_ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
-    (folder / "conversion.sp").write_text(deck(setting, header, netlist))
+    (folder / "conversion.sp").write_text(text)
     with open(folder / "conversion.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "conversion.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
-        raise RunError(f"ngspice failed for {setting.name}; see {folder / 'conversion.log'}")
+        raise RunError(f"ngspice failed; see {folder / 'conversion.log'}")
+
+
+def stored(text, inputs, store=None, runner=simulate):
+    """Folder of the store that holds this conversion, simulated once per run of the store.
+
+    Benches that need the same conversion (the same deck on the same netlists,
+    corner and logic) share one ngspice run: the first takes the lock of the
+    conversion's name and simulates it, and the others wait on that lock and
+    read its results. A failed run leaves no mark, so the next one simulates
+    again."""
+    store = STORE if store is None else pathlib.Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    name = key(text, inputs)
+    folder = store / name
+    with open(store / f"{name}.lock", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            if not (folder / "complete").is_file():
+                runner(text, folder)
+                (folder / "complete").write_text("")
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+    return folder
+
+
+def run(setting, header, netlist, base):
+    """One conversion, from the store; the bench's folder links its log and waveforms."""
+    folder = pathlib.Path(base) / setting.name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(setting, header, netlist)
+    (folder / "conversion.sp").write_text(text)
+    try:
+        source = stored(text, [header, netlist, *included(setting)])
+    except RunError as error:
+        raise RunError(f"{setting.name}: {error}") from None
+    for name in ("conversion.log", "conversion.raw"):
+        link = folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(source / name)
     return measure(setting, folder)
 
 

@@ -12,7 +12,6 @@ WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
 FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
 TRIAL_STEP = 8
 TC2_ZERO = pathlib.Path(__file__).resolve().parents[2] / "benches" / "tc2_zero.inc"
-CORE_SCHEMATIC = ["sensor_core.spice", "ptat_cell.spice", "ctat_cell.spice"]
 
 
 def show(name, value):
@@ -109,15 +108,18 @@ def fine_span():
 
 
 def curvature():
-    core = [channel.ROOT / "circuits" / name for name in CORE_SCHEMATIC]
+    """Residual of the channel as drawn and with the resistors' tc2 at zero, at one corner.
+
+    The conversions with tc2 at zero run first: those as drawn are the wide
+    sweep's own at this corner, which the store of conversions shares."""
     if not TC2_ZERO.is_file():
         raise channel.RunError(f"{TC2_ZERO} is missing")
-    drawn = [channel.Setting(t, tag="drawn", ahead=tuple(core)) for t in WIDE_TEMPERATURES]
-    flat = [channel.Setting(t, tag="tc2zero", ahead=tuple(core), extra=f'.include "{TC2_ZERO}"') for t in WIDE_TEMPERATURES]
-    results = channel.run_all(drawn + flat)
+    flat = [channel.Setting(t, tag="tc2zero", extra=f'.include "{TC2_ZERO}"') for t in WIDE_TEMPERATURES]
+    drawn = [channel.Setting(t) for t in WIDE_TEMPERATURES]
+    results = channel.run_all(flat + drawn)
     _check(results)
-    as_drawn = residuals(results[: len(drawn)])
-    without = residuals(results[len(drawn):])
+    without = residuals(results[: len(flat)])
+    as_drawn = residuals(results[len(flat):])
     show("residual_pct", as_drawn[0])
     show("residual_int_pct", as_drawn[1])
     show("residual_tc2zero_pct", without[0])
