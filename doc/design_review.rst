@@ -138,7 +138,9 @@ schematic.
        mismatch to the input. comparator_offset, 30 samples at tt: 24.3 LSB
        of offset at one sigma, and a trip that moves from its 27 C value by
        -3.54 to +3.46 LSB at -40 C and -4.42 to +5.43 LSB at 125 C at three
-       sigma, which the 27 C trim cannot remove.
+       sigma, which the 27 C trim cannot remove. With the unused latb pin
+       and its bench buffer removed, the same seeds draw other mismatch:
+       33.4 LSB, -4.01/+3.90 and -4.86/+4.92 LSB.
      - serious
      - Not fixed. Three attempts with a second resistor-loaded stage and a
        StrongARM latch (doc/records/comparator_offset.rst) reached 5.3 LSB of

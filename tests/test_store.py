@@ -17,10 +17,11 @@ def logic(tmp_path, monkeypatch):
 
 
 def inputs(folder, cells="cells one"):
+    """A bench's header and cells, whose first line names the bench as signoff writes them."""
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text("header one")
-    netlist.write_text(cells)
+    header.write_text(f"* The header of bench {folder.name}\nheader one\n")
+    netlist.write_text(f"* The cells of bench {folder.name}\n{cells}\n")
     return header, netlist
 
 
@@ -102,3 +103,13 @@ def test_failed_run_leaves_no_result(tmp_path, logic):
 def test_deck_includes_of_extra_are_inputs():
     setting = channel.Setting(27.0, extra='.include "/some/where/tc2_zero.inc"')
     assert [str(path) for path in channel.included(setting)] == ["/some/where/tc2_zero.inc"]
+
+
+def test_comment_lines_do_not_name_another_conversion(tmp_path, logic):
+    runner = Runner()
+    first = inputs(tmp_path / "sweep_wide")
+    second = inputs(tmp_path / "curvature")
+    second[1].write_text("* The cells of bench curvature\n  * an indented comment\ncells one\n")
+    channel.stored(deck("x", *first), first, tmp_path / "store", runner)
+    channel.stored(deck("x", *second), second, tmp_path / "store", runner)
+    assert runner.calls == 1

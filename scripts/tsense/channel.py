@@ -172,12 +172,19 @@ def deck(setting, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def contents(path):
+    """Hash of a netlist's contents without its comment lines, which name the bench that wrote it."""
+    lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    kept = [line for line in lines if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
 def key(text, inputs):
     """Name of a conversion by what it simulates: the deck past its title line,
     with each input file's path replaced by a hash of its contents, and the logic."""
     canonical = text.split("\n", 1)[1]
     for path in sorted({str(item) for item in inputs}, key=len, reverse=True):
-        canonical = canonical.replace(path, hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest())
+        canonical = canonical.replace(path, contents(path))
     digest = hashlib.sha256(canonical.encode())
     digest.update(LOGIC.read_bytes())
     return digest.hexdigest()[:24]

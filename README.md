@@ -131,6 +131,15 @@ the channel's command benches run their extra ngspice processes in a pool of
 the other half, so that no more ngspice processes run at once than there are
 cores. The pool is a set of lock files in `build/slots`, one for each lane.
 
+Conversions are kept in `build/conversions`, each named by what it simulates:
+its deck, the contents of the netlists that the deck includes, and the logic
+image. A bench that needs a conversion that another bench of the run has
+already simulated (the curvature bench's as-drawn conversions are the wide
+sweep's own at tt) reads its waveforms instead of simulating it again, and a
+command run twice on unchanged sources reads the first run's. The name does
+not cover the kit's model files or the ngspice build, so run `make clean`
+after changing either.
+
 ## 3. Commands
 
 The commands below drive the benches through `signoff sim`, so each run gets
