@@ -19,11 +19,15 @@ RECORDS := doc/records
 # such a folder, not a temperature.
 unexport TEMP
 
-# Cores: signoff runs its benches on SIGNOFF_JOBS of them, and the channel
-# commands run their extra ngspice processes in a pool of the rest, so that
-# no more ngspice processes run at once than there are cores.
+# Cores: make test runs ngspice on RUNS of them, three quarters of the machine
+# (all of a 2-core one), because whole conversions run side by side with the
+# other benches were up to 1.7 times slower than alone. signoff runs its
+# benches on SIGNOFF_JOBS of them, and the channel commands run their extra
+# ngspice processes in a pool of the rest, so that no more ngspice processes
+# run at once than RUNS.
 CORES       := $(shell nproc)
-SIGNOFF_JOBS = $(shell echo $$(( $(CORES) - $(CORES) / 2 )))
+RUNS        := $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
+SIGNOFF_JOBS = $(shell echo $$(( $(RUNS) - $(RUNS) / 2 )))
 export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 
 RANGES  := wide fine
@@ -99,7 +103,7 @@ pytest:
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  CABSLOPETHERM_POOL=$$(( $(CORES) - $(SIGNOFF_JOBS) )) signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  CABSLOPETHERM_POOL=$$(( $(RUNS) - $(SIGNOFF_JOBS) )) signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
