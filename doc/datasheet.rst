@@ -90,8 +90,8 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-the early end of conversion (signoff run, fresh clone, schematic, worst of tt,
-ss and ff). The README results table holds every row.
+the store of conversions (signoff run, fresh clone, schematic, worst of tt,
+ss and ff), the run that the README's results table also comes from.
 
 ===================================================  ==========  ==========
 Figure                                               Limit       Schematic
@@ -100,7 +100,7 @@ Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    0.94 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.082 C
 Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.21 C
 Sensor-pair residual from the code                   0.8 %       0.16 %
-Curvature gain (tt)                                  2.5         3.41
+Curvature gain (tt)                                  2.5         3.37
 Conversion time (ff, code 250)                       300 us      270.5 us
 Average supply power (tt)                            0.7 mW      0.075 mW
 ===================================================  ==========  ==========

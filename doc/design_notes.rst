@@ -314,3 +314,11 @@ comparator_trip benches and in scratch decks of the same blocks.
    +1.04 to +1.25 LSB with the decisions in step with them, so the held value
    too, not only the latch, needs the tight control. trtol stays at 1
    (doc/records/conversion_sim_time.rst, attempt 16).
+
+4.15 Stored conversions not shared between benches
+   In the first CI run with the store of conversions, the curvature bench,
+   the fine span and range_change simulated again the conversions that the
+   sweeps had made (51 conversions in place of 41), because signoff writes
+   the bench's name into the first line of each bench's header and cells,
+   and the store hashed those files whole. The store now hashes them without
+   their comment lines, and tests/test_store.py writes bench-named headers.

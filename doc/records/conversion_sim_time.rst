@@ -222,3 +222,41 @@ mismatch, ``signoff sim`` of both decks side by side) the fine errors moved
 from -0.027433 to -0.027312 C at 30 C and from 0.011408 to 0.011104 C at
 45 C, and the wide held output from 34.123 and 232.93 LSB to the same values
 within 0.001 LSB. The 100 ns step is kept in both.
+
+5. CI runs with the store of conversions
+========================================
+
+Both runs below are ``.ci/run`` on a fresh clone with an empty HOME, timed by
+``/usr/bin/time -v``, on the 8-core machine; the CPU time of each conversion
+is the "Total elapsed time" that its own ngspice log prints (one thread).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Conversions simulated
+     - ngspice time of those
+     - CPU time of the run
+     - Wall time
+   * - Store naming netlists by their whole contents (design notes 4.15),
+       ngspice on all 8 cores
+     - 51 in the sweeps, 3 in the conversion bench
+     - 5,868 s (sweeps)
+     - 8,920 s (2.48 h)
+     - 27 min 38 s
+   * - Store naming netlists without their comment lines, ngspice on six of
+       the 8 cores
+     - 41 in the sweeps, 3 in the conversion bench
+     - 4,269 s (sweeps)
+     - 6,671 s (1.85 h)
+     - 28 min 8 s
+
+In the first of these runs the wide conversion at tt, 27 C took 131.8 s; the
+same deck took 78 s alone on the machine, and 102.6 s with the other six
+wide conversions of its corner run beside it. Side-by-side runs therefore cost
+up to 1.7 times the CPU time of a run alone, and ``make test`` leaves a
+quarter of the cores without ngspice. The second run is the one the README
+quotes. Every integer code of its sweeps and of the conversion bench equals
+that of the CI run before attempt 17, and its interpolated codes agree within
+0.06 LSB (ss, -40 C: 33.044 against 32.989).
+

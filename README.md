@@ -24,18 +24,25 @@ bench.
 Every figure below comes from the schematic, because no block is drawn yet.
 All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
 through `.ci/run` in a fresh clone with an empty HOME (the CI run of the
-early end of conversion, with the ramp's compensation for a 50 us start), at
+store of conversions, after the comparator's unused latb pin was removed), at
 tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
 res and cap low). The Bench column names the bench of that run, and Worst is
 the worst over the corners, temperatures and samples that the row names.
 
-That run took 44 minutes of wall time on 8 cores and 4.1 hours (14,802 s) of CPU time (user
-plus system, from `/usr/bin/time -v bash .ci/run`). The CPU time is over the
-2 hours that CI allows for a 2-core machine, and the wall time is over the 30
-minutes that CI aims at. One conversion (`make channel`, wide, tt, 27 C)
-takes 176 s of one core (user time, alone on the machine), from 392 s before this work, against a target
-of 60 s. The attempts, and why every looser truncation control was rejected,
-are in `doc/records/conversion_sim_time.rst`.
+That run, with ngspice on at most six of the 8 cores at once, took 28
+minutes 8 seconds of wall time and 1.85 hours (6,671 s: 6,625.9 s user and
+45.1 s system) of CPU time, from `/usr/bin/time -v bash .ci/run`, within the
+2 hours that CI allows and the 30 minutes that it aims at. Divided over two
+cores that CPU time is about 56 minutes; no run on a 2-core machine was made. It simulated 41 whole conversions in the sweeps
+(4,269 s of ngspice, read from each conversion's log) and 3 in the conversion
+bench. The run before it, of the same circuits but with the store not yet
+sharing conversions between benches, took 27 minutes 38 seconds with ngspice
+on all 8 cores, and 2.48 hours (8,920 s) of CPU time. One
+conversion (`make channel`, wide, tt, 27 C) takes 97 s of one core (user
+time of the whole command, alone on the machine; ngspice alone 78 s), from
+392 s before this work, against a target of 60 s. The attempts, and why every
+looser truncation control was rejected, are in
+`doc/records/conversion_sim_time.rst`.
 
 | Row | Limit | Worst | Unit | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,9 +50,9 @@ are in `doc/records/conversion_sim_time.rst`.
 | Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 229 | codes | tt | fine_span | schematic | met on the schematic |
 | One whole conversion, start to done | at most 300 | 270.5 | us | ff | conversion | schematic | met on the schematic |
 | Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 250 | codes | ff | conversion | schematic | met on the schematic |
-| Average supply power over a conversion | at most 0.7 | 0.075465 | mW | tt | conversion | schematic | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.15854 | % | ff | sweep_wide | schematic | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.4144 |  | tt | curvature | schematic | met on the schematic |
+| Average supply power over a conversion | at most 0.7 | 0.075431 | mW | tt | conversion | schematic | met on the schematic |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.16148 | % | ff | sweep_wide | schematic | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.3708 |  | tt | curvature | schematic | met on the schematic |
 | Wide range error after trim at 27 C | at least -5, at most 5 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic |
 | Wide range error after trim, stretch | at least -3, at most 3 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic (stretch) |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
@@ -74,12 +81,12 @@ are in `doc/records/conversion_sim_time.rst`.
 | Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 8.7651e-07 | mV | tt | sensor_heads | schematic | met on the schematic |
 | Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
 | Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030589 | % | tt | ramp_tran | schematic | met on the schematic |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030592 | % | tt | ramp_tran | schematic | met on the schematic |
 | Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.12897 | mV | ss | ramp_tran | schematic | met on the schematic |
 | Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | comparator_trip | schematic | met on the schematic |
-| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -3.5375 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
-| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 5.4278 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
-| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 24.313 | LSB | tt, sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
+| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
+| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
+| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
 | Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 47.8 | us | ss temp=-40 | startup | schematic | met on the schematic |
 | Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 50 | us | ss temp=-40 | startup | schematic | met on the schematic |
 | Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 2.817 | C | ff | noise | schematic | missed on the schematic |
@@ -91,10 +98,15 @@ are in `doc/records/conversion_sim_time.rst`.
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. Every binding row that is built is met at tt, ss and ff. The
-wide and fine errors equal those of the first circuit's run; the curvature
-gain went from 3.70 to 3.41 with the ramp's new compensation, and the start-up
-times of the sensor cells rose from about 17 to 32 us once the startup bench
-loaded them with the real gain stage. The wide and fine errors above come from the integer code
+wide and fine errors equal those of the first circuit's run, and every
+integer code of the sweeps and the conversion bench equals that of the run
+before the latb pin was removed, with the interpolated codes within 0.06 LSB;
+the curvature gain went from 3.70 to 3.41 with the ramp's new compensation and
+to 3.37 with these changes, and the start-up times of the sensor cells rose
+from about 17 to 32 us once the startup bench loaded them with the real gain
+stage. The comparator rows moved because removing the latb buffer from their
+bench changed the mismatch that the same seeds draw
+(`doc/records/comparator_offset.rst`). The wide and fine errors above come from the integer code
 after the one-point trim. The residual rows read the interpolated code, and
 the integer-code residual is printed beside it in the sweep_wide and curvature
 logs. Block figures at more temperatures are in
@@ -150,7 +162,7 @@ the corner's models and the schematic netlists.
 
 | Command | What it does |
 |---|---|
-| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (about 2 minutes of one core) |
+| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (about 1.5 minutes of one core; a conversion already in `build/conversions` is read instead) |
 | `make sweep RANGE=wide CORNER=ss` | seven temperatures (wide) or the centring search and 30, 37, 45 C (fine), residual and error after trim, recorded in `doc/records/` |
 | `make trim RANGE=fine [CORNER=tt]` | the one-point trim: centring code and offset at 37 C (fine) or offset at 27 C (wide) |
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
