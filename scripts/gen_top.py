@@ -43,10 +43,10 @@ def main():
     lines += rule("Estimated wire loads")
     for node in ["vptat", "vctat", "vop", "von", "vramp", "vstart", "vcm", "cmp"]:
         lines.append(f"cw_{node:<8} {node:<8} vss 20f")
-    for node in CONTROLS + CENTRE + ["lat"]:
+    for node in CONTROLS + CENTRE:
         lines.append(f"cw_{node:<8} {node:<8} vss 10f")
-        if node != "lat":
-            lines.append(f"cw_{node + 'b':<8} {node + 'b':<8} vss 10f")
+        lines.append(f"cw_{node + 'b':<8} {node + 'b':<8} vss 10f")
+    lines.append(f"cw_{'lat':<8} {'lat':<8} vss 10f")
     lines.append("")
 
     lines += rule("Latch clock")

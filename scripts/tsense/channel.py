@@ -204,8 +204,8 @@ def simulate(text, folder):
     (folder / "conversion.sp").write_text(text)
     with open(folder / "conversion.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "conversion.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+    log_text = (folder / "conversion.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log_text):
         raise RunError(f"ngspice failed; see {folder / 'conversion.log'}")
 
 
