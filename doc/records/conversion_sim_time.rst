@@ -250,13 +250,21 @@ is the "Total elapsed time" that its own ngspice log prints (one thread).
      - 4,269 s (sweeps)
      - 6,671 s (1.85 h)
      - 28 min 8 s
+   * - The same, on the next commit (two scripts tidied, the generated top
+       byte for byte the same); every figure equal
+     - 41 in the sweeps, 3 in the conversion bench
+     - 4,684 s (sweeps)
+     - 7,619 s (2.12 h)
+     - 33 min 7 s
 
 In the first of these runs the wide conversion at tt, 27 C took 131.8 s; the
 same deck took 78 s alone on the machine, and 102.6 s with the other six
 wide conversions of its corner run beside it. Side-by-side runs therefore cost
 up to 1.7 times the CPU time of a run alone, and ``make test`` leaves a
-quarter of the cores without ngspice. The second run is the one the README
-quotes. Every integer code of its sweeps and of the conversion bench equals
+quarter of the cores without ngspice. The second and third runs did the
+same work; the third took 14% more CPU time with nothing else of the project
+running beside it, so the 2-hour bound is met in one and missed in the other
+and stands in ``signoff/pending`` (ci_cpu_time). The README quotes both. Every integer code of its sweeps and of the conversion bench equals
 that of the CI run before attempt 17, and its interpolated codes agree within
 0.06 LSB (ss, -40 C: 33.044 against 32.989).
 

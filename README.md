@@ -31,11 +31,20 @@ the worst over the corners, temperatures and samples that the row names.
 
 That run, with ngspice on at most six of the 8 cores at once, took 28
 minutes 8 seconds of wall time and 1.85 hours (6,671 s: 6,625.9 s user and
-45.1 s system) of CPU time, from `/usr/bin/time -v bash .ci/run`, within the
-2 hours that CI allows and the 30 minutes that it aims at. Divided over two
-cores that CPU time is about 56 minutes; no run on a 2-core machine was made. It simulated 41 whole conversions in the sweeps
-(4,269 s of ngspice, read from each conversion's log) and 3 in the conversion
-bench. The run before it, of the same circuits but with the store not yet
+45.1 s system) of CPU time, from `/usr/bin/time -v bash .ci/run`. It
+simulated 41 whole conversions in the sweeps (4,269 s of ngspice, read from
+each conversion's log) and 3 in the conversion bench. The same check run
+again on a fresh clone of the next commit, whose only change was a tidying
+of two scripts that leaves the generated top netlist byte for byte the same,
+gave every figure of the table unchanged but took 33 minutes 7 seconds and
+2.12 hours (7,618.7 s: 7,562.8 s user and 55.9 s system), with 4,684 s of
+ngspice for the same 41 conversions. Nothing else of this project ran beside
+either run; the load of the machine's host was not measured, and is the
+likely cause. The CPU time of the same work therefore moved by 14%, and the bounds that CI
+sets, 2 hours of CPU time and 30 minutes on 8 cores, are met in one run and
+missed in the other: they are not met with a margin, and the item stands in
+`signoff/pending` (ci_cpu_time). No run on a 2-core machine was made. The
+run before these two, of the same circuits but with the store not yet
 sharing conversions between benches, took 27 minutes 38 seconds with ngspice
 on all 8 cores, and 2.48 hours (8,920 s) of CPU time. One
 conversion (`make channel`, wide, tt, 27 C) takes 97 s of one core (user
