@@ -85,7 +85,8 @@ xtherm therm   0 0 sky130_fd_pr__res_high_po_0p35 l=10
 * set the DC closure of a second copy, whose OTA is fed through series
 * sources at its inputs. Huge inductors hold the floating nodes at DC and
 * are open at every frequency of the noise run; they are small during the
-* transient.
+* transient, each with a noiseless 10 kohm resistor in series that damps
+* its ring with the summing-node capacitance, as in the ota_loop bench.
 
 vrst   rst_s   0 pwl(0 {vh} {t0+9u} {vh} {t0+9u+edge} 0)
 vrstb  rstb_s  0 pwl(0 0 {t0+9u} 0 {t0+9u+edge} {vh})
@@ -144,13 +145,17 @@ clnaf  vonaf 0 50f
 vjpaf  gpaf  spaf  dc 0 ac 0
 vjnaf  gnaf  snaf  dc 0 ac 0
 vhpaf  hpaf  vopaf 0
-lhpaf  hpaf  spaf  {lbig}
+rdpaf  hpaf  dpaf  10k noisy=0
+lhpaf  dpaf  spaf {lbig}
 vhnaf  hnaf  vonaf 0
-lhnaf  hnaf  snaf  {lbig}
+rdnaf  hnaf  dnaf  10k noisy=0
+lhnaf  dnaf  snaf {lbig}
 vhcaf  hcaf  vopaf 0
-lhcaf  hcaf  cmcaf {lbig}
+rdcaf  hcaf  dcaf  10k noisy=0
+lhcaf  dcaf  cmcaf {lbig}
 vhlaf  hlaf  0     0
-lhlaf  hlaf  lpaf  {lbig}
+rdlaf  hlaf  dlaf  10k noisy=0
+lhlaf  dlaf  lpaf {lbig}
 
 **********************************************************************
 * Analysis

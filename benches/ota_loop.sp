@@ -17,7 +17,12 @@ ota_loop  gain-stage differential and common-mode loop gain at the amplify phase
 * inductors and opened for the AC run by series injection at the OTA
 * inputs (differential loop) and at the CMFB gate (common-mode loop).
 * The inductors stay small during the transient, which they would
-* otherwise stall, and are raised before the AC runs.
+* otherwise stall, and are raised before the AC runs. A noiseless 10 kohm
+* resistor in series with each damps the ring of the small inductor with
+* the summing-node capacitance (critical near 0.8 kohm), which otherwise
+* sets the time step of the whole transient (71 s against 11 s of one core
+* at tt, -40 C); it carries only leakage at DC and is nothing beside the
+* raised inductor's reactance in the AC runs.
 
 .param t0    = 40u
 .param edge  = 5n
@@ -103,13 +108,17 @@ vjnaw  gnaw  snaw  dc 0 ac 0
 vjcaw  cgaw  cmcaw dc 0 ac 0
 * DC closure
 vhpaw  hpaw  vopaw 0
-lhpaw  hpaw  spaw  {lbig}
+rdpaw  hpaw  dpaw  10k noisy=0
+lhpaw  dpaw  spaw {lbig}
 vhnaw  hnaw  vonaw 0
-lhnaw  hnaw  snaw  {lbig}
+rdnaw  hnaw  dnaw  10k noisy=0
+lhnaw  dnaw  snaw {lbig}
 vhcaw  hcaw  vopaw 0
-lhcaw  hcaw  cmcaw {lbig}
+rdcaw  hcaw  dcaw  10k noisy=0
+lhcaw  dcaw  cmcaw {lbig}
 vhlaw  hlaw  0     0
-lhlaw  hlaw  lpaw  {lbig}
+rdlaw  hlaw  dlaw  10k noisy=0
+lhlaw  dlaw  lpaw {lbig}
 
 **********************************************************************
 * AC copy, fine range, code 16
@@ -125,13 +134,17 @@ vjpaf  gpaf  spaf  dc 0 ac 0
 vjnaf  gnaf  snaf  dc 0 ac 0
 vjcaf  cgaf  cmcaf dc 0 ac 0
 vhpaf  hpaf  vopaf 0
-lhpaf  hpaf  spaf  {lbig}
+rdpaf  hpaf  dpaf  10k noisy=0
+lhpaf  dpaf  spaf {lbig}
 vhnaf  hnaf  vonaf 0
-lhnaf  hnaf  snaf  {lbig}
+rdnaf  hnaf  dnaf  10k noisy=0
+lhnaf  dnaf  snaf {lbig}
 vhcaf  hcaf  vopaf 0
-lhcaf  hcaf  cmcaf {lbig}
+rdcaf  hcaf  dcaf  10k noisy=0
+lhcaf  dcaf  cmcaf {lbig}
 vhlaf  hlaf  0     0
-lhlaf  hlaf  lpaf  {lbig}
+rdlaf  hlaf  dlaf  10k noisy=0
+lhlaf  dlaf  lpaf {lbig}
 
 **********************************************************************
 * Analysis
