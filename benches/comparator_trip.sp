@@ -62,6 +62,12 @@ xc3    vdd3 0 ib3 inp3 inn3 ramp3 vstart lat out3 comparator
 .control
 set num_threads=1
 save ramp1 ramp2 ramp3 vstart inp1 inn1 inp2 inn2 inp3 inn3 out1 out2 out3 i(vdd2)
+* The run stops at the first instant after 5 us at which all three outputs
+* are high, which is at or after each comparator's first decision with out
+* high, the only decision read below; the 215 us window still bounds a
+* comparator that never trips, whose measure then fails. The held inputs,
+* the start level and the current are read before the trips.
+stop when time > 5u when v(out1) > 0.9 when v(out2) > 0.9 when v(out3) > 0.9
 tran 10n 215u 0 2n
 
 * first decision with out high, taken back to its rising lat edge
@@ -75,15 +81,15 @@ let td3 = 0.5e-6 + 1e-6*floor((tout3 - 0.5e-6)/1e-6)
 meas tran vr1 find v(ramp1) at=$&td1
 meas tran vr2 find v(ramp2) at=$&td2
 meas tran vr3 find v(ramp3) at=$&td3
-meas tran vs find v(vstart) at=100u
-meas tran vp1 find v(inp1) at=100u
-meas tran vn1 find v(inn1) at=100u
+meas tran vs find v(vstart) at=9u
+meas tran vp1 find v(inp1) at=9u
+meas tran vn1 find v(inn1) at=9u
 let vd1 = vp1 - vn1
-meas tran vp2 find v(inp2) at=100u
-meas tran vn2 find v(inn2) at=100u
+meas tran vp2 find v(inp2) at=9u
+meas tran vn2 find v(inn2) at=9u
 let vd2 = vp2 - vn2
-meas tran vp3 find v(inp3) at=100u
-meas tran vn3 find v(inn3) at=100u
+meas tran vp3 find v(inp3) at=9u
+meas tran vn3 find v(inn3) at=9u
 let vd3 = vp3 - vn3
 let trip_err_050_mv = 1e3*(vr1 - vs - vd1)
 let trip_err_160_mv = 1e3*(vr2 - vs - vd2)
@@ -93,7 +99,7 @@ let trip_err_300_mv = 1e3*(vr3 - vs - vd3)
 let line_160 = trip_err_050_mv + (trip_err_300_mv - trip_err_050_mv)*(vd2 - vd1)/(vd3 - vd1)
 let trip_lin_mv = abs(trip_err_160_mv - line_160)
 
-meas tran icomp avg i(vdd2) from=20u to=200u
+meas tran icomp avg i(vdd2) from=10u to=30u
 let i_comp_ua = -1e6*icomp
 print trip_err_050_mv trip_err_160_mv trip_err_300_mv trip_lin_mv i_comp_ua
 .endc
