@@ -19,14 +19,14 @@ RECORDS := doc/records
 # such a folder, not a temperature.
 unexport TEMP
 
-# Cores: make test runs ngspice on RUNS of them, three quarters of the machine
-# (all of a 2-core one), because whole conversions run side by side with the
-# other benches were up to 1.7 times slower than alone. signoff runs its
-# benches on SIGNOFF_JOBS of them, and the channel commands run their extra
-# ngspice processes in a pool of the rest, so that no more ngspice processes
-# run at once than RUNS.
+# Cores: make test runs ngspice on RUNS of them, every core of the machine.
+# signoff runs its benches on SIGNOFF_JOBS of them, and the channel commands
+# run their extra ngspice processes in a pool of the rest, so that no more
+# ngspice processes run at once than RUNS. Seven copies of one conversion
+# deck run side by side took the CPU time of one alone (within 3%), so a
+# full machine costs no CPU time (doc/records/conversion_sim_time.rst).
 CORES       := $(shell nproc)
-RUNS        := $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
+RUNS        := $(CORES)
 SIGNOFF_JOBS = $(shell echo $$(( $(RUNS) - $(RUNS) / 2 )))
 export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 

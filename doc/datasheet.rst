@@ -42,16 +42,28 @@ en                   in         bias on; clk must run while en is high, and a
                                 conversion may start 50 us after en rises
 clk                  in         1 MHz conversion clock
 rst_n                in         asynchronous reset of the logic
-start                in         starts a conversion; ignored while busy
-fine_in              in         1 selects the fine range
-trim4 to trim0       in         fine-range centring code, registered at start
-offset7 to offset0   in         digital offset, two's complement
+start                in         taken on a clock edge while idle; the conversion
+                                begins 0 to 3 clocks later, on the edge that
+                                ends the four-clock refresh pattern; ignored
+                                while a conversion waits or runs
+fine_in              in         1 selects the fine range, registered when start
+                                is taken
+trim4 to trim0       in         fine-range centring code, registered when start
+                                is taken
+offset7 to offset0   in         digital offset, two's complement, registered
+                                when start is taken
 code7 to code0       out        result (0 under range, 255 over range, else the
                                 count plus the offset held within 1 to 254)
 done                 out        high from the end of a conversion until the next
-                                start; rises 20 + count cycles after the start
-                                is registered, 275 with no trip
+                                start is taken; rises 20 + count cycles after
+                                the conversion begins, 275 with no trip
 ===================  =========  ==================================================
+
+A start taken while en falls, or before a reset, is dropped, and done stays
+low until a later conversion ends. From the start pulse a conversion takes at
+most 1 + 3 + 275 clocks (279 us). A reset with en high restarts the refresh
+pattern and disturbs the ramp reference, so a conversion should start 50 us
+after the reset is released, as after en rises.
 
 3. Transfer function
 ====================

@@ -293,17 +293,11 @@ comparator_trip benches and in scratch decks of the same blocks.
    The same wide conversion at tt with en rising together with the supply
    (0 to 10 us) instead of at 10 us on a standing supply read 0.15, 0.31 and
    0.39 LSB higher at -40, 27 and 125 C (interpolated 43.393, 123.491 and
-   240.058 against 43.242, 123.180 and 239.670; the integer code at 125 C
-   241 against 240; plain ngspice on the sign-off netlists, schematic).
-   Starting 20 us later changed neither reading by more than 0.001 LSB, so
-   it is not slow settling. The held difference vop - von was the same in
-   both (0.15556 V at 27 C), but its common mode was 0.495 V in one and
-   0.555 V in the other, and the comparator's preamplifier passes part of
-   that to its trip. The gain stage's common-mode feedback therefore keeps a
-   state from power-up that no phase resets. Not traced further; it stays
-   listed in signoff/pending (held_cm_power_up). The sweeps raise en at
-   10 us; the conversion bench raises it with the supply, so both paths are
-   run in CI.
+   240.058 against 43.242, 123.180 and 239.670; plain ngspice on the
+   sign-off netlists, schematic). The held difference vop - von was the same
+   in both (0.15556 V at 27 C), but its common mode was 0.495 V in one and
+   0.555 V in the other. The cause was not the power-up itself but where the
+   start fell in the four-clock refresh pattern (4.16).
 
 4.14 Looser truncation control moved the fine held value at ff
    32 single conversions of a CI run at tt and ff were rerun from their own
@@ -322,3 +316,31 @@ comparator_trip benches and in scratch decks of the same blocks.
    the bench's name into the first line of each bench's header and cells,
    and the store hashed those files whole. The store now hashes them without
    their comment lines, and tests/test_store.py writes bench-named headers.
+
+4.16 Reading moved with the start's place in the refresh pattern
+   The logic began a conversion on the first edge at which start was seen,
+   while the pattern that times the CMFB refresh and the ramp reference's
+   phases ran freely from en. The last refreshes during sampling therefore
+   fell on different cycles from one conversion to the next. Moving the
+   start of the wide conversion at tt, 27 C by 0, 1, 2 and 3 clocks read
+   123.180, 123.488, 123.575 and 123.258 (schematic, plain ngspice on the
+   sign-off netlists), with the same held difference and a held common mode
+   of 0.495 to 0.555 V. Restarting the pattern at start left 0.2 LSB between
+   the two power-up paths, because the jump in the pattern disturbs the ramp
+   reference. A start is now taken while idle and its conversion begins on
+   the edge that ends a pattern, 0 to 3 clocks later, so cycle 0 always
+   falls on pattern 0. The four starts and both power-up paths then read
+   123.488 to 123.492. The logic bench checks that the refresh and ramp
+   phases stand at the same cycles in every conversion.
+
+4.17 Closure inductors of the loop-gain bench rang
+   The AC copies in the ota_loop and noise benches are closed at DC by
+   1 uH inductors while the transient copies run. With the summing-node
+   capacitance they formed an undamped resonance (about 65 MHz for the
+   6 pF of a summing node) that set the time step of the whole transient, 20,649 accepted and 9,580 rejected
+   points in 58 us against 1,826 without the copies (71 s against 3 s of one
+   core at tt, -40 C). A noiseless 10 kohm resistor in series with each
+   inductor damps it. The transient then takes 11 s. Every phase margin
+   and the noise figure agree within 0.002 degrees and in the seventh digit
+   at tt, ss and ff (signoff sim), and the DC gains at tt within 0.003 dB.
+

@@ -288,3 +288,88 @@ built.
      - logic bench: counts 0, 1, 254, 255 and no trip with offsets of both
        signs, the length of every conversion, a start held across the ending
        edge and a reset in the last cycle.
+
+4. Review of the aligned start
+==============================
+
+A conversion now begins on the clock edge that ends the four-clock refresh
+pattern, 0 to 3 clocks after its start is taken (design notes 4.16). The
+changed pin and phase rows were read by a reviewer with no part in them,
+given only the specification, the plan and the change, who reasoned through
+the cases without simulating. The findings and what was done are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The change does not say at which cycles the refresh and ramp
+       reference phases fall. With cm2 at cycle 8 the last share would land
+       just before the sampling switches open, and the plan still says the
+       CMFB is refreshed each clock.
+     - major
+     - With cycle 0 on pattern 0, cm1 and p1 are high in cycles 0, 4 and 8,
+       and cm2 and p2 in cycles 2 and 6, so the last share is in cycle 6,
+       three cycles before the sampling switches open in cycle 9. The
+       refresh runs on every fourth clock, as it has since the first
+       circuit.
+     - Logic bench: the phases stand at the same cycles in every conversion.
+   * - S2
+     - The held output common mode depends on the pattern phase (0.495 V
+       against 0.555 V). At 0.555 V each comparator pair would carry up to
+       135 mV at the trip near code 0, over the plan's 80 mV.
+     - major
+     - The aligned phase holds 0.495 V at tt (conversion bench, vcm17), so
+       a pair carries at most 75 mV. The held common mode at each corner is
+       printed by the conversion bench and quoted in the README.
+     - conversion (vcm17) at tt, ss and ff.
+   * - S3
+     - A logic bench that never changes the inputs between the taking edge
+       and cycle 0 passes a design that registers them at cycle 0.
+     - major
+     - Bench cases added: a start taken at each pattern value (cycle 0 on
+       pattern 0, 3 - value clocks later), a second start while waiting with
+       fine, trim and offset changed, en falling and a reset while waiting,
+       and start held high.
+     - tests/logic/tb_tsense_ctrl.sv.
+   * - S4
+     - The effect of rst_n on the pattern and phases is not stated, and a
+       reset with en high jumps the pattern.
+     - minor
+     - rst_n clears the pattern and holds every phase low, as before. The
+       jump disturbs the ramp reference as a restart of the pattern did
+       (about 0.2 LSB), so a start must wait 50 us after a reset as after
+       en; stated in the datasheet.
+     - Logic bench reset cases; datasheet pin table.
+   * - S5
+     - The model's block benches must run the same pattern alignment as the
+       channel.
+     - minor
+     - To be built with the model.
+     - signoff/pending (behavioural_model).
+   * - S6
+     - The conversion bench always starts at the same place in the pattern,
+       so it never sees the 3-clock wait.
+     - minor
+     - The worst case is set by analysis: 1 + 3 + 275 clocks (279 us)
+       from the start pulse, under the 300 us row; the bench measures from
+       the start pulse.
+     - Datasheet pin table; logic bench wait check.
+   * - S7
+     - A start taken just before en falls is dropped, and done, which fell
+       when the start was taken, stays low.
+     - minor
+     - Stated in the datasheet; starting within 3 clocks of en falling is
+       outside the pin table's use.
+     - Logic bench: en falling while waiting.
+   * - S8
+     - "The next edge that ends a pattern" can be read as four clocks when
+       start is taken on that edge.
+     - minor
+     - The datasheet gives 0 to 3 clocks.
+     - Datasheet pin table.

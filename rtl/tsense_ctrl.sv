@@ -44,10 +44,28 @@ module tsense_ctrl (
     logic [7:0] offset_q;
     logic [1:0] pattern;
     logic       finish;
+    logic       pending;
+    logic       take;
+    logic       go;
 
     // A conversion ends on the edge after the trip is registered, or after the
     // last ramp cycle when the comparator never trips.
     assign finish = busy && (tripped || cycle == 9'(LAST_CYCLE));
+
+    // Cycle 0 waits for the edge that ends a refresh pattern, so the CMFB
+    // refresh and the ramp reference's phases fall on the same cycles in every
+    // conversion. A free start moved a wide reading by up to 0.4 LSB.
+    assign take = !busy && !pending && start && en;
+    assign go   = !busy && en && (pending || take) && pattern == 2'd3;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pending <= 1'b0;
+        else if (go || !en)
+            pending <= 1'b0;
+        else if (take)
+            pending <= 1'b1;
+    end
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -60,12 +78,14 @@ module tsense_ctrl (
             centre     <= '0;
             offset_q   <= '0;
         end else if (!busy) begin
-            if (start && en) begin
-                busy       <= 1'b1;
-                cycle      <= '0;
+            if (take) begin
                 range_fine <= fine;
                 centre     <= fine ? trim : 5'd0;
                 offset_q   <= offset;
+            end
+            if (go) begin
+                busy       <= 1'b1;
+                cycle      <= '0;
             end
         end else if (finish) begin
             busy  <= 1'b0;
@@ -110,7 +130,7 @@ module tsense_ctrl (
         if (!rst_n) begin
             code <= '0;
             done <= 1'b0;
-        end else if (!busy && start && en) begin
+        end else if (take) begin
             done <= 1'b0;
         end else if (finish) begin
             done <= 1'b1;
@@ -136,7 +156,7 @@ module tsense_ctrl (
     logic       next_busy;
     logic       refresh;
 
-    assign next_busy  = busy ? !finish : start && en;
+    assign next_busy  = busy ? !finish : go;
     assign next_cycle = busy && !finish ? cycle + 9'd1 : 9'd0;
     assign refresh    = !next_busy || next_cycle <= 9'(SAMPLE_LAST);
 

@@ -24,6 +24,9 @@ module tb_tsense_ctrl;
     int trip_at = -1;
     int decisions = 0;
     realtime busy_rise = 0;
+    realtime start_taken = 0;
+    logic [8:1] cm1_cycles, p1_cycles, cm1_first, p1_first;
+    bit         have_first = 0;
 
     tsense_ctrl dut (.*);
 
@@ -70,8 +73,16 @@ module tb_tsense_ctrl;
         fine = range;
         trim = centring;
         @(negedge clk) start = 1'b1;
+        start_taken = $realtime + 500;
         @(negedge clk) start = 1'b0;
         wait (done === 1'b1);
+        // The conversion begins on the edge that ends a refresh pattern: at
+        // most three edges after the start is taken
+        checks++;
+        if (busy_rise - start_taken > 3000.0 || busy_rise < start_taken) begin
+            failures++;
+            $display("FAIL start taken at %0t began at %0t", start_taken, busy_rise);
+        end
         // The conversion ends on the edge after the trip is registered: 20 + count cycles,
         // or 275 when the comparator never trips
         expect_equal($sformatf("cycles to done, trip at %0d", trip), int'(($realtime - busy_rise) / 1000.0),
@@ -187,6 +198,82 @@ module tb_tsense_ctrl;
         convert(40, 8'sd0, 1'b0, 5'd0);
         expect_equal("code after a reset in mid-conversion", code, 40);
 
+        // Start taken at each pattern value: cycle 0 on pattern 0, 0 to 3 clocks later
+        trip_at = 10;
+        for (int at = 0; at < 4; at++) begin
+            do @(negedge clk); while (dut.pattern !== 2'(at));
+            start = 1'b1;
+            start_taken = $realtime + 500;
+            @(negedge clk) start = 1'b0;
+            wait (busy === 1'b1);
+            expect_equal($sformatf("pattern at cycle 0, taken at pattern %0d", at), dut.pattern, 0);
+            expect_equal($sformatf("clocks to cycle 0, taken at pattern %0d", at),
+                         int'((busy_rise - start_taken) / 1000.0), (3 - at) % 4);
+            wait (done === 1'b1);
+            @(negedge clk);
+        end
+
+        // Start while pending, inputs changed before cycle 0
+        do @(negedge clk); while (dut.pattern !== 2'd0);
+        fine = 1'b1;
+        trim = 5'd5;
+        offset = 8'sd2;
+        start = 1'b1;
+        @(negedge clk) begin
+            start = 1'b0;
+            trim = 5'd9;
+            offset = 8'sd7;
+        end
+        start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        expect_equal("done low from the taking edge", done, 0);
+        wait (done === 1'b1);
+        expect_equal("centring from the taking edge", centre, 5);
+        expect_equal("offset from the taking edge", code, 12);
+        fine = 1'b0;
+        trim = 5'd0;
+        offset = 8'd0;
+
+        // en falling while pending: no conversion, done stays low
+        do @(negedge clk); while (dut.pattern !== 2'd0);
+        start = 1'b1;
+        @(negedge clk) begin
+            start = 1'b0;
+            en = 1'b0;
+        end
+        repeat (6) @(negedge clk);
+        expect_equal("en low while pending: no conversion", busy, 0);
+        expect_equal("en low while pending: done stays low", done, 0);
+        en = 1'b1;
+        repeat (8) @(negedge clk);
+        expect_equal("en back: still idle", busy, 0);
+
+        // Reset while pending
+        do @(negedge clk); while (dut.pattern !== 2'd0);
+        start = 1'b1;
+        @(negedge clk) begin
+            start = 1'b0;
+            rst_n = 1'b0;
+        end
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        expect_equal("reset while pending: no conversion", busy, 0);
+        expect_known("after a reset while pending");
+        convert(33, 8'sd0, 1'b0, 5'd0);
+        expect_equal("code after a reset while pending", code, 33);
+
+        // Start held high: conversions back to back, each on pattern 0
+        trip_at = 5;
+        start = 1'b1;
+        repeat (2) begin
+            @(posedge busy);
+            #1 expect_equal("held start: pattern at cycle 0", dut.pattern, 0);
+            wait (done === 1'b1);
+        end
+        start = 1'b0;
+        repeat (8) @(negedge clk);
+
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;
     end
@@ -217,6 +304,22 @@ module tb_tsense_ctrl;
             if ((phase_cm1 || phase_cm2) && cycle > 8) begin
                 failures++;
                 $display("FAIL CMFB refresh at cycle %0d", cycle);
+            end
+            // The refresh and ramp-reference phases stand at the same cycles
+            // of every conversion
+            if (cycle <= 8) begin
+                cm1_cycles[cycle] = phase_cm1;
+                p1_cycles[cycle]  = phase_p1;
+            end
+            if (cycle == 9) begin
+                if (!have_first) begin
+                    cm1_first  = cm1_cycles;
+                    p1_first   = p1_cycles;
+                    have_first = 1;
+                end else if (cm1_cycles !== cm1_first || p1_cycles !== p1_first) begin
+                    failures++;
+                    $display("FAIL pattern phases moved: cm1 %b p1 %b against %b %b", cm1_cycles, p1_cycles, cm1_first, p1_first);
+                end
             end
         end
     end
