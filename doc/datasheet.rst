@@ -150,11 +150,6 @@ Sensor offset                  The untrimmed sensor pair and gain stage spread b
 Comparator offset and drift    33.4 LSB of offset at one sigma, and up to 4.9 LSB of
                                drift from 27 to 125 C at three sigma
                                (comparator_offset, 30 samples, tt).
-Power-up path                  The gain stage's held common mode depends on how en
-                               rises (0.495 V with en rising with the supply, 0.555 V
-                               with en after it), which moves the wide code by up to
-                               0.39 LSB at 125 C at tt (plain ngspice on the sign-off
-                               netlists). Not traced yet.
 Noise                          About 2.3 C at three sigma in the fine range at tt, an
                                estimate from .noise and the sampled kT/C (noise), set
                                by the sensor pair's own noise.

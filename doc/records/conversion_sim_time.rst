@@ -268,3 +268,52 @@ and stands in ``signoff/pending`` (ci_cpu_time). The README quotes both. Every i
 that of the CI run before attempt 17, and its interpolated codes agree within
 0.06 LSB (ss, -40 C: 33.044 against 32.989).
 
+
+6. Block benches and the machine
+================================
+
+The block benches were timed one at a time with ``signoff sim`` at tt, and
+single decks with ``rusage all`` in plain ngspice on copies of their sign-off
+run folders (schematic). The changes and their outcomes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 36
+
+   * - Attempt
+     - Change
+     - Time
+     - Outcome
+   * - 19
+     - A noiseless 10 kohm resistor in series with each closure inductor of
+       the AC copies in the ota_loop and noise benches (design notes 4.17)
+     - ota_loop at tt 152 s against 30 s of CPU time for both temperatures;
+       noise at tt 49 s against 12.5 s
+     - kept; phase margins within 0.002 degrees and the noise figure equal
+       in its seventh digit at tt, ss and ff
+   * - 20
+     - comparator_trip with trtol 1 and a 100 ns maximum step in place of the
+       default trtol and a 2 ns step
+     - 36 s against 83 s at tt
+     - rejected: equal linearity at tt and ss, but at ff two of the three
+       comparators decided 70 and 40 cycles early (2.64 mV against 0.082 mV)
+   * - 21
+     - the same with a 20 ns maximum step
+     - 39 s at tt
+     - rejected: at ff the third comparator decided 10 cycles early
+       (0.193 mV)
+   * - 22
+     - comparator_trip stops once all three outputs are high, and reads its
+       held inputs, start level and current before the trips
+     - 54, 48 and 57 s at tt, ss and ff, against about 83 s
+     - kept; linearity 0.043856, 0.022056 and 0.081956 mV against 0.043944,
+       0.022 and 0.081956 mV
+
+Seven copies of the first 130 us of the wide conversion at tt, 27 C run side
+by side took 40.5 to 41.7 s of CPU time each, against 41.4 s for one alone
+and 41.6 to 42.3 s for four side by side, so a full machine does not slow a
+conversion here, and ``make test`` now runs ngspice on every core. The speed
+of the machine itself moved by more than that within the hour: one deck of
+the whole wide conversion at tt, 27 C took 96.6 s of ngspice with four other
+conversions beside it, and 116.3 s of CPU time alone about twenty minutes
+later, with the same netlists and logic image.
