@@ -61,7 +61,7 @@ save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(co
 * The conversion ends early once the comparator trips, so the transient is
 * paused at done and carried on only as far as the code is read.
 stop when v(done) > 0.9
-tran 20n 330u 0 100n uic
+tran 20n 334u 0 100n uic
 let read_until = time[length(time) - 1] + 1.2u
 delete all
 stop when time > $&read_until

@@ -110,10 +110,12 @@ def deck(setting, header, netlist):
     """Supply up at 0, en at EN_RISE, then one conversion after another, START_DELAY after en.
 
     The transient stops READ_AFTER past the last conversion's done, so that a
-    conversion ended early by its trip is not simulated to the full count."""
+    conversion ended early by its trip is not simulated to the full count. Its
+    end leaves room for the 3 clocks that a start can wait for the refresh
+    pattern."""
     conversions = list(setting.before) + [setting]
     times = starts(setting)
-    stop = times[-1] + CONVERSION + 3 * CLOCK_PERIOD
+    stop = times[-1] + CONVERSION + 6 * CLOCK_PERIOD
     top = TOP.read_text().replace("$ROOT/build/rtl/tsense_ctrl.vvp", "./tsense_ctrl.vvp")
 
     lines = [f"* cabslopetherm conversion {setting.name}"]
