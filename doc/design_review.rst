@@ -373,3 +373,61 @@ the cases without simulating. The findings and what was done are below.
      - minor
      - The datasheet gives 0 to 3 clocks.
      - Datasheet pin table.
+
+5. Review of a shared conversion bench, not built
+=================================================
+
+To save CPU time it was proposed that every command bench raise en with the
+supply and start at 50 us, as the conversion bench does, and that the
+conversion bench become a command that reads the wide sweep's conversion at
+the corner temperature from the store of conversions. A reviewer with no part
+in the proposal, given only the specification, the plan and the change, found
+the faults below, and the change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss, 1.7 V and -40 C the supply and en are up only at 10 us, so a
+       start at 50 us comes 40 us after en, inside the pin table's 50 us,
+       while the ramp reference needs about 50 us there. Every accuracy row
+       would then also measure a start-up shortfall that the pin table
+       allows.
+     - serious
+     - Not built. The accuracy benches keep en at 10 us on the standing
+       supply and the start 50 us later; the conversion bench keeps its own
+       deck as the margin check of a start 50 us after the supply.
+     - sweep_wide, sweep_fine, conversion.
+   * - P2
+     - With the change no whole conversion would raise en on a standing
+       supply at any corner, and the two paths were measured equal only at
+       tt, 27 C.
+     - major
+     - Not built; both paths stay in CI (conversion bench and the sweeps).
+     - conversion, sweep_wide.
+   * - P3
+     - Moving the conversion rows into Python measurements without
+       known-answer tests could pass a dropped sign or a halved charge under
+       the one-sided power limit.
+     - major
+     - Not built; the conversion bench stays a deck.
+     - conversion.
+   * - P4
+     - The saving was overstated (three short conversions of about 300 s).
+     - minor
+     - Not built.
+     - -
+   * - P5
+     - A store without a write rule could serve a partly written conversion,
+       and its name leaves out the kit models and the simulator build.
+     - minor
+     - The store already locks each name and marks a conversion complete
+       before it is read; the README says to run make clean after a change
+       of the kit or of ngspice.
+     - tests/test_store.py.
