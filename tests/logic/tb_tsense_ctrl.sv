@@ -96,6 +96,13 @@ module tb_tsense_ctrl;
         expect_equal(what, code, wanted);
     endtask
 
+    task automatic start_at_pattern(input logic [1:0] value);
+        do @(negedge clk); while (dut.pattern !== value);
+        start = 1'b1;
+        start_taken = $realtime + 500;
+        @(negedge clk) start = 1'b0;
+    endtask
+
     task automatic wait_for_last_cycle(input int trip);
         trip_at = trip;
         @(negedge clk) start = 1'b1;
@@ -201,10 +208,7 @@ module tb_tsense_ctrl;
         // Start taken at each pattern value: cycle 0 on pattern 0, 0 to 3 clocks later
         trip_at = 10;
         for (int at = 0; at < 4; at++) begin
-            do @(negedge clk); while (dut.pattern !== 2'(at));
-            start = 1'b1;
-            start_taken = $realtime + 500;
-            @(negedge clk) start = 1'b0;
+            start_at_pattern(2'(at));
             wait (busy === 1'b1);
             expect_equal($sformatf("pattern at cycle 0, taken at pattern %0d", at), dut.pattern, 0);
             expect_equal($sformatf("clocks to cycle 0, taken at pattern %0d", at),
@@ -214,16 +218,12 @@ module tb_tsense_ctrl;
         end
 
         // Start while pending, inputs changed before cycle 0
-        do @(negedge clk); while (dut.pattern !== 2'd0);
         fine = 1'b1;
         trim = 5'd5;
         offset = 8'sd2;
-        start = 1'b1;
-        @(negedge clk) begin
-            start = 1'b0;
-            trim = 5'd9;
-            offset = 8'sd7;
-        end
+        start_at_pattern(2'd0);
+        trim = 5'd9;
+        offset = 8'sd7;
         start = 1'b1;
         @(negedge clk) start = 1'b0;
         expect_equal("done low from the taking edge", done, 0);
@@ -235,12 +235,8 @@ module tb_tsense_ctrl;
         offset = 8'd0;
 
         // en falling while pending: no conversion, done stays low
-        do @(negedge clk); while (dut.pattern !== 2'd0);
-        start = 1'b1;
-        @(negedge clk) begin
-            start = 1'b0;
-            en = 1'b0;
-        end
+        start_at_pattern(2'd0);
+        en = 1'b0;
         repeat (6) @(negedge clk);
         expect_equal("en low while pending: no conversion", busy, 0);
         expect_equal("en low while pending: done stays low", done, 0);
@@ -249,12 +245,8 @@ module tb_tsense_ctrl;
         expect_equal("en back: still idle", busy, 0);
 
         // Reset while pending
-        do @(negedge clk); while (dut.pattern !== 2'd0);
-        start = 1'b1;
-        @(negedge clk) begin
-            start = 1'b0;
-            rst_n = 1'b0;
-        end
+        start_at_pattern(2'd0);
+        rst_n = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         repeat (6) @(negedge clk);
