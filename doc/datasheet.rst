@@ -102,25 +102,26 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-the store of conversions (signoff run, fresh clone, schematic, worst of tt,
-ss and ff), the run that the README's results table also comes from.
+the aligned start (signoff run, fresh clone, schematic, worst of tt, ss and
+ff), the run that the README's results table also comes from.
 
 ===================================================  ==========  ==========
 Figure                                               Limit       Schematic
 ===================================================  ==========  ==========
-Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    0.94 C
+Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    -1.59 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.082 C
 Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.21 C
-Sensor-pair residual from the code                   0.8 %       0.16 %
-Curvature gain (tt)                                  2.5         3.37
-Conversion time (ff, code 250)                       300 us      270.5 us
+Sensor-pair residual from the code                   0.8 %       0.27 %
+Curvature gain (tt)                                  2.5         3.55
+Conversion time (ff, code 249)                       300 us      271.5 us
 Average supply power (tt)                            0.7 mW      0.075 mW
 ===================================================  ==========  ==========
 
-Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 33
-(ss, -40 C) and 250 (ff, 125 C), and the trim offsets of the wide sweep were
-0 (tt), +10 (ss) and -11 (ff) codes, about 9 C. The conversion time falls
-with the code, from 20 us at code 0 to 275 us over range. The curvature gain
+Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 34
+(ss, -40 C) and 249 (ff, 125 C), and the trim offsets of the wide sweep were
+0 (tt), +9 (ss) and -11 (ff) codes, about 9 C. The conversion time from
+the start pulse falls with the code, from 21 to 24 us at code 0 to 276 to
+279 us over range, after the wait of 0 to 3 clocks for the refresh pattern. The curvature gain
 is read from the interpolated code; its attempts are recorded in
 ``doc/records/curvature_gain.rst``. The ADC INL rows wait for the behavioural
 model. With every block mismatched, 2 of 10 samples could not be centred in

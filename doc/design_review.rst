@@ -324,9 +324,11 @@ the cases without simulating. The findings and what was done are below.
        against 0.555 V). At 0.555 V each comparator pair would carry up to
        135 mV at the trip near code 0, over the plan's 80 mV.
      - major
-     - The aligned phase holds 0.495 V at tt (conversion bench, vcm17), so
-       a pair carries at most 75 mV. The held common mode at each corner is
-       printed by the conversion bench and quoted in the README.
+     - The aligned phase holds 0.495, 0.487 and 0.505 V at tt, ss and ff
+       (conversion bench, vcm17, CI run of the aligned start), so a pair
+       carries at most about 85 mV, at ff, 5 mV over the plan's figure. The
+       held common mode is printed by the conversion bench and quoted in the
+       README; the refresh itself was not changed.
      - conversion (vcm17) at tt, ss and ff.
    * - S3
      - A logic bench that never changes the inputs between the taking edge

@@ -256,6 +256,13 @@ is the "Total elapsed time" that its own ngspice log prints (one thread).
      - 4,684 s (sweeps)
      - 7,619 s (2.12 h)
      - 33 min 7 s
+   * - Loop-gain and noise benches damped, comparator trip stopped at its
+       trips, start aligned to the refresh pattern, ngspice on all 8 cores
+       (commit 2aab300)
+     - 41 in the sweeps, 3 in the conversion bench
+     - 5,652 s (sweeps)
+     - 8,267 s (2.30 h)
+     - 27 min 12 s
 
 In the first of these runs the wide conversion at tt, 27 C took 131.8 s; the
 same deck took 78 s alone on the machine, and 102.6 s with the other six
@@ -317,3 +324,11 @@ of the machine itself moved by more than that within the hour: one deck of
 the whole wide conversion at tt, 27 C took 96.6 s of ngspice with four other
 conversions beside it, and 116.3 s of CPU time alone about twenty minutes
 later, with the same netlists and logic image.
+
+The last CI run in section 5 took more CPU time than the one before it
+although about 700 s of work had been removed, because the machine was slower:
+the 130 us deck above took 46.4 s alone just before that run and 69.4 s and
+61.5 s just after it, against 41.4 s an hour earlier, and the same 41
+conversions took 5,652 s of ngspice against 4,684 s. The CPU time of a CI run
+on this machine therefore moves by up to about 1.7 times with the hour, and
+the 2-hour bound is not held with the work as it stands.

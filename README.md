@@ -24,46 +24,45 @@ bench.
 Every figure below comes from the schematic, because no block is drawn yet.
 All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
 through `.ci/run` in a fresh clone with an empty HOME (the CI run of the
-store of conversions, after the comparator's unused latb pin was removed), at
-tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
-res and cap low). The Bench column names the bench of that run, and Worst is
-the worst over the corners, temperatures and samples that the row names.
+aligned start, commit 2aab300), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, res
+and cap high) and ff (1.9 V, 125 C, res and cap low). The Bench column names
+the bench of that run, and Worst is the worst over the corners, temperatures
+and samples that the row names.
 
-That run, with ngspice on at most six of the 8 cores at once, took 28
-minutes 8 seconds of wall time and 1.85 hours (6,671 s: 6,625.9 s user and
-45.1 s system) of CPU time, from `/usr/bin/time -v bash .ci/run`. It
-simulated 41 whole conversions in the sweeps (4,269 s of ngspice, read from
-each conversion's log) and 3 in the conversion bench. The same check run
-again on a fresh clone of the next commit, whose only change was a tidying
-of two scripts that leaves the generated top netlist byte for byte the same,
-gave every figure of the table unchanged but took 33 minutes 7 seconds and
-2.12 hours (7,618.7 s: 7,562.8 s user and 55.9 s system), with 4,684 s of
-ngspice for the same 41 conversions. Nothing else of this project ran beside
-either run; the load of the machine's host was not measured, and is the
-likely cause. The CPU time of the same work therefore moved by 14%, and the bounds that CI
-sets, 2 hours of CPU time and 30 minutes on 8 cores, are met in one run and
-missed in the other: they are not met with a margin, and the item stands in
-`signoff/pending` (ci_cpu_time). No run on a 2-core machine was made. The
-run before these two, of the same circuits but with the store not yet
-sharing conversions between benches, took 27 minutes 38 seconds with ngspice
-on all 8 cores, and 2.48 hours (8,920 s) of CPU time. One
-conversion (`make channel`, wide, tt, 27 C) takes 97 s of one core (user
-time of the whole command, alone on the machine; ngspice alone 78 s), from
-392 s before this work, against a target of 60 s. The attempts, and why every
-looser truncation control was rejected, are in
-`doc/records/conversion_sim_time.rst`.
+That run, with ngspice on up to all 8 cores at once, took 27 minutes
+12 seconds of wall time and 2.30 hours (8,266.6 s: 8,196.0 s user and 70.6 s
+system) of CPU time, from `/usr/bin/time -v bash .ci/run`. It simulated 41
+whole conversions in the command benches, which took 5,652 s of ngspice
+(read from each conversion's log), and 3 in the conversion bench. The wall
+time is inside the 30 minutes that CI allows; the CPU time is over its
+2-hour bound, and the item stands in `signoff/pending` (ci_cpu_time). The
+speed of the machine moved by more than the work saved: one fixed deck (the
+first 130 us of the wide conversion at tt, 27 C, plain ngspice, alone) took
+41.4 s of CPU time an hour before the run, 46.4 s just before it, and 69.4 s
+and 61.5 s just after it, and the same 41 conversions took 4,684 s of
+ngspice in the previous CI run against 5,652 s in this one. The changes of
+this run removed about 700 s of CPU time at equal speed (ota_loop, noise and
+comparator_trip, `doc/records/conversion_sim_time.rst`, section 6). The
+previous CI runs, of the circuits before the aligned start, took 28 minutes
+8 seconds and 1.85 hours, and 33 minutes 7 seconds and 2.12 hours, for the
+same work. No run on a 2-core machine was made. One conversion (the wide
+conversion at tt, 27 C, plain ngspice on its sign-off deck, alone) took 78 s
+of one core when it was last timed before this work and 116.3 s in this
+work, with the logic of the aligned start, against a target of 60 s; the
+attempts, and why every looser truncation control was rejected, are in the
+same record.
 
 | Row | Limit | Worst | Unit | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 197 | codes | tt | fine_span | schematic | met on the schematic |
+| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 196 | codes | tt | fine_span | schematic | met on the schematic |
 | Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 229 | codes | tt | fine_span | schematic | met on the schematic |
-| One whole conversion, start to done | at most 300 | 270.5 | us | ff | conversion | schematic | met on the schematic |
-| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 250 | codes | ff | conversion | schematic | met on the schematic |
-| Average supply power over a conversion | at most 0.7 | 0.075431 | mW | tt | conversion | schematic | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.16148 | % | ff | sweep_wide | schematic | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.3708 |  | tt | curvature | schematic | met on the schematic |
-| Wide range error after trim at 27 C | at least -5, at most 5 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic |
-| Wide range error after trim, stretch | at least -3, at most 3 | 0.9407 | C | ss | sweep_wide | schematic | met on the schematic (stretch) |
+| One whole conversion, start to done | at most 300 | 271.5 | us | ff | conversion | schematic | met on the schematic |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 249 | codes | ff | conversion | schematic | met on the schematic |
+| Average supply power over a conversion | at most 0.7 | 0.075469 | mW | tt | conversion | schematic | met on the schematic |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.26848 | % | ff | sweep_wide | schematic | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.5528 |  | tt | curvature | schematic | met on the schematic |
+| Wide range error after trim at 27 C | at least -5, at most 5 | -1.5874 | C | ff | sweep_wide | schematic | met on the schematic |
+| Wide range error after trim, stretch | at least -3, at most 3 | -1.5874 | C | ff | sweep_wide | schematic | met on the schematic (stretch) |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic (stretch) |
 | Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.14232 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
@@ -103,18 +102,27 @@ looser truncation control was rejected, are in
 | Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 18.519 | LSB | tt, sigma of 30 samples | wide_spread (30 samples) | schematic | missed on the schematic |
 | Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 18.167 | LSB | tt, sigma of 30 samples | wide_spread (30 samples) | schematic | missed on the schematic |
 | Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | sweep_wide | schematic | met on the schematic |
-| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 250 | codes | ff | sweep_wide | schematic | missed on the schematic |
+| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 249 | codes | ff | sweep_wide | schematic | missed on the schematic |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
-which CI prints. Every binding row that is built is met at tt, ss and ff. The
-wide and fine errors equal those of the first circuit's run, and every
-integer code of the sweeps and the conversion bench equals that of the run
-before the latb pin was removed, with the interpolated codes within 0.06 LSB;
-the curvature gain went from 3.70 to 3.41 with the ramp's new compensation and
-to 3.37 with these changes, and the start-up times of the sensor cells rose
-from about 17 to 32 us once the startup bench loaded them with the real gain
-stage. The comparator rows moved because removing the latb buffer from their
-bench changed the mismatch that the same seeds draw
+which CI prints. Every binding row that is built is met at tt, ss and ff.
+Each conversion now begins on the edge that ends the four-clock refresh
+pattern (design notes 4.16), so the codes moved. At the corner
+temperatures the conversion bench, which raises en with the supply and
+starts at 50 us, and the wide sweep, which raises en at 10 us and starts
+50 us later, now read the same codes (124, 34 and 249 at tt, ss and ff; the
+conversion bench read 124, 33 and 250 before, the sweep 124, 34 and 250).
+The interpolated codes of the wide sweep moved by +0.13 to +0.49 LSB at tt,
++0.54 to +1.34 LSB at ss and -0.61 to +0.20 LSB at ff; the residual at
+ff rose from 0.161% to 0.268%, the wide error at ff, 125 C from -0.74 to
+-1.59 C, and the curvature gain from 3.37 to 3.55. The fine errors and the
+mismatch rows did not move, and the fine span fell from 197 to 196 codes. The gain stage's output common mode in amplify (the
+conversion bench's vcm17, 18.3 us after the start pulse) is 0.495, 0.487
+and 0.505 V at tt, ss and ff, against the 0.5 V of the plan, so a
+comparator pair carries at most about 85 mV at the trip (the ramp starts at
+0.42 V).
+The comparator rows moved in the run before this one because removing the
+latb buffer from their bench changed the mismatch that the same seeds draw
 (`doc/records/comparator_offset.rst`). The wide and fine errors above come from the integer code
 after the one-point trim. The residual rows read the interpolated code, and
 the integer-code residual is printed beside it in the sweep_wide and curvature
