@@ -4,8 +4,8 @@ comparator_trip  comparator trip error at three held voltages
 *==============================================================================
 .include ../circuits/comparator.spice
 
-.param span = 5m
-.param tslow = 200u
+.param span = 2.5m
+.param tslow = 100u
 
 *------------------------------------------------------------------------------
 * supplies and bias
@@ -64,11 +64,11 @@ set num_threads=1
 save ramp1 ramp2 ramp3 vstart inp1 inn1 inp2 inn2 inp3 inn3 out1 out2 out3 i(vdd2)
 * The run stops at the first instant after 5 us at which all three outputs
 * are high, which is at or after each comparator's first decision with out
-* high, the only decision read below; the 215 us window still bounds a
+* high, the only decision read below; the 115 us window still bounds a
 * comparator that never trips, whose measure then fails. The held inputs,
 * the start level and the current are read before the trips.
 stop when time > 5u when v(out1) > 0.9 when v(out2) > 0.9 when v(out3) > 0.9
-tran 10n 215u 0 2n
+tran 10n 115u 0 2n
 
 * first decision with out high, taken back to its rising lat edge
 let half = 0.9

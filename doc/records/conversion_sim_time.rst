@@ -315,6 +315,14 @@ run folders (schematic). The changes and their outcomes are listed below.
      - 54, 48 and 57 s at tt, ss and ff, against about 83 s
      - kept; linearity 0.043856, 0.022056 and 0.081956 mV against 0.043944,
        0.022 and 0.081956 mV
+   * - 23
+     - comparator_trip's slow ramps pass the trip over +-2.5 mV in 100 us in
+       place of +-5 mV in 200 us, at the same 0.05 mV a clock, in a 115 us
+       window
+     - 35, 27 and 30 s at tt, ss and ff, against 54, 48 and 57 s
+     - kept; the same decisions, linearity 0.043912, 0.022056 and
+       0.081956 mV; the largest trip error of the nominal comparator is
+       0.23 mV, a tenth of the window
 
 Seven copies of the first 130 us of the wide conversion at tt, 27 C run side
 by side took 40.5 to 41.7 s of CPU time each, against 41.4 s for one alone
