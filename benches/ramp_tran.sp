@@ -35,14 +35,15 @@ vp2    p2s    0  pulse(0 {vdd} 2u 5n 5n 995n 4u)
 vp2b   p2bs   0  pulse({vdd} 0 2u 5n 5n 995n 4u)
 vrr    rrs    0  pwl(0 {vdd} 68u {vdd} 68.005u 0 324u 0 324.005u {vdd})
 vrrb   rrbs   0  pwl(0 0 68u 0 68.005u {vdd} 324u {vdd} 324.005u 0)
-vlat   lats   0  pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+vclk   clks   0  pulse(0 {vdd} 0 5n 5n 495n 1u)
 xbp1   p1s    0 0 vdd4 vdd4 p1    sky130_fd_sc_hd__buf_2
 xbp1b  p1bs   0 0 vdd4 vdd4 p1b   sky130_fd_sc_hd__buf_2
 xbp2   p2s    0 0 vdd4 vdd4 p2    sky130_fd_sc_hd__buf_2
 xbp2b  p2bs   0 0 vdd4 vdd4 p2b   sky130_fd_sc_hd__buf_2
 xbrr   rrs    0 0 vdd4 vdd4 rrst  sky130_fd_sc_hd__buf_2
 xbrrb  rrbs   0 0 vdd4 vdd4 rrstb sky130_fd_sc_hd__buf_2
-xblat  lats   0 0 vdd4 vdd4 lat   sky130_fd_sc_hd__buf_2
+* latch clock gated by the ramp reset, as in the channel
+xlat   clks   rrst 0 0 vdd4 vdd4 lat sky130_fd_sc_hd__nor2_1
 
 *------------------------------------------------------------------------------
 * ramp under test, and a copy with the clocks stopped for leakage

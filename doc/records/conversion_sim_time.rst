@@ -323,6 +323,13 @@ run folders (schematic). The changes and their outcomes are listed below.
      - kept; the same decisions, linearity 0.043912, 0.022056 and
        0.081956 mV; the largest trip error of the nominal comparator is
        0.23 mV, a tenth of the window
+   * - 24
+     - ramp_tran's two load comparators clocked through a nor2_1 gated by
+       the ramp reset, as in the channel, in place of a free-running buffer
+     - 20,158 time points (16,823 accepted) against 23,789 at tt
+     - kept; leakage 0.003058%, 0.002415% and -0.01578% against 0.003059%,
+       0.002455% and -0.01638%, linearity at ss 0.1287 mV against
+       0.12897 mV, at tt, ss and ff
 
 Seven copies of the first 130 us of the wide conversion at tt, 27 C run side
 by side took 40.5 to 41.7 s of CPU time each, against 41.4 s for one alone
