@@ -19,14 +19,16 @@ RECORDS := doc/records
 # such a folder, not a temperature.
 unexport TEMP
 
-# Cores: make test runs ngspice on RUNS of them, every core of the machine.
-# signoff runs its benches on SIGNOFF_JOBS of them, and the channel commands
-# run their extra ngspice processes in a pool of the rest, so that no more
-# ngspice processes run at once than RUNS. Seven copies of one conversion
-# deck run side by side took the CPU time of one alone (within 3%), so a
-# full machine costs no CPU time (doc/records/conversion_sim_time.rst).
+# Cores: make test runs ngspice on RUNS of them, three quarters of the machine
+# (both cores of a 2-core one). Eight copies of one deck side by side on this
+# 8-core machine took 1.2 times the CPU time of one alone on average and up
+# to 1.5 times, six or four took the same as one
+# (doc/records/conversion_sim_time.rst). signoff runs its benches on
+# SIGNOFF_JOBS of them, and the channel commands run their extra ngspice
+# processes in a pool of the rest, so that no more ngspice processes run at
+# once than RUNS.
 CORES       := $(shell nproc)
-RUNS        := $(CORES)
+RUNS        := $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
 SIGNOFF_JOBS = $(shell echo $$(( $(RUNS) - $(RUNS) / 2 )))
 export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 

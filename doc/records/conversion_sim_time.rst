@@ -333,8 +333,12 @@ run folders (schematic). The changes and their outcomes are listed below.
 
 Seven copies of the first 130 us of the wide conversion at tt, 27 C run side
 by side took 40.5 to 41.7 s of CPU time each, against 41.4 s for one alone
-and 41.6 to 42.3 s for four side by side, so a full machine does not slow a
-conversion here, and ``make test`` now runs ngspice on every core. The speed
+and 41.6 to 42.3 s for four side by side. On that reading ``make test`` ran
+ngspice on all 8 cores for the CI run of the aligned start and the one after
+it. Two hours later, at a slower hour, the same deck took 51.6 s alone, 51.2
+to 52.6 s with four side by side, 52.0 to 54.0 s with six, 53.8 to 61.7 s
+with seven and 53.0 to 77.6 s with eight (mean 62.0 s), so ``make test`` runs
+ngspice on three quarters of the cores again. The speed
 of the machine itself moved by more than that within the hour: one deck of
 the whole wide conversion at tt, 27 C took 96.6 s of ngspice with four other
 conversions beside it, and 116.3 s of CPU time alone about twenty minutes

@@ -155,12 +155,14 @@ make test               # pytest, then signoff run on every configuration
 
 `.ci/run` installs what is missing and runs `make test`.
 
-`make test` runs ngspice on every core of the machine: seven copies of one
-conversion deck side by side took the CPU time of one alone, within 3%
-(`doc/records/conversion_sim_time.rst`, section 6). signoff gets half of the
-cores (`signoff run -j`), and the channel's command benches run their extra
-ngspice processes in a pool of the other half, so that no more ngspice
-processes run at once than the machine has cores. The pool is a set of lock files in `build/slots`, one for each lane.
+`make test` runs ngspice on three quarters of the machine's cores (both cores
+of a 2-core machine): eight copies of one conversion deck side by side on
+this 8-core machine took 1.2 times the CPU time of one alone on average and
+up to 1.5 times, while six took the same as one
+(`doc/records/conversion_sim_time.rst`, section 6). signoff gets half of
+those cores (`signoff run -j`), and the channel's command benches run their
+extra ngspice processes in a pool of the other half, so that no more ngspice
+processes run at once than that. The pool is a set of lock files in `build/slots`, one for each lane.
 
 Conversions are kept in `build/conversions`, each named by what it simulates:
 its deck, the contents of the netlists that the deck includes, and the logic
