@@ -263,6 +263,12 @@ is the "Total elapsed time" that its own ngspice log prints (one thread).
      - 5,652 s (sweeps)
      - 8,267 s (2.30 h)
      - 27 min 12 s
+   * - The same with comparator_trip's shorter ramps and ramp_tran's gated
+       latch clock, ngspice on all 8 cores (commit 74b375f)
+     - 41 in the sweeps, 3 in the conversion bench
+     - 7,423 s (sweeps)
+     - 10,351 s (2.88 h)
+     - 33 min 16 s
 
 In the first of these runs the wide conversion at tt, 27 C took 131.8 s; the
 same deck took 78 s alone on the machine, and 102.6 s with the other six
