@@ -269,6 +269,11 @@ is the "Total elapsed time" that its own ngspice log prints (one thread).
      - 7,423 s (sweeps)
      - 10,351 s (2.88 h)
      - 33 min 16 s
+   * - The same, ngspice on six of the 8 cores again (commit a6d8497)
+     - 41 in the sweeps, 3 in the conversion bench
+     - 5,188 s (sweeps)
+     - 7,393 s (2.05 h)
+     - 31 min 41 s
 
 In the first of these runs the wide conversion at tt, 27 C took 131.8 s; the
 same deck took 78 s alone on the machine, and 102.6 s with the other six

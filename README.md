@@ -23,34 +23,41 @@ bench.
 
 Every figure below comes from the schematic, because no block is drawn yet.
 All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
-through `.ci/run` in a fresh clone with an empty HOME (the CI run of the
-aligned start, commit 2aab300), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, res
-and cap high) and ff (1.9 V, 125 C, res and cap low). The Bench column names
-the bench of that run, and Worst is the worst over the corners, temperatures
-and samples that the row names.
+through `.ci/run` in a fresh clone with an empty HOME (commit a6d8497), at tt
+(1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C, res
+and cap low). The Bench column names the bench of that run, and Worst is the
+worst over the corners, temperatures and samples that the row names.
 
-That run, with ngspice on up to all 8 cores at once, took 27 minutes
-12 seconds of wall time and 2.30 hours (8,266.6 s: 8,196.0 s user and 70.6 s
-system) of CPU time, from `/usr/bin/time -v bash .ci/run`. It simulated 41
-whole conversions in the command benches, which took 5,652 s of ngspice
-(read from each conversion's log), and 3 in the conversion bench. The wall
-time is inside the 30 minutes that CI allows; the CPU time is over its
-2-hour bound, and the item stands in `signoff/pending` (ci_cpu_time). The
-speed of the machine moved by more than the work saved: one fixed deck (the
-first 130 us of the wide conversion at tt, 27 C, plain ngspice, alone) took
-41.4 s of CPU time an hour before the run, 46.4 s just before it, and 69.4 s
-and 61.5 s just after it, and the same 41 conversions took 4,684 s of
-ngspice in the previous CI run against 5,652 s in this one. The changes of
-this run removed about 700 s of CPU time at equal speed (ota_loop, noise and
-comparator_trip, `doc/records/conversion_sim_time.rst`, section 6). The
-previous CI runs, of the circuits before the aligned start, took 28 minutes
-8 seconds and 1.85 hours, and 33 minutes 7 seconds and 2.12 hours, for the
-same work. No run on a 2-core machine was made. One conversion (the wide
-conversion at tt, 27 C, plain ngspice on its sign-off deck, alone) took 78 s
-of one core when it was last timed before this work and 116.3 s in this
-work, with the logic of the aligned start, against a target of 60 s; the
-attempts, and why every looser truncation control was rejected, are in the
-same record.
+The CI runs of this work are listed below, each timed by `/usr/bin/time -v
+bash .ci/run` on a fresh clone on this 8-core machine. The ngspice time of
+the 41 whole conversions of the command benches is read from each
+conversion's log. The reference is one fixed deck (the first 130 us of the
+wide conversion at tt, 27 C, plain ngspice, alone), timed near the run, and
+shows how fast the machine was.
+
+| Commit | ngspice at once | Wall | CPU time | Conversions | Reference |
+|---|---|---|---|---|---|
+| 30717c7 (before this work) | 6 | 28 min 8 s | 1.85 h (6,671 s) | 4,269 s | not timed |
+| 27ac6c0 (the same circuits) | 6 | 33 min 7 s | 2.12 h (7,619 s) | 4,684 s | not timed |
+| 2aab300 | 8 | 27 min 12 s | 2.30 h (8,267 s) | 5,652 s | 46.4 s before, 69.4 s after |
+| 74b375f | 8 | 33 min 16 s | 2.88 h (10,351 s) | 7,423 s | 51.6 s after |
+| a6d8497 | 6 | 31 min 41 s | 2.05 h (7,393 s: 7,329.2 s user, 64.0 s system) | 5,188 s | 50.7 s after |
+
+The same deck took 41.4 s an hour before the first of these runs, so the
+machine ran up to 1.7 times slower over the day, and eight ngspice processes
+side by side cost 1.2 times the CPU time of one alone at a slow hour while
+six cost the same (`doc/records/conversion_sim_time.rst`, section 6). The
+changes of this work removed an estimated 800 s of CPU time at equal speed
+(the ota_loop, noise, comparator_trip and ramp_tran benches, from their times
+alone at tt scaled to three corners). The last run missed
+the 30 minutes and the 2 hours that CI allows by 6% and 3%, at a machine
+about a quarter slower than its fastest hour; neither bound is held with a
+margin, and the item stands in `signoff/pending` (ci_cpu_time). No run on a
+2-core machine was made. One conversion (the wide conversion at tt, 27 C,
+plain ngspice on its sign-off deck, alone) took 78 s of one core when it was
+last timed before this work and 116.3 s in this work at a slow hour, against
+a target of 60 s; the attempts, and why every looser truncation control was
+rejected, are in the same record.
 
 | Row | Limit | Worst | Unit | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,8 +96,8 @@ same record.
 | Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 8.7651e-07 | mV | tt | sensor_heads | schematic | met on the schematic |
 | Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
 | Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030592 | % | tt | ramp_tran | schematic | met on the schematic |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.12897 | mV | ss | ramp_tran | schematic | met on the schematic |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030583 | % | tt | ramp_tran | schematic | met on the schematic |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | ramp_tran | schematic | met on the schematic |
 | Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | comparator_trip | schematic | met on the schematic |
 | Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
 | Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
