@@ -102,8 +102,8 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-the aligned start (signoff run, fresh clone, schematic, worst of tt, ss and
-ff), the run that the README's results table also comes from.
+commit a6d8497 (signoff run, fresh clone, schematic, worst of tt, ss and ff),
+the run that the README's results table also comes from.
 
 ===================================================  ==========  ==========
 Figure                                               Limit       Schematic

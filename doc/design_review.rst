@@ -325,7 +325,7 @@ the cases without simulating. The findings and what was done are below.
        135 mV at the trip near code 0, over the plan's 80 mV.
      - major
      - The aligned phase holds 0.495, 0.487 and 0.505 V at tt, ss and ff
-       (conversion bench, vcm17, CI run of the aligned start), so a pair
+       (conversion bench, vcm17, CI run of commit 2aab300), so a pair
        carries at most about 85 mV, at ff, 5 mV over the plan's figure. The
        held common mode is printed by the conversion bench and quoted in the
        README; the refresh itself was not changed.
