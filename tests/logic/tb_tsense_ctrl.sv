@@ -24,7 +24,7 @@ module tb_tsense_ctrl;
     int trip_at = -1;
     int decisions = 0;
     realtime busy_rise = 0;
-    realtime start_taken = 0;
+    realtime start_edge = 0;
     logic [8:1] cm1_cycles, p1_cycles, cm1_first, p1_first;
     bit         have_first = 0;
 
@@ -72,16 +72,15 @@ module tb_tsense_ctrl;
         offset = add;
         fine = range;
         trim = centring;
-        @(negedge clk) start = 1'b1;
-        start_taken = $realtime + 500;
-        @(negedge clk) start = 1'b0;
+        @(negedge clk);
+        pulse_start();
         wait (done === 1'b1);
         // The conversion begins on the edge that ends a refresh pattern: at
         // most three edges after the start is taken
         checks++;
-        if (busy_rise - start_taken > 3000.0 || busy_rise < start_taken) begin
+        if (busy_rise - start_edge > 3000.0 || busy_rise < start_edge) begin
             failures++;
-            $display("FAIL start taken at %0t began at %0t", start_taken, busy_rise);
+            $display("FAIL start taken at %0t began at %0t", start_edge, busy_rise);
         end
         // The conversion ends on the edge after the trip is registered: 20 + count cycles,
         // or 275 when the comparator never trips
@@ -96,17 +95,22 @@ module tb_tsense_ctrl;
         expect_equal(what, code, wanted);
     endtask
 
+    // One-clock start pulse from a falling edge, sampled on the next rising edge
+    task automatic pulse_start;
+        start = 1'b1;
+        start_edge = $realtime + 500;
+        @(negedge clk) start = 1'b0;
+    endtask
+
     task automatic start_at_pattern(input logic [1:0] value);
         do @(negedge clk); while (dut.pattern !== value);
-        start = 1'b1;
-        start_taken = $realtime + 500;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
     endtask
 
     task automatic wait_for_last_cycle(input int trip);
         trip_at = trip;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        @(negedge clk);
+        pulse_start();
         wait (busy === 1'b1 && dut.finish === 1'b1);
         @(negedge clk);
     endtask
@@ -154,8 +158,7 @@ module tb_tsense_ctrl;
         offset = 8'd0;
         wait_for_last_cycle(12);
         expect_equal("last cycle: done not yet", done, 0);
-        start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
         expect_equal("start on the ending edge: idle", busy, 0);
         expect_equal("start on the ending edge: code kept", code, 12);
         repeat (2) @(negedge clk);
@@ -177,11 +180,10 @@ module tb_tsense_ctrl;
         // Start while busy is ignored
         trip_at = 60;
         offset = 8'd0;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        @(negedge clk);
+        pulse_start();
         repeat (40) @(negedge clk);
-        start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
         repeat (3) @(negedge clk);
         expect_equal("still in the first sample-to-ramp sequence", phase_rrst, 0);
         wait (done === 1'b1);
@@ -189,8 +191,8 @@ module tb_tsense_ctrl;
 
         // Reset in mid-conversion
         trip_at = 30;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        @(negedge clk);
+        pulse_start();
         repeat (25) @(negedge clk);
         rst_n = 1'b0;
         #1;
@@ -212,7 +214,7 @@ module tb_tsense_ctrl;
             wait (busy === 1'b1);
             expect_equal($sformatf("pattern at cycle 0, taken at pattern %0d", at), dut.pattern, 0);
             expect_equal($sformatf("clocks to cycle 0, taken at pattern %0d", at),
-                         int'((busy_rise - start_taken) / 1000.0), (3 - at) % 4);
+                         int'((busy_rise - start_edge) / 1000.0), (3 - at) % 4);
             wait (done === 1'b1);
             @(negedge clk);
         end
@@ -224,8 +226,7 @@ module tb_tsense_ctrl;
         start_at_pattern(2'd0);
         trim = 5'd9;
         offset = 8'sd7;
-        start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
         expect_equal("done low from the taking edge", done, 0);
         wait (done === 1'b1);
         expect_equal("centring from the taking edge", centre, 5);
