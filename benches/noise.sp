@@ -28,7 +28,7 @@ noise  sampled noise of the sensor pair and the fine-range gain stage, an estima
 **********************************************************************
 * Sensor pair on its sampling load
 **********************************************************************
-* Each output drives ten Cs units through the input switch pair, closed,
+* Each output drives 18 Cs units through the input switch pair, closed,
 * as in the sample phase. The far plates sit on a quiet source at the
 * summing-node level, so the switches and the sensor are the only noise
 * sources here. The plates see the sensor through its own output
@@ -47,8 +47,8 @@ xswpn  vptat sdd lpp 0   sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 
 xswpp  vptat 0   lpp sdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswnn  vctat sdd lpn 0   sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswnp  vctat 0   lpn sdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwlpp  lpp     0 20f
-cwlpn  lpn     0 20f
+cwlpp  lpp     0 40f
+cwlpn  lpn     0 40f
 xcsp0  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsp1  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsp2  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -59,6 +59,14 @@ xcsp6  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsp7  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsp8  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsp9  lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp10 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp11 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp12 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp13 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp14 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp15 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp16 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsp17 lpp sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn0  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn1  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn2  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -69,6 +77,14 @@ xcsn6  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn7  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn8  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcsn9  lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn10 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn11 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn12 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn13 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn14 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn15 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn16 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcsn17 lpn sum sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * unit capacitor and thermometer
 vunit  unit_s  0 dc 0 ac 1
@@ -236,8 +252,9 @@ alter iinj ac = 0
 alter vsum ac = 1
 
 * sensor pair on Cs
-* Cs and Cf are whole unit cells, ten and one, so the fine gain is their count.
-set gain_fine = 10
+* Cs and Cf are whole unit cells, 18 and 2 a side, so the fine gain is their ratio.
+set gain_fine = 9
+set cf_units = 2
 * Noise below 1 Hz is left out: it drifts between the trim and the reading
 * rather than within a conversion, and the linearised floating nodes of
 * the gain stage hold only well above the junction leakage.
@@ -270,17 +287,18 @@ let ota_in_uv_rms = ota_uv_rms / $noise_gain
 * and the OTA input. That sum over Cf is the noise gain. The plates' own
 * charge is common mode once amplify shorts them.
 let kt = 1.380649e-23 * $tk
-let ktc_cs_uv_rms = 1e6 * sqrt(2 * kt * $gain_fine / $cunit)
-let ktc_reset_uv_rms = 1e6 * sqrt(2 * kt * ($noise_gain - $gain_fine) / $cunit)
-let ktc_uv_rms = 1e6 * sqrt(2 * kt * $noise_gain / $cunit)
+let cf = $cf_units * $cunit
+let ktc_cs_uv_rms = 1e6 * sqrt(2 * kt * $gain_fine / cf)
+let ktc_reset_uv_rms = 1e6 * sqrt(2 * kt * ($noise_gain - $gain_fine) / cf)
+let ktc_uv_rms = 1e6 * sqrt(2 * kt * $noise_gain / cf)
 
 * referred to the held output and to degrees
-* The fine range reads 13.1 codes per C at 1.25 mV of held voltage a code.
-* The trim conversion and the reading each carry the noise.
+* The held slope is the sensor pair's typical slope (sensor_dc, tt) times
+* the fine gain. The trim conversion and the reading each carry the noise.
 let sensor_uv_rms = $gain_fine * $sensor_in
 let switch_uv_rms = $gain_fine * $switch_in
 let total_uv_rms = sqrt(sensor_uv_rms^2 + ota_uv_rms^2 + ktc_uv_rms^2)
-let held_uv_per_c = 13.1 * 1250
+let held_uv_per_c = 1645 * $gain_fine
 let noise_rms_c = total_uv_rms / held_uv_per_c
 let noise_3sigma_c = 3 * sqrt(2) * noise_rms_c
 let cunit_pf = $cunit * 1e12

@@ -43,9 +43,9 @@ Xba    vdda 0 ena vrefa iga ira ica vcma vsta bias_gen
 
 * sampling loads, switch closed
 XSpa   vpa  vdda spa 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cpa    spa  0 6p
+Cpa    spa  0 10.6p
 XSca   vca  vdda sca 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cca    sca  0 6p
+Cca    sca  0 10.6p
 
 * gain stage idle, ramp in reset, comparator as their load
 Viga   iga  igad 0
@@ -105,9 +105,9 @@ Xsb    vddb 0 enb vpb vcb sensor_core
 Xbb    vddb 0 enb vrefb igb irb icb vcmb vstb bias_gen
 
 XSpb   vpb  vddb spb 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cpb    spb  0 6p
+Cpb    spb  0 10.6p
 XScb   vcb  vddb scb 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ccb    scb  0 6p
+Ccb    scb  0 10.6p
 
 Vigb   igb  igbd 0
 Vggb   vddb vdgb 0

@@ -20,7 +20,7 @@ xnet     vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb cm1 cm
 + ctr0b ctr1b ctr2b ctr3b ctr4b sp sn cmc lp ln
 
 * input sampling
-xmsp     vinp  smp    lp    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ switch time constant 20 ns with 5.9 pF, small beside the 20 kohm source
+xmsp     vinp  smp    lp    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ switch time constant 36 ns with 10.6 pF, small beside the 20 kohm source
 xmspp    vinp  smpb   lp    vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58    $ lvt to pass 1.3 V at ss and cold
 xmsn     vinn  smp    ln    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnp    vinn  smpb   ln    vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,8 +39,8 @@ xmen     sn    smpe   vcm   vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15  ad=
 xmrp     sp    rst    vop   vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26    $ NMOS only, outputs below 0.7 V
 xmrn     sn    rst    von   vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* sampling capacitors, 10 units a side
-xcsp0    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17    $ 0.59 pF unit; 10 units give Cs/Cf 0.91 wide and 10 fine
+* sampling capacitors, 18 units a side
+xcsp0    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17    $ 0.59 pF unit; 18 units give Cs/Cf 0.82 wide and 9 fine
 xcsp1    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsp2    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsp3    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
@@ -50,6 +50,14 @@ xcsp6    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsp7    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsp8    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsp9    lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp10   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp11   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp12   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp13   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp14   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp15   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp16   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsp17   lp    sp    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsn0    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsn1    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsn2    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
@@ -60,19 +68,28 @@ xcsn6    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsn7    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsn8    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcsn9    ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn10   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn11   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn12   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn13   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn14   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn15   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn16   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcsn17   ln    sn    sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 
-* feedback capacitors, fine unit
+* feedback capacitors, fine part
 xcfp0    sp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp1    sp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn0    sn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn1    sn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 
 * feedback capacitors, wide extension
 * In the fine range the extension is shorted to the output, so its switch
 * always sees a negative gate drive and leaks nothing into the summing node.
-xmwp     sp    fineb  xp    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 2 ns in series with 5.9 pF
+xmwp     sp    fineb  xp    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 4 ns in series with 11.8 pF
 xmwn     sn    fineb  xn    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfp     xp    fine   vop   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42    $ static short, minimum size
 xmfn     xn    fine   von   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcfp1    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfp2    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfp3    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfp4    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
@@ -82,7 +99,17 @@ xcfp7    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfp8    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfp9    xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfp10   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
-xcfn1    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp11   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp12   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp13   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp14   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp15   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp16   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp17   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp18   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp19   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp20   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfp21   xp    vop   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn2    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn3    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn4    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
@@ -92,6 +119,17 @@ xcfn7    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn8    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn9    xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 xcfn10   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn11   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn12   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn13   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn14   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn15   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn16   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn17   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn18   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn19   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn20   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
+xcfn21   xn    von   sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 
 * centring plate drivers
 * Each plate is driven to vref only while its bit is set and, on the vop half,
@@ -147,24 +185,38 @@ xmdn4    cn4   ctr4b  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=
 xmen4    cn4   amp    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * centring capacitors, fixed part
-xccpf    cpf   sp    sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55    $ 0.54 unit a side, puts 37 C near code 128 at centring code 16, tt
-xccnf    cnf   sn    sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
+xccpf    cpf   sp    sky130_fd_pr__cap_mim_m3_1 w=16.62 l=16.62    $ places the design centring code at 37 C near 15 at tt, 9 at ss and 22 at ff
+xccnf    cnf   sn    sky130_fd_pr__cap_mim_m3_1 w=16.62 l=16.62
 
-* centring capacitors, binary array of unit steps
-xccp0_0  cp0   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61    $ 6.2 fF a side, 25 mV of output a step
+* centring capacitors, binary array of unit pairs
+xccp0_0  cp0   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61    $ 6.2 fF units, two a side per step, 25 mV of output a step
+xccp0_1  cp0   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn0_0  cn0   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn0_1  cn0   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp1_0  cp1   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp1_1  cp1   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp1_2  cp1   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp1_3  cp1   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn1_0  cn1   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn1_1  cn1   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn1_2  cn1   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn1_3  cn1   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp2_0  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp2_1  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp2_2  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp2_3  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp2_4  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp2_5  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp2_6  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp2_7  cp2   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn2_0  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn2_1  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn2_2  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn2_3  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn2_4  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn2_5  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn2_6  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn2_7  cn2   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp3_0  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp3_1  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp3_2  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
@@ -173,6 +225,14 @@ xccp3_4  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp3_5  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp3_6  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp3_7  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_8  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_9  cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_10 cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_11 cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_12 cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_13 cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_14 cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp3_15 cp3   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn3_0  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn3_1  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn3_2  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
@@ -181,6 +241,14 @@ xccn3_4  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn3_5  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn3_6  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn3_7  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_8  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_9  cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_10 cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_11 cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_12 cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_13 cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_14 cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn3_15 cn3   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp4_0  cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp4_1  cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp4_2  cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
@@ -197,6 +265,22 @@ xccp4_12 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp4_13 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp4_14 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccp4_15 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_16 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_17 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_18 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_19 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_20 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_21 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_22 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_23 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_24 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_25 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_26 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_27 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_28 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_29 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_30 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccp4_31 cp4   sp    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_0  cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_1  cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_2  cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
@@ -213,6 +297,29 @@ xccn4_12 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_13 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_14 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_15 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_16 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_17 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_18 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_19 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_20 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_21 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_22 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_23 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_24 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_25 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_26 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_27 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_28 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_29 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_30 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+xccn4_31 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
+
+* output load
+* Sets the closed-loop bandwidth near 300 kHz, so the OTA's integrated noise
+* is held with settling still far inside the amplify phase. It is drawn
+* between the outputs in both orientations and does not load the CM loop.
+xclo0    vop   von   sky130_fd_pr__cap_mim_m3_1 w=16    l=16    $ 0.53 pF each, 1.06 pF differential
+xclo1    von   vop   sky130_fd_pr__cap_mim_m3_1 w=16    l=16
 
 * CMFB main capacitors
 xcmp     vop   cmc   sky130_fd_pr__cap_mim_m3_1 w=22    l=22    $ 1 pF, large against the CMFB gate load
@@ -235,12 +342,12 @@ xm2no    rno   cm2    von   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=
 xm2nc    rnc   cm2    cmc   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
-cwsp     sp    vss  10f
-cwsn     sn    vss  10f
-cwlp     lp    vss  20f
-cwln     ln    vss  20f
-cwop     vop   vss  10f
-cwon     von   vss  10f
+cwsp     sp    vss  20f
+cwsn     sn    vss  20f
+cwlp     lp    vss  40f
+cwln     ln    vss  40f
+cwop     vop   vss  20f
+cwon     von   vss  20f
 cwcm     cmc   vss  5f
 
 .ends gain_network

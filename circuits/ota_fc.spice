@@ -8,9 +8,9 @@
 .subckt ota_fc vdd vss ib inp inn outp outn cmc
 
 * bias diode and mirrors
-xmbn   bnd  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6    $ 1 uA reference, unit of the fold sinks
+xmbn   bnd  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6    $ 1 uA reference, unit of the fold sinks
 xmbc   ib   cn   bnd  vss  sky130_fd_pr__nfet_01v8     w=32   l=8       ad=9.28 as=9.28 pd=64.6 ps=64.6    $ cascode so the reference sees the fold-node Vds
-xmbpn  bpd  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6    $ 1 uA into the PMOS diode
+xmbpn  bpd  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6    $ 1 uA into the PMOS diode
 xmbpc  bp   cn   bpd  vss  sky130_fd_pr__nfet_01v8     w=32   l=8       ad=9.28 as=9.28 pd=64.6 ps=64.6    $ cascode, keeps the PMOS currents matched to the sinks
 xmbp   bp   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ PMOS reference, 0.5 uA per square
 xdcib  ib   vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                     $ holds ib against refresh kicks
@@ -24,7 +24,7 @@ xmsin  cnb  cn   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5      ad=0.58
 xmsuk  bp   cnb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4        ad=0.12 as=0.12 pd=1.42 ps=1.42    $ kick, about 1 uA while cnb is high
 
 * PMOS cascode bias
-xmcpn  cp   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6    $ 1 uA
+xmcpn  cp   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6    $ 1 uA
 xmcpa  cpm  cpm  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ replica of the PMOS source
 xmcpb  cp   cp   cpm  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2       ad=1.16 as=1.16 pd=8.58 ps=8.58    $ replica of the PMOS cascode
 
@@ -34,30 +34,48 @@ xmcna  cn   cn   cny  vss  sky130_fd_pr__nfet_01v8     w=32   l=8       ad=9.28 
 xmcnb  cny  cn   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1.3      ad=0.12 as=0.12 pd=1.42 ps=1.42    $ triode, sets the fold nodes near 0.2 V, low enough for the 0.34 V output at 125 C
 
 * input pair and tail
-xmt    tail bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2   m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 4 uA tail, m= is enough as it sets only the CM
-xm1    fa   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=64   l=4       ad=18.6 as=18.6 pd=129  ps=129     $ weak inversion for gm/Id, area for offset
-xm2    fb   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=64   l=4       ad=18.6 as=18.6 pd=129  ps=129     $ matched to xm1
+xmt    tail bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2   m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 12 uA tail, m= is enough as it sets only the CM
+xm1    fa   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=192  l=4       ad=55.7 as=55.7 pd=385  ps=385     $ 6 uA near weak inversion, gm for noise and settling
+xm2    fb   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=192  l=4       ad=55.7 as=55.7 pd=385  ps=385     $ matched to xm1
 
 * fold sinks, fixed part
-xmsa0  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6    $ 1 uA units, repeated so each draws its own mismatch; wide for low Vdsat
-xmsa1  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmsb0  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmsb1  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6
+* Long units in strong inversion keep the sinks' gm, and with it their
+* channel noise, low beside the pair's. In weak inversion they gave most of
+* the OTA's noise.
+xmsa0  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6    $ 1 uA units, repeated so each draws its own mismatch
+xmsa1  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsa2  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsa3  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsa4  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsa5  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsb0  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsb1  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsb2  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsb3  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsb4  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsb5  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * fold sinks, CMFB part
-xmqa0  fa   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6    $ a third of the sink, for the CM loop
-xmqb0  fb   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=16   l=4       ad=4.64 as=4.64 pd=32.6 ps=32.6
+* Shorter units at the VGS of the fixed part keep the gate load on cmc small
+* beside the CMFB capacitors. Units of the fixed size load cmc with several
+* picofarads and pulled the output common mode low when hot.
+xmqa0  fa   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0    $ a quarter of the sink, for the CM loop
+xmqa1  fa   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0
+xmqb0  fb   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0
+xmqb1  fb   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0
 
 * NMOS cascodes
-xmc1   outn cn   fa   vss  sky130_fd_pr__nfet_01v8     w=32   l=8       ad=9.28 as=9.28 pd=64.6 ps=64.6    $ 1 uA, long and wide for gm/gds at 0.15 V Vds
-xmc2   outp cn   fb   vss  sky130_fd_pr__nfet_01v8     w=32   l=8       ad=9.28 as=9.28 pd=64.6 ps=64.6    $ 1 uA
+xmc1   outn cn   fa   vss  sky130_fd_pr__nfet_01v8     w=64   l=8       ad=18.6 as=18.6 pd=129  ps=129     $ 2 uA at the replica's density, so the fold nodes sit at cny
+xmc2   outp cn   fb   vss  sky130_fd_pr__nfet_01v8     w=64   l=8       ad=18.6 as=18.6 pd=129  ps=129     $ 2 uA
 
 * PMOS sources
-xmpa0  pa   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA unit
-xmpb0  pb   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA unit
+xmpa0  pa   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA units
+xmpa1  pa   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb0  pb   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb1  pb   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascodes
-xmpc1  outn cp   pa   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2       ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 1 uA
-xmpc2  outp cp   pb   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2       ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 1 uA
+xmpc1  outn cp   pa   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2       ad=2.32 as=2.32 pd=16.6 ps=16.6    $ 2 uA at the replica's density
+xmpc2  outp cp   pb   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2       ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 .ends ota_fc

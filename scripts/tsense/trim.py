@@ -33,8 +33,8 @@ CODE_LOW, CODE_HIGH, FULL_COUNT = 1, 254, 256
 DESIGN_CENTRE = 16
 TARGET_CODE = 128
 
-# Fine codes moved by one centring step: 6.2 fF a side against the 0.59 pF
-# fine feedback capacitor, 25.2 mV of held output at 1.255 mV a code.
+# Fine codes moved by one centring step: two 6.2 fF units a side against the
+# 1.18 pF fine feedback capacitor, 25.2 mV of held output at 1.255 mV a code.
 CENTRE_STEP = -20.0
 
 
