@@ -315,10 +315,10 @@ xccn4_30 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 xccn4_31 cn4   sn    sky130_fd_pr__cap_mim_m3_1 w=1.61  l=1.61
 
 * output load
-* Sets the closed-loop bandwidth near 300 kHz, so the OTA's integrated noise
-* is held with settling still far inside the amplify phase. It is drawn
-* between the outputs in both orientations and does not load the CM loop.
-xclo0    vop   von   sky130_fd_pr__cap_mim_m3_1 w=16    l=16    $ 0.53 pF each, 1.06 pF differential
+* Holds the closed-loop band near 270 kHz, which limits the OTA's integrated
+* noise while amplify still settles far inside its phase. It is drawn between
+* the outputs in both orientations, so the CM loop does not see it.
+xclo0    vop   von   sky130_fd_pr__cap_mim_m3_1 w=16    l=16    $ 0.52 pF each, 1.04 pF differential
 xclo1    von   vop   sky130_fd_pr__cap_mim_m3_1 w=16    l=16
 
 * CMFB main capacitors

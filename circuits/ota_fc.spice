@@ -31,7 +31,7 @@ xmcpb  cp   cp   cpm  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2       ad=1.16 
 * NMOS cascode bias
 xmcnp  cn   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA
 xmcna  cn   cn   cny  vss  sky130_fd_pr__nfet_01v8     w=32   l=8       ad=9.28 as=9.28 pd=64.6 ps=64.6    $ replica of the NMOS cascode
-xmcnb  cny  cn   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1.3      ad=0.12 as=0.12 pd=1.42 ps=1.42    $ triode, sets the fold nodes near 0.2 V, low enough for the 0.34 V output at 125 C
+xmcnb  cny  cn   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1.5      ad=0.12 as=0.12 pd=1.42 ps=1.42    $ triode, sets the fold nodes near 0.2 V, low enough for the 0.34 V output at 125 C
 
 * input pair and tail
 xmt    tail bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2   m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 12 uA tail, m= is enough as it sets only the CM
