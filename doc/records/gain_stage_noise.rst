@@ -183,24 +183,35 @@ leaves nine codes of the array below the ss code and above the ff code for
 the spread of a die. At tt the code of 16 that the sweeps start from holds
 0.137 V, about 18 fine codes below 128.
 
-The wide and fine codes scale with the gain, so the untrimmed wide codes
-move by 9/10 and the fine span by the same ratio. gain_tran gives
+The wide and fine codes scale with the gain. gain_tran gives
 0.8181/0.9089 = 0.900 for the wide gain and 8.990/9.987 = 0.900 for the
-fine gain at tt against the first circuit's block benches. From the
-whole-channel figures that motivated the change, the wide code at 125 C and
-ff moves from 249 to about 224 (row wide_room_high, at most 237), the code
-at -40 C and ss from 34 to about 31 (row wide_room_low, at least 18), and
-the fine span from 196 to about 176 codes (row fine_span_typical, at least
-150). The former codes are the schematic figures of the last CI results,
-and the new ones are scaled by 0.9, not simulated.
+fine gain at tt against the first circuit's block benches. A few
+whole-channel runs confirm the scaling, as listed below. The former codes
+are the schematic figures of the last CI results.
+
+================================  ======  ========  ===================  ===========
+Run                               Before  After     Row                  Limit
+================================  ======  ========  ===================  ===========
+conversion, ss, -40 C, wide code  34      31        wide_room_low        at least 18
+conversion, ff, 125 C, wide code  249     225       wide_room_high       at most 237
+conversion, tt, 27 C, wide code   124     112
+conversion, tt, power, mW         0.075   0.094     power                at most 0.7
+fine_span, tt, span in codes      196     177       fine_span_typical    at least 150
+fine_span, tt, codes at 30, 45 C          27, 204   fine_code_typical    1 to 254
+================================  ======  ========  ===================  ===========
+
+The conversion bench gives one code at the corner temperature, so the wide
+rows themselves, which read sweep_wide at every corner, are still to be
+run. The fine span was taken at centring code 16, the code the sweeps start
+from, which at tt reads 37 C near code 110 instead of 128.
 
 5. Mismatch
 ===========
 
 The mismatch testbench holds the fine slope and the centring step of the
-former gain, so it was run as a scratch copy with the fine slope scaled to 0.01483 V/C
-(0.01648 times 0.9) and the step kept at 25.2 mV, 30 fixed-seed samples at
-tt.
+former gain, so it was run as a scratch copy with the fine slope scaled to
+0.01483 V/C (0.01648 times 0.9) and the step kept at 25.2 mV, 30 fixed-seed
+samples at tt.
 
 =================  ================  ===================  ========
 Row                Mean -/+ 3 sigma  Sigma                Limit
@@ -267,8 +278,8 @@ first cut.
 7. Not covered
 ==============
 
-The whole-channel benches (conversion, fine_span, sweeps) were not run on
-this network. The product transfer constants of the trim script follow the
+The sweeps (sweep_wide, sweep_fine, curvature, range_change) were not run
+on this network. The product transfer constants of the trim script follow the
 typical sweeps and will move by the gain ratio. The crossings of the
 corners were not run on the new OTA. The gain stage's own offset and the
 centring-array mismatch are inside the mismatch figures only.
