@@ -140,6 +140,11 @@ cascode is at the edge of weak-inversion saturation, and at ff the fold
 sinks are, so the fold level set by xmcnb trades one against the other
 (l = 1.3 gave 71.4 dB at ss and 71.1 dB at ff).
 
+At the crossing of ff with a 1.7 V supply, ota_loop gave at least
+81.4 degrees, 60.4 degrees of CM margin and 71.6 dB at 125 C, and gain_tran
+(ff and ss at 1.7 V) a settling error of at most 8.1e-5 % and a droop of
+at most 0.0004 mV (``--at vdd=1.7``).
+
 Start-up is listed below in us, the worst of -40 and 125 C at every corner,
 beside the same bench on the former gain stage (scratch configuration
 naming the former netlists).
