@@ -117,6 +117,26 @@ and in the whole-channel conversion.
    at 45 C. The fixed centring capacitor was raised from 0.47 to 0.54 units a
    side, which gave 32 and 229.
 
+2.8 OTA noise from weakly inverted fold sinks
+   With Cs doubled for kT/C, the OTA still gave 635 uV at the held output at
+   tt, and a copy of the noise testbench that prints each device's share put
+   563 uV of it on the six 16/4 fold-sink units. In weak inversion at 1 uA
+   they had a gm/Id of 21.9 per volt against 15.3 for the input pair. The
+   sinks are now 12/16 units in strong inversion and the input pair runs at
+   6 uA, so the OTA gives 314 uV at tt (gain-stage noise record).
+
+2.9 Output common mode 40 mV low when hot
+   CMFB sink units of the fixed sinks' size put several pF on cmc, and at
+   125 C the common-mode loop found no crossing and left the outputs at
+   0.46 V. The CMFB units are 6.2/8, whose VGS lies within 1.7 mV of the
+   12/16 units, with a quarter of their gate area.
+
+2.10 DC gain traded between ss and ff at 125 C
+   With long sinks the fold level set by xmcnb puts the low output's cascode
+   at the edge of saturation at ss and the sinks at ff. l = 1.5 gives 71.2 dB
+   at ss and 72.2 dB at ff, against the plan's 72 dB; no row holds the DC
+   gain, and the settling row holds with three decades of margin.
+
 3. Ramp and comparator
 ======================
 
