@@ -61,6 +61,7 @@ xc3    vdd3 0 ib3 inp3 inn3 ramp3 vstart lat out3 comparator
 
 .control
 set num_threads=1
+option klu
 save ramp1 ramp2 ramp3 vstart inp1 inn1 inp2 inn2 inp3 inn3 out1 out2 out3 i(vdd2)
 * The run stops at the first instant after 5 us at which all three outputs
 * are high, which is at or after each comparator's first decision with out

@@ -54,9 +54,10 @@ cl0 code0 0 50f
 cld done  0 50f
 
 .control
+set num_threads=1
 option klu
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd)
++ v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd) v(xdut.smp) v(xdut.vptat) v(xdut.vctat)
 
 * The conversion ends early once the comparator trips, so the transient is
 * paused at done and carried on only as far as the code is read.
@@ -82,6 +83,23 @@ meas tran vop17 find v(xdut.vop) at=68.3u
 meas tran von17 find v(xdut.von) at=68.3u
 let vcm17 = (vop17 + von17) / 2
 print vcm17
+
+* Sampling settling of vptat - vctat
+* The conversion waits 0 to 3 clocks for the refresh pattern, so the end of
+* sampling is found on smp. The input switches' own feedthrough moves the pair
+* by millivolts during the edge, so the sample is read 2 ns before smp falls
+* through 0.9 V, and the value at the crossing is printed beside it. The
+* settled value is read at the end of cycle 17, 8.4 us after the crossing.
+let pair = v(xdut.vptat) - v(xdut.vctat)
+meas tran t_smp when v(xdut.smp)=0.9 fall=1 td=$&t_start
+let t_sampled = t_smp - 2n
+let t_settled = t_smp + 8.4u
+meas tran pair_sampled find pair at=$&t_sampled
+meas tran pair_edge find pair at=$&t_smp
+meas tran pair_settled find pair at=$&t_settled
+let settle_uv = abs(pair_sampled - pair_settled) * 1e6
+let settle_edge_uv = abs(pair_edge - pair_settled) * 1e6
+print settle_uv settle_edge_uv
 
 * Code after done
 let t_read = t_done + 1u

@@ -109,6 +109,7 @@ clnb   vonb    0 50f
 
 .control
 set num_threads=1
+option klu
 save v(vopw) v(vonw) v(vopa) v(vona) v(vopb) v(vonb) i(vddw) v(xw.cmc) v(xw.sp) v(xw.sn) v(xfa.sp) v(xw.lp) v(vcm)
 tran 20n 314u 0 200n
 

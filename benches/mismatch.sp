@@ -17,18 +17,28 @@ vctr1 ctr1_in 0 0
 vctr0 ctr0_in 0 0
 
 .control
+set num_threads=1
+option klu
 save v(vop) v(von) v(vdd)
+
+* Transfer constants of the fine range
+let centre_step = 0.0252
+let fine_slope  = 0.01648
+let code_v      = 1.255e-3
+let mid_v       = 0.16
 
 * Centring search at 37 C
 * Each part is trimmed, so the centring code is chosen for this sample as the
 * one trim conversion would: one run at code 16, then the code whose step
-* (25.2 mV of held output) brings the reading nearest code 128 (0.16 V).
+* brings the reading nearest code 128. The code wanted is printed before it is
+* limited to the 5-bit range, so a sample that cannot be centred shows it.
 option temp=37
 tran 20n 72u 0 100n uic
 let vd = v(vop) - v(von)
 meas tran first_37 find vd at=67.9u
 meas tran supply find v(vdd) at=67.9u
-let centre = floor(16 + (first_37 - 0.16) / 0.0252 + 0.5)
+let centre = floor(16 + (first_37 - mid_v) / centre_step + 0.5)
+set centre_wanted = $&centre
 if centre < 0
   let centre = 0
 end
@@ -68,13 +78,18 @@ meas tran held_45 find vd at=67.9u
 set hold45 = $&held_45
 
 * Error after a one-point trim at 37 C, read with the typical fine slope
-* (13.13 codes/C at 1.255 mV a code, from the product transfer constants)
 * Measures of an earlier run are out of view once the next one starts, so
 * they are carried in control variables.
-let fine_slope = 0.01648
 let error_30_c = ($hold30 - $hold37) / fine_slope + 7
 let error_45_c = ($hold45 - $hold37) / fine_slope - 8
 let centre_code = $centre_code
-print centre_code error_30_c error_45_c
+let centre_wanted = $centre_wanted
+print centre_code centre_wanted error_30_c error_45_c
+
+* Room left in the fine codes at 30 and 45 C
+let code_30 = 128 + ($hold30 - mid_v) / code_v
+let code_45 = 128 + ($hold45 - mid_v) / code_v
+let room_codes = min(code_30 - 1, 254 - code_45)
+print code_30 code_45 room_codes
 .endc
 .end

@@ -61,6 +61,7 @@ xload  vdd3 0 ib3 inp inn vleak vstart lat outl comparator
 
 .control
 set num_threads=1
+option klu
 save vramp vleak vstart v(xramp.x) i(vdd1)
 + @m.xleak.xmc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xramp.xmc0.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1u 326u

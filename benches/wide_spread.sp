@@ -17,6 +17,8 @@ vctr1 ctr1_in 0 0
 vctr0 ctr0_in 0 0
 
 .control
+set num_threads=1
+option klu
 save v(vop) v(von)
 
 * Held output at the end of cycle 17, in LSB of the ramp (1.25 mV a cycle)

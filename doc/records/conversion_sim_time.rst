@@ -362,3 +362,170 @@ the 130 us deck above took 46.4 s alone just before that run and 69.4 s and
 conversions took 5,652 s of ngspice against 4,684 s. The CPU time of a CI run
 on this machine therefore moves by up to about 1.7 times with the hour, and
 the 2-hour bound is not held with the work as it stands.
+
+7. Benches without the store of conversions
+===========================================
+
+The store of conversions (attempt 18) is removed, so every bench simulates
+the conversions that it reports, and a CI run simulates 51 conversions in
+the command benches where it simulated 41. The benches were timed one at a
+time at tt with
+``/usr/bin/time -v signoff sim signoff/cabslopetherm.toml BENCH --corner tt --out build/t_BENCH -j 1``
+(schematic, user plus system time), with other work running on the machine.
+Runs of one deck repeated within the hour differed by up to 20%, so the
+figures below compare only to within about that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Bench
+     - Runs at tt
+     - CPU time at tt
+     - Corners in CI
+   * - conversion
+     - one wide conversion at 27 C
+     - 104.4 s (41.0 s at ss, 144.9 s at ff)
+     - tt, ss, ff
+   * - channel
+     - one wide conversion at 27 C (``make channel``)
+     - 95.8 s
+     - none
+   * - mismatch
+     - 30 samples, four transients of 72 us each
+     - 484.1 s
+     - tt
+   * - wide_spread
+     - 30 samples, two transients of 72 us each
+     - 260.5 s
+     - tt
+   * - comparator_offset
+     - 30 samples
+     - 174.7 s
+     - tt
+   * - startup
+     - -40 and 125 C
+     - 69.0 s (79.0 s at ss, 72.2 s at ff)
+     - tt, ss, ff
+   * - ramp_tran
+     - one transient of 326 us
+     - 48.8 s (53.8 s at ss, 45.5 s at ff)
+     - tt, ss, ff
+   * - comparator_trip
+     - one transient of up to 115 us
+     - 33.5 s (24.2 s at ss, 27.3 s at ff)
+     - tt, ss, ff
+   * - ota_loop
+     - -40 and 125 C
+     - 27.8 s
+     - tt, ss, ff
+   * - noise
+     - one corner
+     - 14.2 s
+     - tt, ss, ff
+   * - ramp_loop
+     - -40 and 125 C
+     - 9.6 s
+     - tt, ss, ff
+   * - gain_tran
+     - one transient of 314 us
+     - 8.5 s (11.1 s at ss, 9.4 s at ff)
+     - tt, ss, ff
+   * - sensor_heads, sensor_dc_tc2zero, sensor_dc
+     - DC sweeps
+     - 2.4 s, 1.7 s and 1.4 s
+     - tt, ss, ff (sensor_dc_tc2zero tt)
+
+A whole conversion is about 100 s at tt and 27 C, so the 10 conversions that
+the store saved (seven as-drawn conversions of the curvature bench, the lone
+wide conversion of range_change and the two of fine_span, all at tt) cost
+about 1,000 s of CPU time a CI run. The first 60 us of the wide conversion
+at tt, 27 C (supply ramp, en at 10 us, start at 60 us) took 17.8 s of the
+100.1 s of the whole deck and 3,928 of its 21,464 accepted time points, from
+``rusage all`` of plain ngspice on a copy of the ``make channel`` run folder.
+
+The attempts to regain that time are listed below. No row, temperature,
+sample or corner was dropped and no truncation control was changed. The
+times of attempts 25 to 27 are from plain ngspice on copies of one sample's
+sign-off deck (wide_spread sample 1, mismatch sample 4), alternated, three
+runs of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 36
+
+   * - Attempt
+     - Change
+     - Time
+     - Outcome
+   * - 25
+     - KLU in place of the default sparse solver in the mismatch and
+       wide_spread decks
+     - one deck 7.2 s against 8.1 s (wide_spread) and 12.2 s against 13.4 s
+       (mismatch); whole benches at tt 197.0 s against 260.5 s
+       (wide_spread) and 421.3 s against 484.1 s (mismatch)
+     - kept; every printed figure of all 30 samples of both benches equal
+       in all ten printed digits
+   * - 26
+     - The sample-and-amplify transient stopped at 68 us in place of 72 us,
+       since the held output is read at 67.9 us
+     - 7.2 s against 7.2 s (wide_spread, with KLU)
+     - rejected, no gain. The last 4 us hold 55 of the 1,558 time points
+   * - 27
+     - Cycle 0 of the sample-and-amplify decks at 30 us in place of 50 us,
+       every phase 20 us earlier, the 4 us refresh pattern kept in step
+     - 5.4 and 5.5 s against 6.7 to 9.7 s (wide_spread, with KLU)
+     - rejected. The held output moved by +0.017 LSB at -40 C and +0.031 LSB
+       at 125 C. Three quarters of the time points fall before cycle 0, at
+       the refresh pattern's edges, but the lead is the one that a
+       conversion gets. When supply and en ramp together, the gain stage's
+       OTA current comes within 1% of its final value, as a pattern
+       average, 36.6 us after the ramp starts at tt and -40 C, and at every
+       instant only after 44.8 us (startup bench, case a), so an earlier
+       cycle 0 samples a state that the channel never reaches
+   * - 28
+     - KLU in the gain_tran, comparator_trip and ramp_tran decks
+     - at tt, ss and ff: gain_tran 7.5, 8.2 and 7.4 s against 8.5, 11.1 and
+       9.4 s; comparator_trip 23.8, 22.1 and 22.3 s against 33.5, 24.2 and
+       27.3 s; ramp_tran 34.4, 44.0 and 35.7 s against 48.8, 53.8 and 45.5 s
+     - kept. Every figure of gain_tran and comparator_trip is equal at all
+       three corners. ramp_tran is equal at ss, and its linearity moved in
+       the fourth digit at tt (0.1087983 against 0.109018 mV) and ff
+       (0.09910023 against 0.09908773 mV), its leakage at tt in the sixth
+       (0.003058274 against 0.003058261%). The solver was the only change,
+       so these are differences of round-off, in both directions, and the
+       worst corner (ss) is unchanged
+   * - 29
+     - KLU in the startup deck
+     - at tt, the 125 C run had not finished after 18 min 27 s of CPU time,
+       against 69.0 s for both temperatures with the default solver
+     - rejected and stopped
+   * - 30
+     - KLU in the comparator_offset deck
+     - 244.2 s against 174.7 s at tt
+     - rejected, slower. The 3-sigma drift to -40 C moved from -4.0096 to
+       -4.0133 LSB
+   * - 31
+     - The command benches' decks save only the 15 vectors that the
+       measurement reads, without vop, von, vptat and vctat
+     - 86.4, 87.1 and 91.2 s against 100.1, 97.3 and 81.2 s (the wide
+       conversion at tt, 27 C, plain ngspice, alternated); the device load
+       time and the time outside load, factorisation, solve and truncation
+       moved in the same proportion (57.4 and 7.7 s against 64.8 and 8.8 s)
+     - rejected, no measurable gain. The waveforms that the measurement
+       reads are equal point for point
+
+Attempts 25 and 28 save about 180 s of CPU time a CI run at the speeds above
+(63 s on mismatch, 64 s on wide_spread and 57 s on the three corners of
+gain_tran, comparator_trip and ramp_tran), against the 1,000 s that the 10
+conversions add. Nothing else that was measured saves time without moving a
+reading or changing a bench's conditions, so the CPU-time bound of a CI run
+is expected to be missed by more than before. Estimated from the last CI
+run (7,393 s) with 1,000 s added and 180 s saved, a run at that machine
+speed would take about 8,200 s, 2.3 hours.
+
+The lead of every conversion is set by the pin table's 50 us from en to a
+start and the 10 us supply ramp of the command benches, which raise en on a
+standing supply. Raising en with the supply, as the conversion bench does,
+would save at most about a sixth of the 17.8 s lead of each conversion, but
+it would change the start-up that the sweeps simulate, and it was not made.

@@ -4,7 +4,6 @@
 import concurrent.futures
 import dataclasses
 import fcntl
-import hashlib
 import os
 import pathlib
 import re
@@ -18,7 +17,6 @@ from . import interp, rawfile
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOP = ROOT / "circuits" / "cabslopetherm.spice"
 LOGIC = ROOT / "build" / "rtl" / "tsense_ctrl.vvp"
-STORE = ROOT / "build" / "conversions"
 
 # Bench timing, in seconds
 CLOCK_PERIOD = 1e-6
@@ -174,32 +172,14 @@ def deck(setting, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def contents(path):
-    """Hash of a netlist's contents without its comment lines, which name the bench that wrote it."""
-    lines = pathlib.Path(path).read_text(errors="replace").splitlines()
-    kept = [line for line in lines if not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
-
-
-def key(text, inputs):
-    """Name of a conversion by what it simulates: the deck past its title line,
-    with each input file's path replaced by a hash of its contents, and the logic."""
-    canonical = text.split("\n", 1)[1]
-    for path in sorted({str(item) for item in inputs}, key=len, reverse=True):
-        canonical = canonical.replace(path, contents(path))
-    digest = hashlib.sha256(canonical.encode())
-    digest.update(LOGIC.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def included(setting):
-    """Files that setting.extra includes."""
-    return [pathlib.Path(name) for name in re.findall(r'(?m)^\s*\.include\s+"([^"]+)"', setting.extra)]
-
-
 def simulate(text, folder):
     """ngspice on the deck text in folder; the folder is left with conversion.sp, .log and .raw."""
     folder.mkdir(parents=True, exist_ok=True)
+
+    # A failed run must not leave an earlier run's waveforms to be measured.
+    for name in ("conversion.log", "conversion.raw"):
+        (folder / name).unlink(missing_ok=True)
+
     link = folder / "tsense_ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
@@ -211,43 +191,13 @@ def simulate(text, folder):
         raise RunError(f"ngspice failed; see {folder / 'conversion.log'}")
 
 
-def stored(text, inputs, store=None, runner=simulate):
-    """Folder of the store that holds this conversion, simulated once per run of the store.
-
-    Benches that need the same conversion (the same deck on the same netlists,
-    corner and logic) share one ngspice run: the first takes the lock of the
-    conversion's name and simulates it, and the others wait on that lock and
-    read its results. A failed run leaves no mark, so the next one simulates
-    again."""
-    store = STORE if store is None else pathlib.Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    name = key(text, inputs)
-    folder = store / name
-    with open(store / f"{name}.lock", "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            if not (folder / "complete").is_file():
-                runner(text, folder)
-                (folder / "complete").write_text("")
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-    return folder
-
-
 def run(setting, header, netlist, base):
-    """One conversion, from the store; the bench's folder links its log and waveforms."""
+    """One conversion, simulated in its own folder under base."""
     folder = pathlib.Path(base) / setting.name
-    folder.mkdir(parents=True, exist_ok=True)
-    text = deck(setting, header, netlist)
-    (folder / "conversion.sp").write_text(text)
     try:
-        source = stored(text, [header, netlist, *included(setting)])
+        simulate(deck(setting, header, netlist), folder)
     except RunError as error:
         raise RunError(f"{setting.name}: {error}") from None
-    for name in ("conversion.log", "conversion.raw"):
-        link = folder / name
-        link.unlink(missing_ok=True)
-        link.symlink_to(source / name)
     return measure(setting, folder)
 
 

@@ -108,10 +108,7 @@ def fine_span():
 
 
 def curvature():
-    """Residual of the channel as drawn and with the resistors' tc2 at zero, at one corner.
-
-    The conversions with tc2 at zero run first: those as drawn are the wide
-    sweep's own at this corner, which the store of conversions shares."""
+    """Residual of the channel as drawn and with the resistors' tc2 at zero, at one corner."""
     if not TC2_ZERO.is_file():
         raise channel.RunError(f"{TC2_ZERO} is missing")
     flat = [channel.Setting(t, tag="tc2zero", extra=f'.include "{TC2_ZERO}"') for t in WIDE_TEMPERATURES]
