@@ -41,10 +41,11 @@ clocks for the refresh pattern. The settled value is read 8.4 us after that
 edge.
 
 The input switches' own edge moves the pair's outputs by several millivolts
-for about 0.1 us while the switches open (11.5 mV at tt). That is charge
-from the switch gates into the pair, not a settling error of the sample, so
+for about 0.1 us while the switches open (11.5 mV at tt). That is the
+switch edge coupling into the pair, not a settling error of the sample, so
 ``settle_uv`` reads the pair 2 ns before smp falls through 0.9 V, and
-``settle_edge_uv`` prints the value at the crossing beside it. The figures
+``settle_edge_uv`` prints the value at the crossing beside it. At every
+corner smp still stands at the supply 2 ns before the crossing. The figures
 are listed in the table below (conversion bench, wide range at the corner
 temperature).
 
@@ -61,8 +62,11 @@ corner. At tt the pair is settled to 171.12 mV well before the end of
 sampling (171.122 mV 1 us before it). Half a clock before smp falls, rst and
 smpe fall together, and that edge moves the pair by -280 uV and then
 +450 uV within 40 ns. The pair has recovered to within about 100 uV when smp
-falls half a clock later. These waveforms come from a scratch copy of the
-tt run deck, stopped at 75 us with the pair, smp and rst saved.
+falls half a clock later. At ss and ff the pair is within 20 and 16 uV of
+its settled value 1 us before the end of sampling, and the same edge leaves
+the 65.1 and 36.4 uV of the table. These waveforms come from scratch copies
+of the run decks at each corner, stopped at 75 us with the pair, smp and rst
+saved.
 
 3. Fine centring on a die
 =========================

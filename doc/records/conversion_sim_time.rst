@@ -391,6 +391,10 @@ figures below compare only to within about that.
      - one wide conversion at 27 C (``make channel``)
      - 95.8 s
      - none
+   * - fine_span
+     - fine conversions at 30 and 45 C, centring code 16
+     - 181.1 s
+     - tt
    * - mismatch
      - 30 samples, four transients of 72 us each
      - 484.1 s
@@ -463,7 +467,8 @@ runs of each.
        wide_spread decks
      - one deck 7.2 s against 8.1 s (wide_spread) and 12.2 s against 13.4 s
        (mismatch); whole benches at tt 197.0 s against 260.5 s
-       (wide_spread) and 421.3 s against 484.1 s (mismatch)
+       (wide_spread) and 421.3 s against 484.1 s (mismatch); 222.6 s and
+       401.7 s when repeated with the committed decks
      - kept; every printed figure of all 30 samples of both benches equal
        in all ten printed digits
    * - 26
