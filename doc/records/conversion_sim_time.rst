@@ -395,6 +395,11 @@ figures below compare only to within about that.
      - fine conversions at 30 and 45 C, centring code 16
      - 181.1 s
      - tt
+   * - range_change
+     - a fine conversion then a wide one in one deck, and a lone wide
+       conversion, at 27 C (two lanes)
+     - 178.7 s
+     - tt
    * - mismatch
      - 30 samples, four transients of 72 us each
      - 484.1 s
