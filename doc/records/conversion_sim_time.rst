@@ -400,6 +400,11 @@ figures below compare only to within about that.
        conversion, at 27 C (two lanes)
      - 178.7 s
      - tt
+   * - curvature
+     - seven wide conversions as drawn and seven with tc2 at zero (two
+       lanes)
+     - 1,351.9 s
+     - tt
    * - mismatch
      - 30 samples, four transients of 72 us each
      - 484.1 s
@@ -445,10 +450,12 @@ figures below compare only to within about that.
      - 2.4 s, 1.7 s and 1.4 s
      - tt, ss, ff (sensor_dc_tc2zero tt)
 
-A whole conversion is about 100 s at tt and 27 C, so the 10 conversions that
-the store saved (seven as-drawn conversions of the curvature bench, the lone
-wide conversion of range_change and the two of fine_span, all at tt) cost
-about 1,000 s of CPU time a CI run. The first 60 us of the wide conversion
+The 10 conversions that the store saved are all at tt: the seven as-drawn
+conversions of the curvature bench, the lone wide conversion of range_change
+and the two of fine_span. In the runs above they took 649.4 s, 83.5 s and
+180.0 s (38.9 and 141.1 s) of ngspice time by their own logs, 913 s in all,
+so they add about 1,000 s of CPU time to a CI run at a slower hour. The
+curvature bench's seven tc2-zero conversions took 707.3 s. The first 60 us of the wide conversion
 at tt, 27 C (supply ramp, en at 10 us, start at 60 us) took 17.8 s of the
 100.1 s of the whole deck and 3,928 of its 21,464 accepted time points, from
 ``rusage all`` of plain ngspice on a copy of the ``make channel`` run folder.
