@@ -15,15 +15,15 @@ circuits of commit ec5ffdc, with the bench changes described here.
 
 Each command bench simulates every conversion that it reports, in its own
 run folder (``$SIGNOFF_DIR``), and reads nothing that another bench or an
-earlier run wrote. The curvature bench simulates its seven as-drawn and seven
-tc2-zero conversions itself, and ``make channel``, ``make sweep`` and
+earlier run wrote. The curvature bench simulates its seven as-drawn and
+seven tc2-zero conversions itself, and ``make channel``, ``make sweep`` and
 ``make trim`` simulate on every call. The curvature bench at tt, run this
 way, gives a residual ratio of 3.5528 (0.091179% as drawn, 0.32394% with tc2
-at zero), as in the last CI run, where its as-drawn conversions were the wide
-sweep's. A conversion's folder is cleared of
-waveforms and log before ngspice starts, so a failed run cannot be measured
-from an earlier one. The lane pool, a set of lock files in ``build/slots``,
-still bounds the ngspice processes of the command benches.
+at zero), as in the last CI run, where its as-drawn conversions were the
+wide sweep's. A conversion's folder is cleared of waveforms and log before
+ngspice starts, so a failed run cannot be measured from an earlier one. The
+lane pool, a set of lock files in ``build/slots``, still bounds the ngspice
+processes of the command benches.
 
 A CI run simulates 10 more conversions than with the store of conversions
 that this replaces: the curvature bench's seven as-drawn conversions, the
