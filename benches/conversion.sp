@@ -57,7 +57,7 @@ cld done  0 50f
 set num_threads=1
 option klu
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd) v(xdut.smp) v(xdut.vptat) v(xdut.vctat)
++ v(xdut.vop) v(xdut.von) i(vsup) v(start) v(vdd) v(xdut.smpe) v(xdut.smp) v(xdut.vptat) v(xdut.vctat)
 
 * The conversion ends early once the comparator trips, so the transient is
 * paused at done and carried on only as far as the code is read.
@@ -78,28 +78,35 @@ meas tran charge integ i(vsup) from=$&t_start to=$&t_done
 let power_mw = -charge / (t_done - t_start) * supply * 1e3
 print power_mw
 
+* End of sampling
+* The conversion waits 0 to 3 clocks for the refresh pattern, so the phase
+* edges are found on the waveforms.
+meas tran t_smpe when v(xdut.smpe)=0.9 fall=1 td=$&t_start
+meas tran t_smp when v(xdut.smp)=0.9 fall=1 td=$&t_start
+let t_cycle17 = t_smp + 8.4u
+
 * Output common mode at cycle 17
-meas tran vop17 find v(xdut.vop) at=68.3u
-meas tran von17 find v(xdut.von) at=68.3u
+meas tran vop17 find v(xdut.vop) at=$&t_cycle17
+meas tran von17 find v(xdut.von) at=$&t_cycle17
 let vcm17 = (vop17 + von17) / 2
 print vcm17
 
 * Sampling settling of vptat - vctat
-* The conversion waits 0 to 3 clocks for the refresh pattern, so the end of
-* sampling is found on smp. The input switches' own feedthrough moves the pair
-* by millivolts during the edge, so the sample is read 2 ns before smp falls
-* through 0.9 V, and the value at the crossing is printed beside it. The
-* settled value is read at the end of cycle 17, 8.4 us after the crossing.
+* The summing nodes float from the smpe edge on, so their charge, and the
+* sample, is fixed there, half a clock before the input switches open. The
+* pair is read 2 ns before smpe falls through 0.9 V, ahead of the edge's own
+* kick, and against its value at the end of cycle 17, when the plates have
+* been off it for eight cycles. The value 2 ns before smp falls is printed
+* beside it, after the pair has taken the smpe edge's kick.
 let pair = v(xdut.vptat) - v(xdut.vctat)
-meas tran t_smp when v(xdut.smp)=0.9 fall=1 td=$&t_start
-let t_sampled = t_smp - 2n
-let t_settled = t_smp + 8.4u
+let t_sampled = t_smpe - 2n
+let t_switched = t_smp - 2n
 meas tran pair_sampled find pair at=$&t_sampled
-meas tran pair_edge find pair at=$&t_smp
-meas tran pair_settled find pair at=$&t_settled
+meas tran pair_switched find pair at=$&t_switched
+meas tran pair_settled find pair at=$&t_cycle17
 let settle_uv = abs(pair_sampled - pair_settled) * 1e6
-let settle_edge_uv = abs(pair_edge - pair_settled) * 1e6
-print settle_uv settle_edge_uv
+let settle_smp_uv = abs(pair_switched - pair_settled) * 1e6
+print settle_uv settle_smp_uv
 
 * Code after done
 let t_read = t_done + 1u

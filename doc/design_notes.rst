@@ -334,8 +334,9 @@ comparator_trip benches and in scratch decks of the same blocks.
    the fine span and range_change simulated again the conversions that the
    sweeps had made (51 conversions in place of 41), because signoff writes
    the bench's name into the first line of each bench's header and cells,
-   and the store hashed those files whole. The store now hashes them without
-   their comment lines, and tests/test_store.py writes bench-named headers.
+   and the store hashed those files whole. The store then hashed them without
+   their comment lines. It has since been removed, and every bench
+   simulates what it reports (design review, R18).
 
 4.16 Reading moved with the start's place in the refresh pattern
    The logic began a conversion on the first edge at which start was seen,

@@ -429,7 +429,7 @@ the faults below, and the change was not built.
      - A store without a write rule could serve a partly written conversion,
        and its name leaves out the kit models and the simulator build.
      - minor
-     - The store already locks each name and marks a conversion complete
-       before it is read; the README says to run make clean after a change
-       of the kit or of ngspice.
-     - tests/test_store.py.
+     - The store locked each name and marked a conversion complete before
+       it was read. It was later removed whole (R18), so nothing is served
+       from an earlier run.
+     - tests/test_runs.py.

@@ -171,14 +171,9 @@ those cores (`signoff run -j`), and the channel's command benches run their
 extra ngspice processes in a pool of the other half, so that no more ngspice
 processes run at once than that. The pool is a set of lock files in `build/slots`, one for each lane.
 
-Conversions are kept in `build/conversions`, each named by what it simulates:
-its deck, the contents of the netlists that the deck includes, and the logic
-image. A bench that needs a conversion that another bench of the run has
-already simulated (the curvature bench's as-drawn conversions are the wide
-sweep's own at tt) reads its waveforms instead of simulating it again, and a
-command run twice on unchanged sources reads the first run's. The name does
-not cover the kit's model files or the ngspice build, so run `make clean`
-after changing either.
+Every bench simulates the conversions that it reports in its own run folder,
+and reads nothing that another bench or an earlier run wrote, so `make
+channel`, `make sweep` and `make trim` simulate on every call.
 
 ## 3. Commands
 
@@ -187,7 +182,7 @@ the corner's models and the schematic netlists.
 
 | Command | What it does |
 |---|---|
-| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (1.5 to 2 minutes of one core, with the hour of the machine; a conversion already in `build/conversions` is read instead) |
+| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (1.5 to 2 minutes of one core, with the hour of the machine) |
 | `make sweep RANGE=wide CORNER=ss` | seven temperatures (wide) or the centring search and 30, 37, 45 C (fine), residual and error after trim, recorded in `doc/records/` |
 | `make trim RANGE=fine [CORNER=tt]` | the one-point trim: centring code and offset at 37 C (fine) or offset at 27 C (wide) |
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
