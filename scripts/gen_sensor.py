@@ -17,11 +17,24 @@ BENCHES = ROOT / "benches"
 HIGH_PO = "sky130_fd_pr__res_high_po_0p35"
 HIGH_PO_HEADS = "res_high_po_0p35_heads"
 
-# Cell sizes: unit NMOS width, loop resistor length, output mirror units,
-# shunt NMOS width, ra segments and their length, ra trim, rb, sink units
+# Loop, mirror and cascode sizes, alike in both cells
+LOOP = {
+    "wn": 60.24, "ln": 1,          # mn1 and each mn2 unit, weak inversion
+    "wp": 16, "lp": 16,            # mirror unit, pfet_01v8_lvt, strong inversion
+    "wo": 8, "lo": 8,              # output mirror unit, less gate load on pa
+    "wc": 8, "lc": 1,              # PMOS cascodes
+    "wnc": 60.24, "lnc": 1,        # NMOS cascode on the mn2 drains
+    "r1": 168.46, "r1par": 8,      # loop resistor, r1par strings in parallel
+    "rpar": 4,                     # ra and rb, strings in parallel
+    "rc": 90, "rn": 80,            # cascode gate drops in the two diode legs
+}
+
+# Output sizes: mirror units, shunt NMOS width, ra segments and their length,
+# ra trim, rb, sink units and the sink diode units
 SIZES = {
-    "ptat": {"wn": 15.06, "r1": 84.23, "mo": 10, "w3": 15.62, "nsega": 54, "lsega": 1.06, "ra": 1.2, "rb": 391.9, "ms": 5},
-    "ctat": {"wn": 15.06, "r1": 84.23, "mo": 4, "w3": 16.0, "ra": 869, "rb": 1124.7, "ms": 0},
+    "ptat": {"mo": 10, "w3": 62.48, "nsega": 44, "lsega": 1.06, "ra": 23.11, "rb": 391.9,
+             "ms": 5, "md": 2, "wsn": 3, "lsn": 12, "rd": 46},
+    "ctat": {"mo": 4, "w3": 64.0, "ra": 847.9, "rb": 1124.7, "ms": 0},
 }
 
 
@@ -72,35 +85,80 @@ def hold_and_start():
     return lines
 
 
+def parallel(name, a, b, l, count, note="", device=HIGH_PO):
+    """count copies of one resistor segment side by side, the first under name."""
+    lines = [res(name, a, b, l, note, device)]
+    for j in range(1, count):
+        lines.append(res(f"{name}_p{j}", a, b, l, "", device))
+    return lines
+
+
+def loop(device):
+    """Cascoded PTAT loop shared by both cells."""
+    lines = ["\n* PTAT loop, cascoded\n"]
+    lines.append("* Junction leakage of the mn2 drains at x is drawn through mp1 and lifts the loop\n")
+    lines.append("* current above 100 C. The heads in ra are counted against it, so the mn2 drain\n")
+    lines.append("* area must not change without a new count.\n")
+    lines.append(mos('mp1', 'd1', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], 'strong inversion, long L for matching'))
+    lines.append(mos('mpc1', 'pa', 'pc', 'd1', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
+    lines.append(res('rc', 'pa', 'pc', LOOP['rc'], 'holds mp1 and mp2 about 0.3 V out of triode', device))
+    lines.append(mos('mnc', 'pc', 'nc', 'x', 'vss', 'nfet_01v8', LOOP['wnc'], LOOP['lnc'], 'keeps the mn2 drains off vdd'))
+    for i in range(8):
+        lines.append(mos(f'mn2_{i}', 'x', 'n1', 's2', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], 'ratio 8 to mn1' if i == 0 else ''))
+    lines += parallel('r1', 's2', 'vss', LOOP['r1'], LOOP['r1par'], 'loop current about 3.2 uA', device)
+    lines.append(mos('mp2', 'd2', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp']))
+    lines.append(mos('mpc2', 'nc', 'pc', 'd2', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
+    lines.append(res('rn', 'nc', 'n1', LOOP['rn'], 'cascode gate above mn1', device))
+    lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], 'weak inversion at 3.2 uA'))
+    return lines
+
+
+def string(name, a, b, segments, length, trim, count, device):
+    """ra as equal segments and a trim piece, each count wide."""
+    nodes = [a] + [f'{name}{i}' for i in range(1, segments)] + [f'{name}t']
+    lines = []
+    for i in range(segments):
+        lines += parallel(f'{name}_{i}', nodes[i], nodes[i + 1], length, count, 'head about 35% of the segment' if i == 0 else '', device)
+    lines += parallel(name, f'{name}t', b, trim, count, 'trims the VGS multiple', device)
+    return lines
+
+
 def cell(name, title, size, device=HIGH_PO):
+    count = LOOP['rpar']
     lines = []
     lines.append("*" + "-" * 77 + "\n")
     lines.append(f"* {title}\n")
     lines.append("*" + "-" * 77 + "\n")
     lines.append(f".subckt {name} vdd vss en out\n\n")
-    lines += enable_and_mirror("PTAT loop, weak inversion")
-    lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', size['wn'], 1, 'weak inversion at 0.8 uA'))
-    for i in range(8):
-        lines.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', size['wn'], 1, 'ratio 8 to mn1' if i == 0 else ''))
-    lines.append(res('r1', 's2', 'vss', size['r1'], 'loop current about 0.8 uA', device))
+    lines += ENABLE
+    lines += loop(device)
+
     lines.append("\n* output branch\n")
     for i in range(size['mo']):
-        lines.append(mos(f'mp3_{i}', 'out', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, f"{size['mo']} units of mp1" if i == 0 else ''))
+        lines.append(mos(f'mp3_{i}', 'out', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wo'], LOOP['lo'], f"{size['mo']} units, W/L of mp1" if i == 0 else ''))
     lines.append(mos('mn3', 'out', 'g', 'vss', 'vss', 'nfet_01v8', size['w3'], 1, 'shunt device, low output impedance'))
     segments = size.get('nsega', 0)
     if segments:
         lines.append("* ra is mostly short segments. Their heads have no temperature coefficient, so ra\n")
         lines.append("* carries a smaller tc2 than r1, and the PTAT drop gets the negative quadratic term\n")
         lines.append("* that cancels the curvature of the MOS devices.\n")
-        nodes = ['out'] + [f'a{i}' for i in range(1, segments)] + ['ga']
-        for i in range(segments):
-            lines.append(res(f'ra_{i}', nodes[i], nodes[i + 1], size['lsega'], 'head about 35% of the segment' if i == 0 else '', device))
-        lines.append(res('ra', 'ga', 'g', size['ra'], 'trims the VGS multiple', device))
+        lines += string('ra', 'out', 'g', segments, size['lsega'], size['ra'], count, device)
     else:
-        lines.append(res('ra', 'out', 'g', size['ra'], 'sets the VGS multiple with rb', device))
-    lines.append(res('rb', 'g', 'vss', size['rb'], '', device))
-    for i in range(size['ms']):
-        lines.append(mos(f'ms_{i}', 'g', 'n1', 'vss', 'vss', 'nfet_01v8', size['wn'], 1, 'sink through ra, PTAT drop' if i == 0 else ''))
+        lines += parallel('ra', 'out', 'g', size['ra'], count, 'sets the VGS multiple with rb', device)
+    lines += parallel('rb', 'g', 'vss', size['rb'], count, '', device)
+
+    if size['ms']:
+        lines.append("\n* sink through ra, PTAT drop, strong inversion for matching\n")
+        for i in range(size['md']):
+            lines.append(mos(f'mp4_{i}', 'd4', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], f"{size['md']} units of mp1" if i == 0 else ''))
+        for i in range(size['md']):
+            lines.append(mos(f'mpc4_{i}', 'nd', 'pc', 'd4', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
+        for i in range(size['md']):
+            lines.append(mos(f'mnd_{i}', 'ndd', 'nd', 'vss', 'vss', 'nfet_01v8', size['wsn'], size['lsn'], 'sink diode' if i == 0 else ''))
+        lines.append(res('rd', 'nd', 'ndd', size['rd'], 'drops the diode drain to the level of g', device))
+        for i in range(size['ms']):
+            lines.append(mos(f'ms_{i}', 'g', 'nd', 'vss', 'vss', 'nfet_01v8', size['wsn'], size['lsn'], f"{size['ms']} units, {size['ms']} times the loop current" if i == 0 else ''))
+
     lines += hold_and_start()
     lines.append("\n.ends " + name + "\n")
     return ''.join(lines)
