@@ -20,30 +20,35 @@ HIGH_PO_HEADS = "res_high_po_0p35_heads"
 # Loop, mirror and cascode sizes, alike in both cells
 LOOP = {
     "wn": 60.24, "ln": 1,          # mn1 and each mn2 unit, weak inversion
-    "wp": 16, "lp": 16,            # mirror unit, pfet_01v8_lvt, strong inversion
-    "wo": 8, "lo": 8,              # output mirror unit, less gate load on pa
-    "wc": 8, "lc": 1,              # PMOS cascodes
+    "wp": 80, "lp": 20,            # mirror unit, pfet_01v8_lvt, strong inversion
+    "wo": 32, "lo": 8,             # output mirror unit, less gate load on pa
+    "wc": 128, "lc": 4,            # PMOS cascodes, moderate inversion
+    "drain": 0.5,                  # mn2 drawn as two fingers on one drain
     "wnc": 60.24, "lnc": 1,        # NMOS cascode on the mn2 drains
+    "wsn": 3, "lsn": 12,           # sink and diode unit, strong inversion
+    "kick": 0.42,                  # start-up kick width
+    "detect": 1,                   # start-up detector width
     "r1": 168.46, "r1par": 8,      # loop resistor, r1par strings in parallel
     "rpar": 4,                     # ra and rb, strings in parallel
-    "rc": 90, "rn": 80,            # cascode gate drops in the two diode legs
+    "rc": 90,                      # cascode gate drop in the mp1 leg
+    "rca": 30,                     # part of rc above the output cascode gate
 }
 
 # Output sizes: mirror units, shunt NMOS width, ra segments and their length,
 # ra trim, rb, sink units and the sink diode units
 SIZES = {
-    "ptat": {"mo": 10, "w3": 62.48, "nsega": 44, "lsega": 1.06, "ra": 23.11, "rb": 391.9,
-             "ms": 5, "md": 2, "wsn": 3, "lsn": 12, "rd": 46},
-    "ctat": {"mo": 4, "w3": 64.0, "ra": 847.9, "rb": 1124.7, "ms": 0},
+    "ptat": {"mo": 10, "w3": 62.48, "nsega": 38, "lsega": 1.06, "ra": 32.892, "rb": 391.9,
+             "ms": 5, "md": 2, "rd": 46},
+    "ctat": {"mo": 4, "w3": 64.0, "ra": 831.11, "rb": 1124.7, "ms": 0, "md": 1},
 }
 
 
-def mos(name, d, g, s, b, model, w, l, note=""):
-    """One MOSFET with junctions of a 0.29 um diffusion strip."""
+def mos(name, d, g, s, b, model, w, l, note="", drain=1):
+    """One MOSFET with junctions of a 0.29 um diffusion strip, the drain's scaled by drain."""
     area = round(w * 0.29, 4)
     perimeter = round(2 * (w + 0.29), 4)
     line = (f"X{name:<7} {d:<4} {g:<4} {s:<4} {b:<4} sky130_fd_pr__{model:<14} w={w:<5g} l={l:<5g} "
-            f"ad={area:<6g} as={area:<6g} pd={perimeter:<6g} ps={perimeter:<6g}")
+            f"ad={round(area * drain, 4):<6g} as={area:<6g} pd={round(perimeter * drain, 4):<6g} ps={perimeter:<6g}")
     return (line + (f"  $ {note}" if note else "")).rstrip() + "\n"
 
 
@@ -68,7 +73,7 @@ def enable_and_mirror(title):
     return lines
 
 
-def hold_and_start():
+def hold_and_start(kick=0.42, node='pa', sense='n1', detect=40):
     """Off switches and start-up branch shared by every self-biased loop."""
     lines = []
     lines.append("\n* hold at zero current while en is low\n")
@@ -79,9 +84,9 @@ def hold_and_start():
     lines.append(mos('msu2', 'su2', 'enb', 'su1', 'vdd', 'pfet_01v8', 0.42, 20))
     lines.append(mos('msu3', 'su3', 'enb', 'su2', 'vdd', 'pfet_01v8', 0.42, 20))
     lines.append(mos('msu4', 'sd', 'enb', 'su3', 'vdd', 'pfet_01v8', 0.42, 20))
-    lines.append(mos('msd', 'sd', 'n1', 'vss', 'vss', 'nfet_01v8', 40, 1, 'outruns the pull-up once the loop conducts'))
+    lines.append(mos('msd', 'sd', sense, 'vss', 'vss', 'nfet_01v8', detect, 1, 'outruns the pull-up once the loop conducts' if sense == 'n1' else 'outruns the pull-up once nd conducts, not on its leakage when hot'))
     lines.append(mos('msh', 'sd', 'enb', 'vss', 'vss', 'nfet_01v8', 0.42, 0.15))
-    lines.append(mos('mkick', 'pa', 'sd', 'n1', 'vss', 'nfet_01v8', 0.42, 1))
+    lines.append(mos('mkick', node, 'sd', 'n1', 'vss', 'nfet_01v8', kick, 1, '' if node == 'pa' else 'through rc and mp1, until the diode at nd conducts'))
     return lines
 
 
@@ -101,14 +106,14 @@ def loop(device):
     lines.append("* area must not change without a new count.\n")
     lines.append(mos('mp1', 'd1', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], 'strong inversion, long L for matching'))
     lines.append(mos('mpc1', 'pa', 'pc', 'd1', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
-    lines.append(res('rc', 'pa', 'pc', LOOP['rc'], 'holds mp1 and mp2 about 0.3 V out of triode', device))
-    lines.append(mos('mnc', 'pc', 'nc', 'x', 'vss', 'nfet_01v8', LOOP['wnc'], LOOP['lnc'], 'keeps the mn2 drains off vdd'))
+    lines.append(res('rc', 'pa', 'pb', LOOP['rca'], 'output cascode gate, mp3 just out of triode', device))
+    lines.append(res('rcb', 'pb', 'pc', LOOP['rc'] - LOOP['rca'], 'keeps mp1, mp2 and mp4 out of triode', device))
+    lines.append(mos('mnc', 'pc', 'nd', 'x', 'vss', 'nfet_01v8', LOOP['wnc'], LOOP['lnc'], 'keeps the mn2 drains off vdd'))
     for i in range(8):
-        lines.append(mos(f'mn2_{i}', 'x', 'n1', 's2', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], 'ratio 8 to mn1' if i == 0 else ''))
+        lines.append(mos(f'mn2_{i}', 'x', 'n1', 's2', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], 'ratio 8 to mn1, two fingers on one drain' if i == 0 else '', LOOP['drain']))
     lines += parallel('r1', 's2', 'vss', LOOP['r1'], LOOP['r1par'], 'loop current about 3.2 uA', device)
     lines.append(mos('mp2', 'd2', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp']))
-    lines.append(mos('mpc2', 'nc', 'pc', 'd2', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
-    lines.append(res('rn', 'nc', 'n1', LOOP['rn'], 'cascode gate above mn1', device))
+    lines.append(mos('mpc2', 'n1', 'pc', 'd2', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
     lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], 'weak inversion at 3.2 uA'))
     return lines
 
@@ -135,7 +140,9 @@ def cell(name, title, size, device=HIGH_PO):
 
     lines.append("\n* output branch\n")
     for i in range(size['mo']):
-        lines.append(mos(f'mp3_{i}', 'out', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wo'], LOOP['lo'], f"{size['mo']} units, W/L of mp1" if i == 0 else ''))
+        lines.append(mos(f'mp3_{i}', 'd3', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wo'], LOOP['lo'], f"{size['mo']} units, W/L of mp1" if i == 0 else ''))
+    for i in range(size['mo']):
+        lines.append(mos(f'mpc3_{i}', 'out', 'pb', 'd3', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc'], 'holds the mp3 drains a fixed drop below vdd' if i == 0 else ''))
     lines.append(mos('mn3', 'out', 'g', 'vss', 'vss', 'nfet_01v8', size['w3'], 1, 'shunt device, low output impedance'))
     segments = size.get('nsega', 0)
     if segments:
@@ -147,19 +154,23 @@ def cell(name, title, size, device=HIGH_PO):
         lines += parallel('ra', 'out', 'g', size['ra'], count, 'sets the VGS multiple with rb', device)
     lines += parallel('rb', 'g', 'vss', size['rb'], count, '', device)
 
+    lines.append("\n* strong-inversion diode, mnc gate and sink bias\n")
+    lines.append("* mnc takes its gate from this long-channel diode, not from the loop, so that the\n")
+    lines.append("* mn2 drains stay out of triode at any loop current and start-up is quick.\n")
+    for i in range(size['md']):
+        lines.append(mos(f'mp4_{i}', 'd4', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], f"{size['md']} units of mp1" if i == 0 and size['md'] > 1 else ('unit of mp1' if i == 0 else '')))
+    for i in range(size['md']):
+        lines.append(mos(f'mpc4_{i}', 'nd', 'pc', 'd4', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
+    diode_drain = 'ndd' if size['ms'] else 'nd'
+    for i in range(size['md']):
+        lines.append(mos(f'mnd_{i}', diode_drain, 'nd', 'vss', 'vss', 'nfet_01v8', LOOP['wsn'], LOOP['lsn'], 'strong inversion, long L' if i == 0 else ''))
     if size['ms']:
-        lines.append("\n* sink through ra, PTAT drop, strong inversion for matching\n")
-        for i in range(size['md']):
-            lines.append(mos(f'mp4_{i}', 'd4', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], f"{size['md']} units of mp1" if i == 0 else ''))
-        for i in range(size['md']):
-            lines.append(mos(f'mpc4_{i}', 'nd', 'pc', 'd4', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
-        for i in range(size['md']):
-            lines.append(mos(f'mnd_{i}', 'ndd', 'nd', 'vss', 'vss', 'nfet_01v8', size['wsn'], size['lsn'], 'sink diode' if i == 0 else ''))
         lines.append(res('rd', 'nd', 'ndd', size['rd'], 'drops the diode drain to the level of g', device))
+        lines.append("\n* sink through ra, PTAT drop\n")
         for i in range(size['ms']):
-            lines.append(mos(f'ms_{i}', 'g', 'nd', 'vss', 'vss', 'nfet_01v8', size['wsn'], size['lsn'], f"{size['ms']} units, {size['ms']} times the loop current" if i == 0 else ''))
+            lines.append(mos(f'ms_{i}', 'g', 'nd', 'vss', 'vss', 'nfet_01v8', LOOP['wsn'], LOOP['lsn'], f"{size['ms']} units, {size['ms']} times the loop current" if i == 0 else ''))
 
-    lines += hold_and_start()
+    lines += hold_and_start(LOOP['kick'], 'pc', 'nd', LOOP['detect'])
     lines.append("\n.ends " + name + "\n")
     return ''.join(lines)
 
