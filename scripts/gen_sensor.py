@@ -35,7 +35,7 @@ LOOP = {
 }
 
 # Output sizes: mirror units, shunt NMOS width, ra segments and their length,
-# ra trim, rb, sink units and the sink diode units
+# ra trim, rb, sink units, diode units and the diode's drain resistor
 SIZES = {
     "ptat": {"mo": 10, "w3": 62.48, "nsega": 38, "lsega": 1.06, "ra": 32.892, "rb": 391.9,
              "ms": 5, "md": 2, "rd": 46},
@@ -44,7 +44,7 @@ SIZES = {
 
 
 def mos(name, d, g, s, b, model, w, l, note="", drain=1):
-    """One MOSFET with junctions of a 0.29 um diffusion strip, the drain's scaled by drain."""
+    """One MOSFET with junctions of a 0.29 um diffusion strip. drain scales the drain junction."""
     area = round(w * 0.29, 4)
     perimeter = round(2 * (w + 0.29), 4)
     line = (f"X{name:<7} {d:<4} {g:<4} {s:<4} {b:<4} sky130_fd_pr__{model:<14} w={w:<5g} l={l:<5g} "

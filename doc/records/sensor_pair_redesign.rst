@@ -252,9 +252,9 @@ strong-inversion sink gave 0.298% and 0.139%. Most of that change was the
 sink ratio falling by 0.5% from -40 to 125 C, because mnd worked at 0.86 V
 and ms at 0.56 V. rd cut that fall to 0.12% and gave 0.176% and 0.382%.
 The hot-end rise of the mn2 drain leakage then limits the residual, and the
-count of heads sets the balance. A scan of the count in the first
-cut (54, 40, 27 and 14 segments, trim kept at the same resistance, before the
-level was set) gave 0.176, 0.167, 0.327 and 0.482% as drawn, so the
+count of heads sets the balance. A scan of the count in an early form of
+the first cut (54, 40, 27 and 14 segments, trim kept at the same resistance,
+before the level was set) gave 0.176, 0.167, 0.327 and 0.482% as drawn, so the
 correction still rests on the heads (section 3.6).
 
 The first cut was kept as a baseline only. Its supply shift at 125 C (1.54 mV
