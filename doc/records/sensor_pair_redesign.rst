@@ -383,9 +383,13 @@ because they slow case b of the sampling kick, already 8.30 us at ss.
 3.8 Sampling kick
 -----------------
 
-Two changes aimed at case b at ss were tried and dropped: a diode of its own
-for the mnc gate in the PTAT cell (8.50 us, 3.1 uA more) and four
-pfet_01v8_lvt gate units of 20 x 20 um on pb (8.50 us).
+Three changes aimed at case b at ss were tried and dropped: a diode of its
+own for the mnc gate in the PTAT cell (8.50 us, 3.1 uA more), four
+pfet_01v8_lvt gate units of 20 x 20 um on pb (8.50 us), and the sink
+cascodes mpc4 at a quarter of their width (8.10 us, -26.5 uV at 8 us, DC not
+retuned). The tail decays with the loop's slowest pole, the gate load on pa
+over the gm of mp1, which the matching sets. A precharge of the plates or a
+longer sampling phase, both in the gain stage, remain the remedies.
 
 4. Open items
 =============
