@@ -337,7 +337,10 @@ mn2 drains shared  36     0.093        0.364 (3.92)   0.106   0.184
 below the first circuit's. Stepping both rb as well to restore the minima of
 vptat and vctat drove the residual to 1.14%. Narrowing both mn3 by a quarter
 brought both minima within 7 mV of the first circuit's but left 0.125% at tt
-(ratio 3.32) and 0.271% at ff. Neither was kept, and the lower levels also
+(ratio 3.32) and 0.271% at ff. A half step, both mn3 narrowed by 12% with 40
+heads, lifted both minima by about 11 mV (vptat 1.111 V, vctat 0.893 V at
+tt) and gave 0.092% at tt, 0.160% at ss and 0.189% at ff (ratio 4.11). None
+was kept. The last leaves 0.011% of margin at ff, and the lower levels also
 leave mpc3 more drop at 1.7 V and 125 C.
 
 3.6 Resistor heads
