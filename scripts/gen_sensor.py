@@ -32,6 +32,7 @@ LOOP = {
     "rpar": 4,                     # ra and rb, strings in parallel
     "rc": 90,                      # cascode gate drop in the mp1 leg
     "rca": 30,                     # part of rc above the output cascode gate
+    "cout": 12, "wco": 20, "lco": 20,  # output gate capacitor units
 }
 
 # Output sizes: mirror units, shunt NMOS width, ra segments and their length,
@@ -144,6 +145,8 @@ def cell(name, title, size, device=HIGH_PO):
     for i in range(size['mo']):
         lines.append(mos(f'mpc3_{i}', 'out', 'pb', 'd3', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc'], 'holds the mp3 drains a fixed drop below vdd' if i == 0 else ''))
     lines.append(mos('mn3', 'out', 'g', 'vss', 'vss', 'nfet_01v8', size['w3'], 1, 'shunt device, low output impedance'))
+    for i in range(LOOP['cout']):
+        lines.append(mos(f'mco_{i}', 'vss', 'out', 'vss', 'vss', 'nfet_01v8', LOOP['wco'], LOOP['lco'], 'gate capacitor, holds out against the sampling kick' if i == 0 else ''))
     segments = size.get('nsega', 0)
     if segments:
         lines.append("* ra is mostly short segments. Their heads have no temperature coefficient, so ra\n")
