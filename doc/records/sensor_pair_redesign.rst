@@ -53,8 +53,9 @@ mpc3 keeps enough drop at 1.7 V and 125 C with vptat at its highest. The
 PTAT cell's sink is two mp4 units into two strong-inversion diode units
 (mnd), mirrored by five units ms at g. rd drops the diode's drain to the
 level of g, so that mnd and ms work at the same drain voltage at every
-temperature. ra keeps short res_high_po segments, now 38 a string, and a
-long trim piece. Four strings of ra and rb are placed side by side, and r1 is
+temperature. Twelve nfet gate units of 20 x 20 um hold each output against
+the charge of the sampling plates and narrow the pair's noise band. ra keeps
+short res_high_po segments, now 38 a string, and a long trim piece. Four strings of ra and rb are placed side by side, and r1 is
 eight strings of 168.46 um, for matching.
 
 1.3 Start-up and hold
@@ -88,12 +89,13 @@ rb (PTAT)                      4 strings of 391.9 um
 ra, rb (CTAT)                  4 strings of 831.11 and 1124.7 um
 rd                             46 um                                   diode drain at the level of g
 mo (PTAT, CTAT)                10 and 4 units
+mco units (nfet_01v8)          12 of w = 20, l = 20 um on each output  sampling kick, noise band
 =============================  ======================================  ================================
 
 2. Results
 ==========
 
-The figures of commit fc6cc99 are listed below. Supply current is at 27 C.
+The figures of commit 333be00 are listed below. Supply current is at 27 C.
 The curvature ratio is the sensor_dc_tc2zero residual over the sensor_dc
 residual at tt.
 
@@ -134,14 +136,16 @@ listed below in us, the slower of the two cases.
 ======  ==================  ==================  ==================
 Corner  PTAT -40 / 125 C    CTAT -40 / 125 C    Bias -40 / 125 C
 ======  ==================  ==================  ==================
-tt      27.6 / 33.4         16.6 / 24.0         19.5 / 10.1
-ss      32.6 / 35.5         20.2 / 24.1         23.5 / 10.1
-ff      22.3 / 34.7         14.3 / 20.0         15.5 / 10.0
+tt      27.7 / 33.5         17.6 / 20.2         19.5 / 10.1
+ss      33.0 / 35.6         21.1 / 24.2         23.5 / 10.1
+ff      22.8 / 34.6         14.8 / 20.0         15.5 / 10.0
 ======  ==================  ==================  ==================
 
 The bias generator's figures match the first circuit's on the same
-testbench within 0.02 us at 125 C (10.068 against 10.081 us at tt), where the
-shared time steps of the transient differ.
+testbench within 0.02 us at 125 C (10.068 against 10.082 us at tt), where the
+shared time steps of the transient differ. The supply-ramp case alone
+(bias_a) moved from 10.1 to 12.5 us at tt and -40 C, below the en-edge case
+(19.5 us) that sets bias_us.
 
 The figures of the mismatch, noise and sampling-kick testbenches are listed
 below, at tt unless a row says otherwise.
@@ -149,17 +153,23 @@ below, at tt unless a row says otherwise.
 =====================================================  =============  ==============
 Figure                                                 This circuit   First circuit
 =====================================================  =============  ==============
-vptat - vctat, one sigma of 30 samples, -40 C          4.02 mV        23.54 mV
-vptat - vctat, one sigma of 30 samples, 125 C          3.74 mV        23.59 mV
-wide_spread held_m40_lsb, one sigma                    4.47 LSB       18.5 LSB
-wide_spread held_125_lsb, one sigma                    3.94 LSB       18.2 LSB
-noise across the plates, 10 Cs units a side            247 uV         884 uV
-noise across the plates, 20 Cs units a side            201 uV         759 uV
-kick settled to 26 uV, plates from the other output    1.15 us        3.18 us
-kick settled to 26 uV, plates from 0.5 V               6.87 us        5.28 us
+vptat - vctat, one sigma of 200 samples, -40 C         4.02 mV        26.32 mV
+vptat - vctat, one sigma of 200 samples, 125 C         3.86 mV        26.44 mV
+wide_spread held_m40_lsb, one sigma of 30              5.38 LSB       18.5 LSB
+wide_spread held_125_lsb, one sigma of 30              4.74 LSB       18.2 LSB
+noise across the plates, 10 Cs units a side            166 uV         884 uV
+noise across the plates, 20 Cs units a side            159 uV         759 uV
+kick settled to 26 uV, plates from the other output    2.72 us        3.18 us
+kick settled to 26 uV, plates from 0.5 V               4.86 us        5.28 us
 =====================================================  =============  ==============
 
 The first circuit's wide_spread figures are those of its pending rows. The
+sigma of 30 samples moves with the draw. The output capacitors leave the
+pair's DC unchanged, yet adding them reassigned the fixed draws, and
+wide_spread moved from 4.47 and 3.94 LSB (commit fc6cc99) to the figures
+above. The pair alone read 4.02 mV (fc6cc99) and 3.39 mV (333be00) with the
+first seed, 4.90 mV with the second, and 4.02 mV over 200 samples.
+wide_spread with the second seed (``--seed 2``) read 4.96 and 4.54 LSB. The
 pair's supply current is 65.15 uA at tt against 14.66 uA, which adds about
 0.09 mW to the channel's 0.075 mW.
 
@@ -168,7 +178,7 @@ pair's supply current is 65.15 uA at tt against 14.66 uA, which adds about
 
 The pair alone, en through 1 kohm, operating points at -40 and 125 C,
 vptat - vctat printed in mV. Its rows ask for samples = 30 with the
-statistic sigma. The wide_spread figures come from
+statistic sigma, and ``--samples 200`` gave the figures above. The wide_spread figures come from
 ``signoff sim signoff/cabslopetherm.toml wide_spread --corner tt -j 2``
 (sensor pair and gain stage, 30 samples).
 
@@ -185,12 +195,12 @@ switches, whose share of the total is below 1 uV.
 ======  ===========  ==========  ============  ===========  ======
 Corner  1 Hz-1 kHz   1-10 kHz    10-100 kHz    >100 kHz     Total
 ======  ===========  ==========  ============  ===========  ======
-tt      63.2         58.6        87.7          159.8        201.1
-ss      62.3         57.6        86.9          124.6        173.6
-ff      67.2         62.4        92.8          209.9        246.5
+tt      63.2         58.6        87.4          103.9        159.5
+ss      62.3         57.5        86.3          82.2         145.3
+ff      67.2         62.4        92.6          128.1        180.8
 ======  ===========  ==========  ============  ===========  ======
 
-At 10 units the totals are 246.7 (tt), 206.3 (ss) and 310.0 uV (ff). The
+At 10 units the totals are 165.8 (tt), 150.2 (ss) and 187.8 uV (ff). The
 first circuit gives 281, 228, 346 and 728 uV in the same bands at 10 units,
 and 884 uV in all.
 
@@ -208,14 +218,16 @@ value 30 us later. The results are listed below.
 ======  ===========  ===========  ==================  ==================
 Corner  Case a, us   Case b, us   Error at 8 us, a    Error at 8 us, b
 ======  ===========  ===========  ==================  ==================
-tt      1.15         6.87         -2.2 uV             -18.5 uV
-ss      1.44         8.30         -0.9 uV             -27.8 uV
-ff      2.34         5.86         -4.3 uV             -13.2 uV
+tt      2.72         4.86         -2.0 uV             -10.0 uV
+ss      3.17         6.85         -0.9 uV             -17.7 uV
+ff      2.40         4.14         -3.5 uV             -8.2 uV
 ======  ===========  ===========  ==================  ==================
 
-Case b misses 26 uV at ss by 1.8 uV. Its tail has a time constant of about
-3 us and is shared by pa, pc and nd of the PTAT cell, so the kick reaches the
-loop and the loop recovers through the gate load on pa.
+Without the output capacitors case b took 8.30 us at ss (-27.8 uV at 8 us).
+Its tail has a time constant of about 3 us and is shared by pa, pc and nd of
+the PTAT cell, so the kick reaches the loop, which recovers through the gate
+load on pa. The capacitors cut the step at the outputs from 137 to 12 mV at
+ss, and with it the part that reaches the loop.
 
 3. Attempts
 ===========
@@ -309,11 +321,12 @@ corner and temperature.
 
 With the mirrors at W/L 4 the mismatch testbench read 5.65 mV, then 4.94 mV
 at w = 64, l = 16 um and 4.55 mV at w = 80, l = 20 um, next to the longest
-channel of the pfet_01v8_lvt models (20.2 um). The final circuit reads 4.02 and 3.74 mV. Through the
-gain stage (wide_spread) that is 4.47 LSB at -40 C and 3.94 LSB at 125 C,
-so the -40 C row misses 4 LSB by 0.47 LSB. With the pair at 4.02 mV
-(about 2.9 LSB at the wide gain of 0.909) the gain stage's own share is
-about 3.4 LSB, so the pair would need about 2.9 mV for that row.
+channel of the pfet_01v8_lvt models (20.2 um). The final circuit reads
+4.02 and 3.86 mV over 200 samples. Through the gain stage (wide_spread,
+fc6cc99) that was 4.47 LSB at -40 C and 3.94 LSB at 125 C, so the -40 C row
+missed 4 LSB by 0.47 LSB. With the pair at 4.02 mV (about 2.9 LSB at the
+wide gain of 0.909) the gain stage's own share is about 3.4 LSB, so the pair
+would need about 2.9 mV for that row.
 
 3.5 Curvature and levels
 ------------------------
@@ -357,18 +370,22 @@ tried on this circuit.
 3.7 Noise
 ---------
 
-The noise testbench gave 201 uV at 20 units (tt) on the final circuit. Its
+The noise testbench gave 201 uV at 20 units (tt) before the output
+capacitors (commit fc6cc99). Its
 largest parts, grouped by device over the units and strings, in the run with
 12 capacitor units on nd (175 uV), were the PTAT mn1 (84 uV, of which 80 uV
 flicker), the CTAT cell's ra and rb (73 and 60 uV), the sink ms (58 uV), mp1 (41 uV), mnd
 (40 uV), the CTAT mn3 (39 uV), mn2 (38 uV) and r1 (38 uV). The levers were
-measured one at a time on the final circuit, without retuning the DC (20
-units, tt):
+measured one at a time on that circuit, without retuning the DC (20 units,
+tt):
 
 =========================================================  =========  ==============================
 Lever                                                      Noise uV   DC and other effects
 =========================================================  =========  ==============================
-none (final circuit)                                       201
+none (commit fc6cc99)                                      201
+output gate capacitors, 6 units a side                     155 (ss)   kick case b 7.17 us at ss
+output gate capacitors, 12 units a side (kept)             159        kick case a 2.72 us
+output gate capacitors, 24 units a side                    145        kick case a 4.40 us
 gate capacitors on nd, 4 units of 20 x 20 um               183        kick case b 7.09 us (tt)
 gate capacitors on nd, 12 units                            175        kick case b 7.61 us (tt)
 12 units on nd, CTAT ra and rb four times wider, mo 6      155        slope 1.466 mV/C, +6 uA
@@ -379,20 +396,25 @@ gate capacitors on nd, 12 units                            175        kick case 
 The solver could not hold the curvature with mn1 and mn2 at l = 2 um (0.41%
 as drawn at 30 heads, 0.51% at 38, both overcorrected). Against the first
 circuit, the four-fold current and the larger devices took the noise at
-10 units from 884 to 247 uV. Every lever above leaves the pair at 2.6 to 3.4
-times the allowance of about 60 uV. The capacitors on nd were not kept,
-because they slow case b of the sampling kick, already 8.30 us at ss.
+10 units from 884 to 247 uV, and the output capacitors to 166 uV. Every
+lever above leaves the pair at 2.4 to 3.4 times the allowance of about 60 uV,
+and the band below 10 kHz alone (86 uV at tt) is above it, so the flicker
+noise of the loop devices must fall before any filter helps. The capacitors
+on nd were not kept, because they slow case b of the sampling kick. The
+output capacitors were kept at 12 units, because 24 units slow case a to
+4.97 us at ss for 14 uV less noise.
 
 3.8 Sampling kick
 -----------------
 
-Three changes aimed at case b at ss were tried and dropped: a diode of its
+The output capacitors of section 1.2 bring case b within 26 uV at every
+corner. Before them, three changes aimed at case b at ss were tried and
+dropped: a diode of its
 own for the mnc gate in the PTAT cell (8.50 us, 3.1 uA more), four
 pfet_01v8_lvt gate units of 20 x 20 um on pb (8.50 us), and the sink
 cascodes mpc4 at a quarter of their width (8.10 us, -26.5 uV at 8 us, DC not
 retuned). The tail decays with the loop's slowest pole, the gate load on pa
-over the gm of mp1, which the matching sets. A precharge of the plates or a
-longer sampling phase, both in the gain stage, remain the remedies.
+over the gm of mp1, which the matching sets.
 
 4. Open items
 =============
@@ -402,9 +424,9 @@ The items below stay open, each with its best figure.
 ==============================  ===============================  ===================================
 Item                            Best figure                      Target
 ==============================  ===============================  ===================================
-pair noise at 20 Cs units       201 uV (tt), 155 uV untuned      about 60 uV
-wide_held_spread_m40            4.47 LSB (tt, 30 samples)        at most 4 LSB
-sampling kick, case b           8.30 us, -27.8 uV at 8 us (ss)   26 uV at the end of sampling
+pair noise at 20 Cs units       159 uV (tt), 145 at 24 units     about 60 uV
+wide_held_spread_m40            4.47 LSB (fc6cc99), 4.96, 5.38   at most 4 LSB
+wide_held_spread_125            3.94 LSB (fc6cc99), 4.54, 4.74   at most 4 LSB
 sensor_residual_draft_heads     3.05% (ss)                       at most 0.4%
 sensor_residual_tc2zero         0.355% (tt)                      at least 1%
 output levels                   22 mV below the first circuit    near the first circuit's
