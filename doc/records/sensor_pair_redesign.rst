@@ -55,8 +55,9 @@ PTAT cell's sink is two mp4 units into two strong-inversion diode units
 level of g, so that mnd and ms work at the same drain voltage at every
 temperature. Twelve nfet gate units of 20 x 20 um hold each output against
 the charge of the sampling plates and narrow the pair's noise band. ra keeps
-short res_high_po segments, now 38 a string, and a long trim piece. Four strings of ra and rb are placed side by side, and r1 is
-eight strings of 168.46 um, for matching.
+short res_high_po segments, now 38 a string, and a long trim piece. Four
+strings of ra and rb are placed side by side, and r1 is eight strings of
+168.46 um, for matching.
 
 1.3 Start-up and hold
 ---------------------
