@@ -394,8 +394,9 @@ gate capacitors on nd, 12 units                            175        kick case 
 12 units on nd, mnd and ms w = 2, l = 16 um                168        residual 2.99% before retune
 =========================================================  =========  ==============================
 
-The solver could not hold the curvature with mn1 and mn2 at l = 2 um (0.41%
-as drawn at 30 heads, 0.51% at 38, both overcorrected). Against the first
+The solver could not hold the curvature with mn1 and mn2 at l = 2 um: 0.51%
+as drawn at 38 heads and 0.41% at 30 (both overcorrected), and 0.31% at 22
+and 0.28% at 14 heads, with both outputs about 40 mV lower still. Against the first
 circuit, the four-fold current and the larger devices took the noise at
 10 units from 884 to 247 uV, and the output capacitors to 166 uV. Every
 lever above leaves the pair at 2.4 to 3.4 times the allowance of about 60 uV,
