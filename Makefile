@@ -11,7 +11,7 @@ TEMP    ?= 27
 ifeq ($(origin TEMP),environment)
 TEMP    := 27
 endif
-CENTRE  ?= 16
+CENTRE  ?= 15
 RECORDS := doc/records
 
 # TEMP names the bench temperature here. Exported, it would become the folder of

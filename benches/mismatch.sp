@@ -23,7 +23,7 @@ save v(vop) v(von) v(vdd)
 
 * Transfer constants of the fine range
 let centre_step = 0.0252
-let fine_slope  = 0.01648
+let fine_slope  = 0.01481
 let code_v      = 1.255e-3
 let mid_v       = 0.16
 

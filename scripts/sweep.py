@@ -8,14 +8,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from tsense import channel, sweeps  # noqa: E402
+from tsense import channel, sweeps, trim  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["wide", "fine", "fine_span", "curvature", "channel", "trim", "range_change"])
     parser.add_argument("--range", choices=["wide", "fine"], default="wide")
-    parser.add_argument("--centre", type=int, default=16)
+    parser.add_argument("--centre", type=int, default=trim.DESIGN_CENTRE)
     parser.add_argument("--offset", type=int, default=0)
     arguments = parser.parse_args()
     try:

@@ -12,7 +12,7 @@ import threading
 
 import numpy as np
 
-from . import interp, rawfile
+from . import interp, rawfile, trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOP = ROOT / "circuits" / "cabslopetherm.spice"
@@ -43,7 +43,7 @@ class Setting:
 
     temperature: float
     fine: bool = False
-    centre: int = 16
+    centre: int = trim.DESIGN_CENTRE
     offset: int = 0
     tag: str = ""
     extra: str = ""

@@ -25,12 +25,12 @@ class Transfer:
 # (make sweep RANGE=wide CORNER=tt, schematic). Fine: 15 C over the code rise
 # from 30 to 45 C of the typical fine_span run (schematic), with code 128 at
 # 37 C.
-WIDE = Transfer(origin_c=-77.15, c_per_code=0.8427, trim_c=27.0)
-FINE = Transfer(origin_c=27.254, c_per_code=0.07614, trim_c=37.0)
+WIDE = Transfer(origin_c=-76.61, c_per_code=0.9314, trim_c=27.0)
+FINE = Transfer(origin_c=26.153, c_per_code=0.08475, trim_c=37.0)
 RANGES = {"wide": WIDE, "fine": FINE}
 
 CODE_LOW, CODE_HIGH, FULL_COUNT = 1, 254, 256
-DESIGN_CENTRE = 16
+DESIGN_CENTRE = 15
 TARGET_CODE = 128
 
 # Fine codes moved by one centring step: two 6.2 fF units a side against the
