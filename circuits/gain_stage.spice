@@ -330,8 +330,8 @@ xcmg1    cmc   vss   sky130_fd_pr__cap_mim_m3_1 w=22    l=22
 * CMFB refresh
 * Refresh capacitors are charged to vcm minus the sink bias and then shared
 * with the main capacitors on every pattern until amplify starts.
-xcrp     rpo   rpc   sky130_fd_pr__cap_mim_m3_1 w=22    l=22    $ equal to the main capacitor for fast refresh
-xcrn     rno   rnc   sky130_fd_pr__cap_mim_m3_1 w=22    l=22
+xcrp     rpo   rpc   sky130_fd_pr__cap_mim_m3_1 w=27    l=27    $ 1.5 pF, half again the main capacitor, so the common mode converges within 50 us of en
+xcrn     rno   rnc   sky130_fd_pr__cap_mim_m3_1 w=27    l=27
 xm1po    rpo   cm1    vcm   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42    $ minimum size, 1 pF settles within the phase
 xm1pc    rpc   cm1    ib    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm1no    rno   cm1    vcm   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42

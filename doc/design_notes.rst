@@ -71,7 +71,43 @@ the same circuits.
    The PTAT loop amplifies its own device noise to about 1 uV per root hertz
    at 100 kHz, about 0.9 mV rms across Cs, which is about 0.54 C rms in the
    fine range against the 0.025 C of the budget. The plan sized Cs for kT/C
-   alone. No fix yet (noise row pending).
+   alone. The redrawn pair (notes 1.11 to 1.16) gives 161 uV across 18 Cs
+   units at tt, and the row stays pending.
+
+1.11 Pair followed its supply
+   vptat - vctat moved by 4.4 mV for 100 mV of supply at tt, because the
+   drains of the 1:8 loop devices sat at vdd less a PMOS VSG and no mirror
+   was cascoded. Wide-swing PMOS cascodes on the loop and output mirrors and
+   an NMOS cascode on the 1:8 drains bring the shift to 0.056 to 0.084 C at
+   the three corners (sensor_supply).
+
+1.12 Slow low-current state of a resistor-biased cascode
+   With the NMOS cascode's gate taken from a resistor in the mn1 leg, the
+   loop started in 60 us at ss through a slow low-current state. The gate now
+   comes from a long-channel diode fed by the loop, and the start-up
+   detector watches that diode node. The detector is 1 um wide, because at
+   125 C the diode's leakage alone held a 40 um detector on.
+
+1.13 Output mirror moving with its drain voltage
+   The pfet_01v8_lvt output mirror moved about 2% per volt even at
+   l = 16 um. It is cascoded from a tap of the mirror-leg resistor, and 1.7 V
+   at 125 C, with vptat at its highest, sets the room for it.
+
+1.14 Sink drifting over temperature
+   A strong-inversion sink drifted by 0.5% from -40 to 125 C while its
+   diode sat at another drain voltage than the sink units. A resistor in the
+   diode's drain puts both at the level of g.
+
+1.15 Mismatch draws reassigned by added devices
+   Adding devices to a netlist moves the fixed mismatch draws of the others,
+   so the 30-sample sigma of the pair alone moved from 3.4 to 4.9 mV with
+   the seed. The pair's offset was judged on 200 samples (4.0 mV at -40 C).
+
+1.16 Sampling kick through the mirror-gate line
+   The plates' charge reached the loop through its slowest node, the mirror
+   gates, and the pair took 8.3 us to settle at ss when the plates started
+   from 0.5 V. Twelve 20 x 20 um gate capacitors on each output hold it,
+   and the same case settles in 6.9 us.
 
 2. Gain stage
 =============
@@ -136,6 +172,17 @@ and in the whole-channel conversion.
    at the edge of saturation at ss and the sinks at ff. l = 1.5 gives 71.2 dB
    at ss and 72.2 dB at ff, against the plan's 72 dB; no row holds the DC
    gain, and the settling row holds with three decades of margin.
+
+2.11 Gain-stage start-up past 50 us with the redrawn pair
+   With the doubled network and the redrawn pair in the startup bench, the
+   gain stage's OTA current came within 1% of its final value 50.2 us after
+   en rose at ss, -40 C, against the 50 us row. A smaller ib capacitor and a
+   stronger start-up kick changed nothing (50.2 and 50.4 us), so the
+   common-mode refresh sets the time. The refresh capacitors are 1.5 pF,
+   half again the main capacitors, so each refresh corrects more of the
+   error, and the start-up reads 44.8 us (scratch copy, ss, -40 C). In the same copy
+   ota_loop gave at least 59.8 degrees of common-mode margin and gain_tran
+   a settling error of at most 6.5e-5% at tt, ss and ff.
 
 3. Ramp and comparator
 ======================
@@ -365,3 +412,11 @@ comparator_trip benches and in scratch decks of the same blocks.
    and the noise figure agree within 0.002 degrees and in the seventh digit
    at tt, ss and ff (signoff sim), and the DC gains at tt within 0.003 dB.
 
+4.18 Sampling settling read after the sample was fixed
+   The first form of the settling row read vptat - vctat 2 ns before the
+   input switches opened, and found 36 to 94 uV there, because the smpe and
+   rst edge half a clock earlier kicks the pair by about 0.5 mV. The summing
+   nodes float from that edge on, so the sampled charge is fixed there and
+   the later kick does not reach the held output. The row now reads the
+   pair 2 ns before smpe falls; the value before smp falls is printed
+   beside it.

@@ -433,3 +433,203 @@ the faults below, and the change was not built.
        it was read. It was later removed whole (R18), so nothing is served
        from an earlier run.
      - tests/test_runs.py.
+
+6. Review of the corners and cost work
+======================================
+
+The netlists, benches, records and one CI run of the corners and cost work
+were read as at a design review, with a clean-clone CI run, ``.noise`` of
+the sensor pair alone on its sampling load at tt, ss and ff, the pair's
+outputs at 1.7, 1.8 and 1.9 V, and the waveforms of the wide conversion at
+tt, 27 C. The findings below that concern the sensor pair, the benches and
+the die-level budget are entered here with the run that now covers them.
+R21 to R24 concern the drawn core, the logic and two start-up and leakage
+rows, and are entered with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The store of conversions let a bench read the waveforms of a
+       conversion that another bench or an earlier run had simulated, under
+       a key that left out the kit's model files and the ngspice build, so a
+       changed model could read stale codes without a word.
+     - serious
+     - The store is removed. Each command bench simulates every conversion
+       that it reports in its own run folder and clears the folder's
+       waveforms and log before ngspice starts; the curvature bench
+       simulates its own 14 conversions, and make channel, sweep and trim
+       simulate on every call.
+     - tests/test_runs.py (two benches of one setting each simulate, a
+       second run simulates again, a failed run leaves no waveforms), and
+       every command bench of the CI run.
+   * - R19
+     - The sensor pair alone on its two 5.9 pF sampling loads gave 900 uV
+       rms across the plates at tt (748 uV above 100 kHz), and the noise
+       row read 2.30 to 2.82 C at three sigma against 0.21 C.
+     - serious
+     - The pair runs at four times the current with strong-inversion
+       mirrors and gate capacitors on both outputs, and the gain stage has
+       18 Cs units a side and an OTA with strong-inversion fold sinks. The
+       pair gives 161 uV across 18 Cs units at tt, and the estimate reads
+       0.39 to 0.49 C. Still missed; the flicker of the PTAT loop's mn1
+       alone is above the pair's allowance.
+     - noise bench, row noise_3sigma at tt, ss and ff (pending with its
+       attempts in the sensor-pair and gain-stage noise records).
+   * - R20
+     - vptat - vctat moved by 4.4 mV for 100 mV of supply at tt (183.2,
+       187.6 and 191.8 mV at 37 C), so a die trimmed at 1.8 V would read
+       about 2.7 C low at 1.7 V. No corner moves the supply between trim and
+       reading.
+     - serious
+     - Wide-swing PMOS cascodes on the loop and output mirrors, an NMOS
+       cascode on the 1:8 device's drains biased from a long-channel diode.
+       The shift is 0.056 to 0.084 C at the three corners, against 2.80 C
+       before on the same bench.
+     - sensor_supply bench, row sensor_supply (at most 0.1 C) at tt,
+       ss and ff; a fine trim at 1.8 V read at 1.7 and 1.9 V, recorded
+       once outside CI (supply record).
+   * - R25
+     - At three sigma the comparator's trip drift is +-4.9 LSB (0.37 C in
+       the fine range), which with the pair and gain-stage mismatch and the
+       noise allowance passes +-0.5 C on a die.
+     - major
+     - Not built in this work. The comparator is unchanged and its three
+       recorded attempts stand; an auto-zero during the ramp reset is the
+       fix named, once the rest of the specification stands.
+     - comparator_offset bench (rows pending), and the whole-channel
+       mismatch record, run again with every block mismatched.
+   * - K1
+     - When the plates connect, vptat falls by 248 mV and vctat by 150 mV
+       (tt, 27 C) and both recover within about 5 us of the 8 us of
+       sampling. A quieter pair with less bandwidth would settle more
+       slowly, and no row held the settling.
+     - major
+     - Twelve 20 x 20 um gate capacitors on each output hold the pair
+       against the plates' charge. The sample is read where the summing
+       nodes start to float (smpe), half a clock before the input switches
+       open, because the sampled charge is fixed there.
+     - conversion bench, row sample_settling (at most 26 uV, below the
+       35 uV of 0.25 fine LSB at the fine gain of 9) at tt, ss and ff.
+
+7. Review of the redrawn sensor pair and gain stage
+===================================================
+
+The plan for the redrawn pair (cascoded loops and output mirrors, four times
+the current, strong-inversion mirrors, long resistor segments), the doubled
+gain-stage capacitors with a quieter OTA, an optional wide centring step, and
+the benches without the store of conversions was read by a reviewer with no
+part in it, given only the specification, the plan, the earlier review and
+the change. The reviewer ran ``.noise`` of the pair as built and of four
+parallel copies on 11.8 pF, the PMOS saturation voltages from -40 to 125 C,
+the pair's levels at ss and ff and a sampling-kick transient. The findings
+and what was done are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Four times the current and twice the load leave the pair at about
+       493 uV across 11.8 pF (four parallel copies, tt), because the loop
+       amplifies its own devices' noise and more current widens the band as
+       it lowers the density. xmn1 alone gave 664 of 915 uV in the noise
+       record.
+     - serious
+     - Built with larger loop and mirror devices, strong-inversion mirrors
+       and sink and gate capacitors on the outputs; 161 uV across 18 Cs
+       units at tt. A capacitor on the sink diode node (175 uV, slower
+       kick), a wider CTAT divider, larger loop devices and other sink
+       sizes were measured and not taken. The band below 10 kHz alone
+       (about 86 uV, flicker of the PTAT loop's mn1) is above the pair's
+       allowance, so the row stays missed.
+     - noise bench, row noise_3sigma (pending), sensor-pair redesign
+       record, section 3.
+   * - N2
+     - At 1.7 V and 125 C the highest vptat leaves 0.463 V for the output
+       mirror and its cascode, and two stacked devices need 0.467 V.
+     - serious
+     - The outputs sit about 22 mV lower than before, and the output
+       cascodes take their gates from a tap of the mirror-leg resistor,
+       so that mp3 sits just out of triode and mpc3 keeps its drop at
+       1.7 V and 125 C.
+     - sensor_supply at ss (1.7 V) and ff at 125 C, row sensor_supply met
+       (0.056 and 0.084 C).
+   * - N3
+     - A cascode biased from the loop sits at 0 V with no current, and a
+       kick released by n1 can end before the cascoded branch conducts.
+     - major
+     - The NMOS cascode takes its gate from a long-channel diode fed by the
+       loop, and the start-up detector watches that diode node, not n1.
+       The detector is 1 um wide, because the diode's leakage at 125 C held
+       a 40 um one on.
+     - startup bench, both cases at -40 and 125 C, rows startup_ptat and
+       startup_ctat at tt, ss and ff.
+   * - N4
+     - The store saved 10 of 51 conversions, about 1,270 s at the 126 s a
+       conversion of the last CI run, so the run passes 2 CPU-hours by more
+       than before.
+     - serious (project)
+     - KLU in five transient block benches (about 180 s). No safe saving
+       of the same size was found in the conversions; an earlier cycle 0
+       moved the held output, so it was not taken.
+     - The CI run's wall and CPU time (README, section 1); ci_cpu_time
+       stays pending.
+   * - N5
+     - With Cs and Cf doubled and the same OTA, the amplify time constant
+       rises to about 1.3 us and the settling error to about 0.25%.
+     - moderate
+     - The input pair runs at 6 uA a side (three times the current), with
+       a differential output load that holds the closed-loop band at 259 to
+       283 kHz.
+     - gain_tran, row gain_settling (at most 8.1e-5% at tt, ss and ff).
+   * - N6
+     - The fine centring row runs at tt only, while the design codes at ss
+       and ff lie near the ends of the array.
+     - moderate
+     - The fixed centring part places the design codes at 9 (ss), 15 (tt)
+       and 22 (ff). The row keeps the 30 samples at tt, as the other
+       mismatch rows do.
+     - mismatch bench, rows fine_centring_code and fine_centring_room;
+       sweep_fine prints each corner's centring code.
+   * - N7
+     - With the gain as it was, the untrimmed wide code at ff, 125 C is
+       249, and the three-sigma spread of a die takes it past 254, so a
+       wide centring step would be needed.
+     - moderate
+     - Not built. Cs is 18 units against 2 and 22 units of Cf, so the gains
+       are 9 and 9/11 and the untrimmed wide codes fall to about 221 (ff,
+       125 C) and 34 (ss, -40 C), inside the rows that leave room for the
+       spread. The fine span is 177 codes.
+     - sweep_wide, rows wide_room_low and wide_room_high at every corner;
+       wide_spread (30 samples).
+   * - N8
+     - An averaged reading cannot carry the noise row, because consecutive
+       conversions are 275 us apart and the flicker band stays.
+     - minor
+     - Not built. The noise row stays the single conversion.
+     - noise bench.
+   * - N9
+     - The pair's supply row does not cover the whole channel's trim at
+       1.8 V read at another supply.
+     - minor
+     - A fine trim at 1.8 V read at 1.7 and 1.9 V is recorded once outside
+       CI.
+     - supply record.
+   * - N10
+     - 26 uV does not match 0.25 fine LSB (31 uV at the fine gain of 10).
+     - minor
+     - The row stays at 26 uV, below 0.25 fine LSB (35 uV at the fine gain
+       of 9), so it holds with margin.
+     - conversion bench, row sample_settling.
