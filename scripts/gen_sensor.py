@@ -38,7 +38,7 @@ LOOP = {
 # Output sizes: mirror units, shunt NMOS width, ra segments and their length,
 # ra trim, rb, sink units, diode units and the diode's drain resistor
 SIZES = {
-    "ptat": {"mo": 10, "w3": 62.48, "nsega": 38, "lsega": 1.06, "ra": 32.892, "rb": 391.9,
+    "ptat": {"mo": 10, "w3": 62.48, "nsega": 36, "lsega": 1.06, "ra": 37, "rb": 391.9,
              "ms": 5, "md": 2, "rd": 46},
     "ctat": {"mo": 4, "w3": 64.0, "ra": 831.11, "rb": 1124.7, "ms": 0, "md": 1},
 }

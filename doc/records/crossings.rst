@@ -252,7 +252,7 @@ ramp_loop           30          5
 
 The sensor pair was redrawn with cascoded loops and output mirrors at four
 times the current (sensor-pair redesign record), and its two benches were
-run again at the six crossings with ``signoff sim
+run again, on its final form (36 ra segments a string, section 5 of that record), at the six crossings with ``signoff sim
 /tmp/crossings/crossings.toml sensor_dc sensor_supply --corner CROSSINGS
 -j 1``, through a scratch configuration built as in section 1 with the
 sensor_supply bench added. The other blocks' benches were not run again
@@ -263,20 +263,20 @@ record. The results are listed below, schematic.
 ==================  ==========  ============  ==========  ==========
 Crossing            Slope mV/C  Residual %    Supply uA   shift_c C
 ==================  ==========  ============  ==========  ==========
-ss_lv_cold          1.6531      0.12967       58.604      0.056254
-ff_lv_hot           1.6391      0.14175       74.448      0.083567
-ff_hv_cold          1.6394      0.15851       74.611      0.083567
-ss_hv_hot           1.6532      0.12332       58.734      0.056254
-ss_fast_passives    1.6399      0.30500       79.374      0.11704
-ff_slow_passives    1.6552      0.57573       55.189      0.047123
+ss_lv_cold          1.6581      0.10422       58.604      0.056085
+ff_lv_hot           1.6439      0.16829       74.448      0.083324
+ff_hv_cold          1.6442      0.18523       74.611      0.083324
+ss_hv_hot           1.6581      0.097837      58.734      0.056085
+ss_fast_passives    1.6445      0.27709       79.374      0.11732
+ff_slow_passives    1.6604      0.60083       55.189      0.046976
 ==================  ==========  ============  ==========  ==========
 
 The supply shift is taken at 1.7, 1.8 and 1.9 V whatever the crossing's own
 supply, so crossings of equal process and passives read the same.
 
 The two crossings of passives against transistors miss the pair's design
-targets: the residual reads 0.305% (ss transistors, low passives) and
-0.576% (ff transistors, high passives) against at most 0.2%, and the supply
+targets: the residual reads 0.277% (ss transistors, low passives) and
+0.601% (ff transistors, high passives) against at most 0.2%, and the supply
 shift 0.117 C (ss, low passives) against at most 0.1 C. The first circuit
 read 0.2025% at ff_slow_passives. The curvature correction still rests on the
 zero temperature coefficient of ra's heads, and the res corner scales heads

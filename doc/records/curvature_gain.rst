@@ -75,3 +75,45 @@ interpolation, and then the CI run of the halved comparator (signoff run,
 fresh clone, schematic, tt), read 0.095% as drawn, 0.352% with tc2 at zero
 and a ratio of 3.70. The row is met on the schematic and left the pending
 list.
+
+
+3. The redrawn sensor pair
+==========================
+
+The sensor pair was redrawn with cascoded loops at four times the current,
+and the gain stage was resized to a fine gain of 9 (sensor-pair redesign and
+gain-stage noise records). The curvature bench now simulates its own 14
+conversions. Every figure below is from the schematic at tt, from
+``signoff sim signoff/cabslopetherm.toml curvature --corner tt``, run on the
+project and on scratch copies that differ only in the PTAT cell's ra (its
+number of 1.06 um segments and the length of its trim piece), with the
+gain stage's 1.5 pF refresh capacitors in every copy but the first.
+
+The first form of the redrawn pair, with 38 segments, met the pair's own
+targets (sensor_dc residual 0.083% at tt and 0.159% at ff, 0.355% with tc2
+at zero) but gave a ratio of 2.29 through the chain, against at least 2.5.
+Its codes, compared with the pair's own vptat - vctat at the seven
+temperatures, show that the chain adds a curvature of its own, about
+-0.03 uV per C squared referred to the pair, which adds to the pair's
+negative curvature as drawn and takes from its positive curvature with tc2
+at zero. Fewer segments with a longer trim piece turn the pair's curvature
+positive, so that the chain's own is cancelled. The attempts are listed
+below, with the pair's sensor_dc residual at ff (its design target is at
+most 0.2%).
+
+============  ===========  ===========  =======  ==============  ========
+ra segments   As drawn %   tc2 zero %   Ratio    sensor_dc ff %  Taken
+============  ===========  ===========  =======  ==============  ========
+38, 32.892    0.0848       0.1938       2.29     0.159           no
+32, 45        0.0364       0.2150       5.90     0.237           no
+35, 39        0.0594       0.2038       3.43     0.198           no
+36, 37        0.0694       0.2020       2.91     0.185           yes
+============  ===========  ===========  =======  ==============  ========
+
+More segments (42, 44 and 46 with shorter trim pieces) were run on the pair
+alone only: its tc2-zero residual fell (0.344 to 0.333%) and its curvature
+as drawn grew more negative, so they move the ratio the wrong way. The pair
+with 32 segments misses its 0.2% target at ff, and 35 segments leaves it
+0.002% of margin, so 36 segments and a 37 um trim piece were taken. The
+vptat - vctat at 37 C moves from 187.62 to 187.94 mV at tt and the slope
+from 1.6443 to 1.6492 mV/C.

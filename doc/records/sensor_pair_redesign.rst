@@ -421,15 +421,43 @@ over the gm of mp1, which the matching sets.
 4. Open items
 =============
 
-The items below stay open, each with its best figure.
+The items below stay open, each with its best figure. The wide_spread rows,
+missed above with the gain stage of the first circuit, are met once the pair
+runs with the resized gain stage of fine gain 9: 3.23 and 2.86 LSB at one
+sigma at -40 and 125 C (``signoff sim signoff/cabslopetherm.toml
+wide_spread --corner tt -j 2``, 30 samples, the 38-segment form of this
+record).
 
 ==============================  ===============================  ===================================
 Item                            Best figure                      Target
 ==============================  ===============================  ===================================
 pair noise at 20 Cs units       159 uV (tt), 145 at 24 units     about 60 uV
-wide_held_spread_m40            4.47 LSB (fc6cc99), 4.96, 5.38   at most 4 LSB
-wide_held_spread_125            3.94 LSB (fc6cc99), 4.54, 4.74   at most 4 LSB
-sensor_residual_draft_heads     3.05% (ss)                       at most 0.4%
-sensor_residual_tc2zero         0.355% (tt)                      at least 1%
+sensor_residual_draft_heads     2.91% (ss, section 5)            at most 0.4%
+sensor_residual_tc2zero         0.364% (tt, section 5)           at least 1%
 output levels                   22 mV below the first circuit    near the first circuit's
 ==============================  ===============================  ===================================
+
+
+5. Curvature retuned through the chain
+======================================
+
+Through the whole chain at tt the 38-segment form gave a curvature ratio
+of 2.29 against the binding row's 2.5, because the chain adds a negative
+curvature of its own (the curvature record, section 3). ra of the PTAT cell
+now has 36 segments and a 37 um trim piece a string, which turns the pair's
+own curvature slightly positive. The figures of the final pair are listed
+below (``signoff sim signoff/cabslopetherm.toml sensor_dc sensor_dc_tc2zero
+sensor_heads sensor_supply --corner tt,ss,ff``, schematic).
+
+======  ==========  ==========  ==============  ============  ===========
+Corner  Slope mV/C  Residual %  Residual tc2 0  Draft heads   shift_c C
+======  ==========  ==========  ==============  ============  ===========
+tt      1.6492      0.0944      0.3643          2.987%        0.063
+ss      1.6581      0.1042      0.3126          2.911%        0.056
+ff      1.6442      0.1852      0.4519          3.138%        0.083
+======  ==========  ==========  ==============  ============  ===========
+
+vptat - vctat at 37 C is 187.94 mV at tt, and the supply current is
+unchanged (65.15 uA at tt). The ratio through the chain is 2.91 at tt
+(scratch copy of the project with this pair, curvature bench).
+

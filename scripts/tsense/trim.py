@@ -25,7 +25,7 @@ class Transfer:
 # (make sweep RANGE=wide CORNER=tt, schematic). Fine: 15 C over the code rise
 # from 30 to 45 C of the typical fine_span run (schematic), with code 128 at
 # 37 C.
-WIDE = Transfer(origin_c=-76.61, c_per_code=0.9314, trim_c=27.0)
+WIDE = Transfer(origin_c=-77.37, c_per_code=0.9332, trim_c=27.0)
 FINE = Transfer(origin_c=26.153, c_per_code=0.08475, trim_c=37.0)
 RANGES = {"wide": WIDE, "fine": FINE}
 
