@@ -12,11 +12,13 @@ cabslopetherm datasheet (preliminary)
 cabslopetherm converts die temperature to an 8-bit code in 20 clock cycles
 plus one for each count, at most 275.
 Two self-biased MOS cells of one architecture give vptat and vctat. In each a
-PMOS mirror sets the gate drive of an NMOS through res_high_po resistors, and
-short resistor segments, whose heads carry no temperature coefficient, set the
-quadratic term that cancels the curvature of the MOS devices. A fully
-differential switched-capacitor stage subtracts the two outputs with a gain of
-0.909 (wide range) or 9.99 (fine range). In the fine range a charge from vref,
+cascoded PMOS mirror sets the gate drive of an NMOS through res_high_po
+resistors, and short resistor segments, whose heads carry no temperature
+coefficient, set the quadratic term that cancels the curvature of the MOS
+devices. The cells' loops and output mirrors are cascoded, so the outputs
+follow temperature and not the supply. A fully differential
+switched-capacitor stage subtracts the two outputs with a gain of 0.818
+(wide range) or 9.0 (fine range). In the fine range a charge from vref,
 set by the 5-bit centring code, is subtracted before the gain. The held output
 is compared with a ramp whose current comes from vref across a switched
 capacitor, so the code does not depend on the poly sheet resistance, the MIM
@@ -92,7 +94,7 @@ fine     0.07614 C/code  27.254 C     37 C      fine_span, tt (code 128 at 37 C)
 
 The one-point trim sets the centring code (fine range only) and the digital
 offset. ``make trim RANGE=fine`` converts at 37 C with the design centring
-code 16. A reading in range gives the centring code that lands nearest code
+code 15. A reading in range gives the centring code that lands nearest code
 128 through the design step of 20 codes a centring unit. A reading over or
 under range is followed by conversions 8 centring units up or down. The
 offset then puts the reading at the chosen code on the ideal code for 37 C.

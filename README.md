@@ -182,7 +182,7 @@ the corner's models and the schematic netlists.
 
 | Command | What it does |
 |---|---|
-| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=16]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (1.5 to 2 minutes of one core, with the hour of the machine) |
+| `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=15]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (1.5 to 2 minutes of one core, with the hour of the machine) |
 | `make sweep RANGE=wide CORNER=ss` | seven temperatures (wide) or the centring search and 30, 37, 45 C (fine), residual and error after trim, recorded in `doc/records/` |
 | `make trim RANGE=fine [CORNER=tt]` | the one-point trim: centring code and offset at 37 C (fine) or offset at 27 C (wide) |
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
