@@ -23,129 +23,122 @@ bench.
 
 Every figure below comes from the schematic, because no block is drawn yet.
 All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
-through `.ci/run` in a fresh clone with an empty HOME (commit a6d8497), at tt
+through `.ci/run` in a fresh clone with an empty HOME (commit 7dabaf0), at tt
 (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C, res
-and cap low). The Bench column names the bench of that run, and Worst is the
-worst over the corners, temperatures and samples that the row names.
+and cap low). The table is the run's own `spec/table.md`; Worst is the worst
+over the corners, temperatures and samples that the row names, and Least and
+Greatest span the values behind it.
 
-The CI runs of this work are listed below, each timed by `/usr/bin/time -v
-bash .ci/run` on a fresh clone on this 8-core machine. The ngspice time of
-the 41 whole conversions of the command benches is read from each
-conversion's log. The reference is one fixed deck (the first 130 us of the
-wide conversion at tt, 27 C, plain ngspice, alone), timed near the run, and
-shows how fast the machine was.
+That run ended SIGNOFF FAIL, because the new sampling-settling row read
+30.6 uV at ff against 26 uV and was not yet on the pending list. It has
+been added to `signoff/pending` since, with no other change to the circuits
+or benches, and `.ci/run` was not run again after that. Every other failing
+row of the run is on the list.
 
-| Commit | ngspice at once | Wall | CPU time | Conversions | Reference |
+The CI runs are listed below, each timed by `/usr/bin/time -v bash .ci/run`
+on a fresh clone on this 8-core machine. The ngspice time of the whole
+conversions of the command benches is read from each conversion's log.
+
+| Commit | ngspice at once | Wall | CPU time | Conversions | Their ngspice time |
 |---|---|---|---|---|---|
-| 30717c7 (before this work) | 6 | 28 min 8 s | 1.85 h (6,671 s) | 4,269 s | not timed |
-| 27ac6c0 (the same circuits) | 6 | 33 min 7 s | 2.12 h (7,619 s) | 4,684 s | not timed |
-| 2aab300 | 8 | 27 min 12 s | 2.30 h (8,267 s) | 5,652 s | 46.4 s before, 69.4 s after |
-| 74b375f | 8 | 33 min 16 s | 2.88 h (10,351 s) | 7,423 s | 51.6 s after |
-| a6d8497 | 6 | 31 min 41 s | 2.05 h (7,393 s: 7,329.2 s user, 64.0 s system) | 5,188 s | 50.7 s after |
+| a6d8497 (before this work, with the store of conversions) | 6 | 31 min 41 s | 2.05 h (7,393 s) | 41 | 5,188 s |
+| 7dabaf0 | 6 | 39 min 44 s | 2.87 h (10,318 s: 10,228.3 s user, 90.1 s system) | 50 decks | 7,974 s |
 
-The same deck took 41.4 s an hour before the first of these runs, so the
-machine ran up to 1.7 times slower over the day, and eight ngspice processes
-side by side cost 1.2 times the CPU time of one alone at a slow hour while
-six cost the same (`doc/records/conversion_sim_time.rst`, section 6). The
-changes of this work removed an estimated 800 s of CPU time at equal speed
-(the ota_loop, noise, comparator_trip and ramp_tran benches, from their times
-alone at tt scaled to three corners). The last run missed
-the 30 minutes and the 2 hours that CI allows by 6% and 3%, at a machine
-about a quarter slower than its fastest hour; neither bound is held with a
-margin, and the item stands in `signoff/pending` (ci_cpu_time). No run on a
-2-core machine was made. One conversion (the wide conversion at tt, 27 C,
-plain ngspice on its sign-off deck, alone) took 78 s of one core when it was
-last timed before this work and 116.3 s in this work at a slow hour, against
-a target of 60 s; the attempts, and why every looser truncation control was
-rejected, are in the same record.
+Every bench now simulates the conversions that it reports, so the run
+simulates 50 conversion decks where the store of conversions let it share
+ten of them, and each conversion carries the redrawn sensor pair and the
+doubled gain-stage network (about 160 s of ngspice each against 127 s). The
+run misses the 30 minutes and 2 CPU-hours that CI allows, and the item stands
+in `signoff/pending` (ci_cpu_time). No run on a 2-core machine was made; at
+this CPU time it would take about 90 minutes of the 120 that CI allows.
 
-| Row | Limit | Worst | Unit | Where | Bench | Source | Status |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 196 | codes | tt | fine_span | schematic | met on the schematic |
-| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 229 | codes | tt | fine_span | schematic | met on the schematic |
-| One whole conversion, start to done | at most 300 | 271.5 | us | ff | conversion | schematic | met on the schematic |
-| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 249 | codes | ff | conversion | schematic | met on the schematic |
-| Average supply power over a conversion | at most 0.7 | 0.075469 | mW | tt | conversion | schematic | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.26848 | % | ff | sweep_wide | schematic | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.5528 |  | tt | curvature | schematic | met on the schematic |
-| Wide range error after trim at 27 C | at least -5, at most 5 | -1.5874 | C | ff | sweep_wide | schematic | met on the schematic |
-| Wide range error after trim, stretch | at least -3, at most 3 | -1.5874 | C | ff | sweep_wide | schematic | met on the schematic (stretch) |
-| Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic |
-| Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.08152 | C | ff | sweep_fine | schematic | met on the schematic (stretch) |
-| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.14232 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
-| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.20515 | C | tt, 3sigma of 30 samples | mismatch (30 samples) | schematic | met on the schematic |
-| ADC INL, wide range, on the model | at most 1 |  | LSB |  | model | - | not measured |
-| ADC INL, fine range, on the model | at most 1 |  | LSB |  | model | - | not measured |
-| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  | sweep_wide | - | not measured |
-| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  | sweep_fine | - | not measured |
-| Gain-stage differential loop, wide and fine gain | at least 60 | 84.574 | deg | ff temp=-40 | ota_loop | schematic | met on the schematic |
-| Gain-stage common-mode loop | at least 45 | 58.988 | deg | ff temp=-40 | ota_loop | schematic | met on the schematic |
-| Ramp current reference loop | at least 60 | 66.174 | deg | ff temp=125 | ramp_loop | schematic | met on the schematic |
-| PTAT cell start-up from a supply ramp | at most 50 | 32.042 | us | ss temp=125 | startup | schematic | met on the schematic |
-| CTAT cell start-up from a supply ramp | at most 50 | 32.211 | us | ss temp=125 | startup | schematic | met on the schematic |
-| Bias generator start-up from a supply ramp | at most 50 | 23.501 | us | ss temp=-40 | startup | schematic | met on the schematic |
-| Self-checking logic bench around the model | at most 0 |  |  |  | logic_bench | - | not measured |
-| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  | logic_bench | - | not measured |
-| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not measured |
-| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | logic_flow | - | not measured |
-| Routed logic, violations | at most 0 |  |  |  | logic_flow | - | not measured |
-| Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6377 | mV/C | ff | sensor_dc | schematic | met on the schematic |
-| Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.13919 | % | ss | sensor_dc | schematic | met on the schematic |
-| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.51486 | % | tt | sensor_dc_tc2zero | schematic | missed on the schematic |
-| Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 4.6559 | % | ff | sensor_heads | schematic | missed on the schematic |
-| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 8.7651e-07 | mV | tt | sensor_heads | schematic | met on the schematic |
-| Gain stage settling error at the end of amplify | at most 0.05 | 0.00064782 | % | ff | gain_tran | schematic | met on the schematic |
-| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.00034 | mV | ff | gain_tran | schematic | met on the schematic |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030583 | % | tt | ramp_tran | schematic | met on the schematic |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | ramp_tran | schematic | met on the schematic |
-| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | comparator_trip | schematic | met on the schematic |
-| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
-| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
-| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | comparator_offset (30 samples) | schematic | missed on the schematic |
-| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 47.8 | us | ss temp=-40 | startup | schematic | met on the schematic |
-| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 50 | us | ss temp=-40 | startup | schematic | met on the schematic |
-| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 2.817 | C | ff | noise | schematic | missed on the schematic |
-| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | range_change | schematic | met on the schematic |
-| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 18.519 | LSB | tt, sigma of 30 samples | wide_spread (30 samples) | schematic | missed on the schematic |
-| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 18.167 | LSB | tt, sigma of 30 samples | wide_spread (30 samples) | schematic | missed on the schematic |
-| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | sweep_wide | schematic | met on the schematic |
-| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 249 | codes | ff | sweep_wide | schematic | missed on the schematic |
+| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 177 | codes | tt | 177 | 177 | met on the schematic |
+| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 226 | codes | tt | 49 | 226 | met on the schematic |
+| One whole conversion, start to done | at most 300 | 244.5 | us | ff | 56.502 | 244.5 | met on the schematic |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 222 | codes | ff | 34 | 222 | met on the schematic |
+| Average supply power over a conversion | at most 0.7 | 0.18468 | mW | tt | 0.18468 | 0.18468 | met on the schematic |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.14797 | % | ff | 0.06942 | 0.14797 | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 2.91 |  | tt | 2.91 | 2.91 | met on the schematic |
+| Wide range error after trim at 27 C | at least -5, at most 5 | -0.9752 | C | ss | -0.9752 | 0.8912 | met on the schematic |
+| Wide range error after trim, stretch | at least -3, at most 3 | -0.9752 | C | ss | -0.9752 | 0.8912 | met on the schematic (stretch) |
+| Fine range error after trim at 37 C | at least -0.5, at most 0.5 | 0.05225 | C | tt | -0.03325 | 0.05225 | met on the schematic |
+| Fine range error after trim, stretch | at least -0.25, at most 0.25 | 0.05225 | C | tt | -0.03325 | 0.05225 | met on the schematic (stretch) |
+| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.066247 | C | tt, 3sigma of 30 samples | -0.066247 | 0.060801 | met on the schematic |
+| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.10023 | C | tt, 3sigma of 30 samples | -0.10023 | 0.061123 | met on the schematic |
+| ADC INL, wide range, on the model | at most 1 |  | LSB |  |  |  | not measured |
+| ADC INL, fine range, on the model | at most 1 |  | LSB |  |  |  | not measured |
+| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  |  |  | not measured |
+| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  |  |  | not measured |
+| Gain-stage differential loop, wide and fine gain | at least 60 | 79.232 | deg | ff temp=-40 | 79.232 | 103.17 | met on the schematic |
+| Gain-stage common-mode loop | at least 45 | 59.833 | deg | ff temp=-40 | 59.833 | 65.678 | met on the schematic |
+| Ramp current reference loop | at least 60 | 66.174 | deg | ff temp=125 | 66.174 | 74.919 | met on the schematic |
+| PTAT cell start-up from a supply ramp | at most 50 | 35.696 | us | ss temp=125 | 23.178 | 35.696 | met on the schematic |
+| CTAT cell start-up from a supply ramp | at most 50 | 23.292 | us | ss temp=125 | 15.47 | 23.292 | met on the schematic |
+| Bias generator start-up from a supply ramp | at most 50 | 10.606 | us | ss temp=-40 | 10.053 | 10.606 | met on the schematic |
+| Self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routed logic, violations | at most 0 |  |  |  |  |  | not measured |
+| Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6442 | mV/C | ff | 1.6442 | 1.6581 | met on the schematic |
+| Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.18523 | % | ff | 0.094391 | 0.18523 | met on the schematic |
+| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.3643 | % | tt | 0.3643 | 0.3643 | missed on the schematic |
+| Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 3.1382 | % | ff | 2.911 | 3.1382 | missed on the schematic |
+| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 2.8228e-07 | mV | tt | 1.8516e-07 | 2.8228e-07 | met on the schematic |
+| Shift of vptat - vctat at 1.7 and 1.9 V from 1.8 V, -40, 37 and 125 C, referred to C, sensor pair alone | at most 0.1 | 0.083324 | C | ff | 0.056085 | 0.083324 | met on the schematic |
+| Gain stage settling error at the end of amplify | at most 0.05 | 6.4593e-05 | % | ss | 4.6492e-05 | 6.4593e-05 | met on the schematic |
+| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0004 | mV | ff | 2e-05 | 0.0004 | met on the schematic |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030583 | % | tt | -0.015775 | 0.0030583 | met on the schematic |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | 0.0991 | 0.1287 | met on the schematic |
+| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | 0.022056 | 0.081956 | met on the schematic |
+| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | -4.0096 | 3.901 | missed on the schematic |
+| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | -4.8607 | 4.9173 | missed on the schematic |
+| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | 33.413 | 33.413 | missed on the schematic |
+| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 44.8 | us | ss temp=-40 | 30.4 | 44.8 | met on the schematic |
+| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 49.8 | us | ss temp=-40 | 35 | 49.8 | met on the schematic |
+| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.4925 | C | ff | 0.38922 | 0.4925 | missed on the schematic |
+| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 30.6 | uV | ff | 12.19 | 30.6 | missed on the schematic |
+| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.8768 | LSB | tt, sigma of 30 samples | 3.8768 | 3.8768 | met on the schematic |
+| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.4339 | LSB | tt, sigma of 30 samples | 3.4339 | 3.4339 | met on the schematic |
+| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic |
+| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic |
+| Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 11 | codes | tt sample 19 | 11 | 17 | met on the schematic |
+| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.931 | codes | tt sample 20 | 21.931 | 38.03 | met on the schematic |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. Every binding row that is built is met at tt, ss and ff.
-Each conversion now begins on the edge that ends the four-clock refresh
-pattern (design notes 4.16), so the codes moved. At the corner
-temperatures the conversion bench, which raises en with the supply and
-starts at 50 us, and the wide sweep, which raises en at 10 us and starts
-50 us later, now read the same codes (124, 34 and 249 at tt, ss and ff; the
-conversion bench read 124, 33 and 250 before, the sweep 124, 34 and 250).
-The interpolated codes of the wide sweep moved by +0.13 to +0.49 LSB at tt,
-+0.54 to +1.34 LSB at ss and -0.61 to +0.20 LSB at ff; the residual at
-ff rose from 0.161% to 0.268%, the wide error at ff, 125 C from -0.74 to
--1.59 C, and the curvature gain from 3.37 to 3.55. The fine errors and the
-mismatch rows did not move, and the fine span fell from 197 to 196 codes. The gain stage's output common mode in amplify (the
-conversion bench's vcm17, 18.3 us after the start pulse) is 0.495, 0.487
-and 0.505 V at tt, ss and ff, against the 0.5 V of the plan, so a
-comparator pair carries at most about 85 mV at the trip (the ramp starts at
-0.42 V).
-The comparator rows moved in the run before this one because removing the
-latb buffer from their bench changed the mismatch that the same seeds draw
-(`doc/records/comparator_offset.rst`). The wide and fine errors above come from the integer code
-after the one-point trim. The residual rows read the interpolated code, and
-the integer-code residual is printed beside it in the sweep_wide and curvature
-logs. Block figures at more temperatures are in
-`doc/records/block_benches.rst`, at the crossings of the corners in
-`doc/records/crossings.rst`, and with every block mismatched in
-`doc/records/channel_mismatch.rst`.
+This work redrew the sensor pair (cascoded loops and output mirrors at four
+times the current, strong-inversion mirrors, gate capacitors on both
+outputs) and resized the gain stage (18 Cs units a side, fine gain 9 and
+wide gain 9/11, an OTA with strong-inversion fold sinks and 1.5 pF
+common-mode refresh capacitors). The pair's supply shift fell from 2.80 C to
+0.083 C, its untrimmed spread through the gain stage from 18.5 to 3.9 LSB at
+one sigma, and the noise estimate from 2.82 to 0.49 C at three sigma, still
+above its 0.21 C (`doc/records/sensor_pair_redesign.rst`,
+`doc/records/gain_stage_noise.rst`). The wide codes at the corner
+temperatures fell with the gain to 112, 34 and 222 at tt, ss and ff, and the
+transfer constants of `scripts/tsense/trim.py` and the design centring code
+(15) were set again from the typical sweeps. A fine trim at 1.8 V read at
+1.7 and 1.9 V moves by at most 0.086 C at 37 C (`doc/records/supply_trim.rst`,
+outside CI). The wide and fine errors come from the integer code after the
+one-point trim, and the residual rows read the interpolated code. Block
+figures at the crossings of the corners are in `doc/records/crossings.rst`,
+where the pair misses its own residual target with passives crossed against
+transistors (listed in `signoff/pending`).
 
 ![Wide range: interpolated code and error after the trim at 27 C at tt, ss and ff, schematic](doc/plots/wide_sweep.png)
 
 The plot above is drawn by `make plots` (`scripts/plot_sweeps.py`, which
-needs matplotlib) from the sweep_wide codes of the earlier CI run of the
-halved comparator, recorded in `doc/records/sweeps_halved_comparator.rst`; it
-is a schematic figure and was not redrawn from the run above. The upper
-panel is the interpolated code, the lower one the error after the one-point
-trim at 27 C formed from the integer codes, with the ±5 C limit dashed.
+needs matplotlib) from the sweep_wide codes of an earlier CI run, of the
+first sensor pair and gain stage, recorded in
+`doc/records/sweeps_halved_comparator.rst`; it is a schematic figure and was
+not redrawn for the circuits of this run. `make plots` forms the errors with
+the transfer constants of the present circuits, so on that record it would
+draw wrong errors; it waits for a sweep record of the present circuits
+(`signoff/pending`, wide_sweep_plot).
 
 ## 2. Set-up
 
