@@ -104,31 +104,28 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-commit a6d8497 (signoff run, fresh clone, schematic, worst of tt, ss and ff),
+commit 7dabaf0 (signoff run, fresh clone, schematic, worst of tt, ss and ff),
 the run that the README's results table also comes from.
 
 ===================================================  ==========  ==========
 Figure                                               Limit       Schematic
 ===================================================  ==========  ==========
-Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    -1.59 C
-Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.082 C
-Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.21 C
-Sensor-pair residual from the code                   0.8 %       0.27 %
-Curvature gain (tt)                                  2.5         3.55
-Conversion time (ff, code 249)                       300 us      271.5 us
-Average supply power (tt)                            0.7 mW      0.075 mW
+Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    -0.98 C
+Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    0.052 C
+Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.10 C
+Sensor-pair residual from the code                   0.8 %       0.15 %
+Curvature gain (tt)                                  2.5         2.91
+Conversion time (ff, code 222)                       300 us      244.5 us
+Average supply power (tt)                            0.7 mW      0.185 mW
 ===================================================  ==========  ==========
 
-Before trim the wide codes at the corner temperature were 124 (tt, 27 C), 34
-(ss, -40 C) and 249 (ff, 125 C), and the trim offsets of the wide sweep were
-0 (tt), +9 (ss) and -11 (ff) codes, about 9 C. The conversion time from
-the start pulse falls with the code, from 21 to 24 us at code 0 to 276 to
-279 us over range, after the wait of 0 to 3 clocks for the refresh pattern. The curvature gain
-is read from the interpolated code; its attempts are recorded in
-``doc/records/curvature_gain.rst``. The ADC INL rows wait for the behavioural
-model. With every block mismatched, 2 of 10 samples could not be centred in
-the fine range and one trimmed sample read -0.69 C at 30 C
-(``doc/records/channel_mismatch.rst``, outside CI).
+Before trim the wide codes at the corner temperature were 112 (tt, 27 C), 34
+(ss, -40 C) and 222 (ff, 125 C). The conversion time from the start pulse
+falls with the code, after the wait of 0 to 3 clocks for the refresh
+pattern. The curvature gain is read from the interpolated code; its attempts
+are recorded in ``doc/records/curvature_gain.rst``. The ADC INL rows wait
+for the behavioural model. A fine trim at 1.8 V read at 1.7 and 1.9 V moves
+by at most 0.086 C at 37 C (``doc/records/supply_trim.rst``, outside CI).
 
 6. Main risks
 =============
@@ -143,17 +140,20 @@ Risk                           What the runs show (schematic)
 Resistor heads                 The curvature correction rests on the heads of the
                                short res_high_po segments, which the loaded models
                                give no temperature coefficient. With the kit's draft
-                               head coefficients the sensor residual is 4.4 to 4.7%
-                               (sensor_heads, tt, ss and ff).
+                               head coefficients the sensor residual is 2.9 to 3.1%
+                               (sensor_heads, tt, ss and ff), and with passives
+                               crossed against transistors the pair's own residual
+                               reaches 0.60% (doc/records/crossings.rst).
 Sensor offset                  The untrimmed sensor pair and gain stage spread by
-                               18.5 LSB at one sigma in the wide range (wide_spread,
-                               30 samples), about 11 times that in the fine range, so
-                               a share of dies clips in the wide range and cannot be
-                               centred in the fine range.
+                               3.9 LSB at one sigma in the wide range (wide_spread,
+                               30 samples), and every one of 30 samples centres in
+                               the fine range with at least 21.9 codes of room.
 Comparator offset and drift    33.4 LSB of offset at one sigma, and up to 4.9 LSB of
                                drift from 27 to 125 C at three sigma
                                (comparator_offset, 30 samples, tt).
-Noise                          About 2.3 C at three sigma in the fine range at tt, an
-                               estimate from .noise and the sampled kT/C (noise), set
-                               by the sensor pair's own noise.
+Noise                          0.39 to 0.49 C at three sigma in the fine range, an
+                               estimate from .noise and the sampled kT/C (noise),
+                               set mostly by the sensor pair's own noise.
+Sampling settling              vptat - vctat is 30.6 uV from its settled value when
+                               the sample is taken at ff, against 26 uV.
 =============================  =====================================================

@@ -478,7 +478,7 @@ rows, and are entered with that work.
        mirrors and gate capacitors on both outputs, and the gain stage has
        18 Cs units a side and an OTA with strong-inversion fold sinks. The
        pair gives 161 uV across 18 Cs units at tt, and the estimate reads
-       0.39 to 0.49 C. Still missed; the flicker of the PTAT loop's mn1
+       0.39 to 0.49 C (CI run of commit 7dabaf0). Still missed; the flicker of the PTAT loop's mn1
        alone is above the pair's allowance.
      - noise bench, row noise_3sigma at tt, ss and ff (pending with its
        attempts in the sensor-pair and gain-stage noise records).
@@ -516,7 +516,9 @@ rows, and are entered with that work.
        nodes start to float (smpe), half a clock before the input switches
        open, because the sampled charge is fixed there.
      - conversion bench, row sample_settling (at most 26 uV, below the
-       35 uV of 0.25 fine LSB at the fine gain of 9) at tt, ss and ff.
+       35 uV of 0.25 fine LSB at the fine gain of 9) at tt, ss and ff; 17.3,
+       12.2 and 30.6 uV in the CI run of commit 7dabaf0, so the row is
+       pending at ff.
 
 7. Review of the redrawn sensor pair and gain stage
 ===================================================
