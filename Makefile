@@ -86,8 +86,8 @@ trim: check-range check-corner all
 
 plots: doc/plots/wide_sweep.png
 
-doc/plots/wide_sweep.png: scripts/plot_sweeps.py doc/records/sweeps_halved_comparator.rst
-	$(PYTHON) scripts/plot_sweeps.py $(RECORDS)/sweeps_halved_comparator.rst $@
+doc/plots/wide_sweep.png: scripts/plot_sweeps.py doc/records/sweeps_redrawn_pair.rst
+	$(PYTHON) scripts/plot_sweeps.py $(RECORDS)/sweeps_redrawn_pair.rst $@
 
 core-lvs core-pex:
 	@echo "error: the sensor core is not drawn yet, so there is no layout for $@ (listed in signoff/pending)" >&2; exit 1

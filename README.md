@@ -132,13 +132,10 @@ transistors (listed in `signoff/pending`).
 ![Wide range: interpolated code and error after the trim at 27 C at tt, ss and ff, schematic](doc/plots/wide_sweep.png)
 
 The plot above is drawn by `make plots` (`scripts/plot_sweeps.py`, which
-needs matplotlib) from the sweep_wide codes of an earlier CI run, of the
-first sensor pair and gain stage, recorded in
-`doc/records/sweeps_halved_comparator.rst`; it is a schematic figure and was
-not redrawn for the circuits of this run. `make plots` forms the errors with
-the transfer constants of the present circuits, so on that record it would
-draw wrong errors; it waits for a sweep record of the present circuits
-(`signoff/pending`, wide_sweep_plot).
+needs matplotlib) from the sweep_wide codes of the CI run above, recorded in
+`doc/records/sweeps_redrawn_pair.rst`; it is a schematic figure. The upper
+panel is the interpolated code, the lower one the error after the one-point
+trim at 27 C formed from the integer codes, with the ±5 C limit dashed.
 
 ## 2. Set-up
 
