@@ -59,3 +59,43 @@ temperatures. With the sensor pair and the gain stage alone the mismatch rows
 read 0.14 and -0.20 C at three sigma, which suggests that most of the
 whole-channel spread comes from the comparator's drift and the ramp. That
 split was not run.
+
+
+3. Redrawn sensor pair and gain stage
+=====================================
+
+The same run was made again on the redrawn sensor pair and the gain stage of
+fine gain 9 (commit 025b979 with the refresh capacitors of 7dabaf0), through
+a scratch configuration of the same form with rows on
+``sweep_fine.error_30c`` and ``sweep_fine.error_45c`` carrying
+``samples = 10`` (``signoff sim -j 3``, one pool lane a sample, 5,979 s of
+user CPU time). Every block was mismatched. The ramp is that of the CI run.
+
+Each sample's centring code and its errors after the one-point trim at 37 C
+are listed below, in C.
+
+=======  ======  ==========  ==========
+Sample   Centre  Error 30 C  Error 45 C
+=======  ======  ==========  ==========
+1        12      0.221       -0.287
+2        17      -0.372      0.476
+3        16      0.221       -0.202
+4        18      -0.457      0.476
+5        17      0.306       -0.287
+6        17      0.051       -0.033
+7        19      -0.203      0.306
+8        17      0.051       -0.033
+9        15      -0.372      0.306
+10       17      0.136       -0.117
+=======  ======  ==========  ==========
+
+Every sample is centred, with codes from 12 to 19, and every trimmed reading
+lies within the fine range's +-0.5 C. The error at 30 C has a mean of
+-0.042 C and a standard deviation of 0.284 C, and the
+error at 45 C a mean of 0.061 C and a standard deviation of
+0.303 C, so three sigma about the mean reaches about
+0.97 C. The worst readings (-0.457 C at 30 C for sample 4, +0.476 C
+at 45 C for samples 2 and 4) leave little margin, and with the sensor pair
+and gain stage alone the mismatch rows read -0.066 and -0.100 C at three
+sigma, so most of the spread is the comparator's drift and the ramp, as
+before. Ten samples, not 30, were run.
