@@ -127,7 +127,10 @@ outside CI). The wide and fine errors come from the integer code after the
 one-point trim, and the residual rows read the interpolated code. Block
 figures at the crossings of the corners are in `doc/records/crossings.rst`,
 where the pair misses its own residual target with passives crossed against
-transistors (listed in `signoff/pending`).
+transistors (listed in `signoff/pending`). With every block mismatched, all
+ten samples of a whole-channel run centre and read within ±0.5 C, but their
+spread is about 0.97 C at three sigma, set by the comparator's drift
+(`doc/records/channel_mismatch.rst`, section 3, outside CI).
 
 ![Wide range: interpolated code and error after the trim at 27 C at tt, ss and ff, schematic](doc/plots/wide_sweep.png)
 
