@@ -146,8 +146,8 @@ rfinn  vfinn_s vfinn 20k
 
 * transient copy
 iibt   0 ibt 1u
-xtf    vdd 0 ibt vfinp vfinn vref vcm voptf vontf rst rstb smpe smpeb smp smpb amp ampb
-+      cm1 cm1b cm2 cm2b hi lo lo hi lo hi lo hi lo hi hi lo gain_stage
+xtf    vdd 0 ibt vfinp vfinn vref vcm voptf vontf rst smpe smp smpb amp ampb
++      cm1 cm2 hi lo hi hi hi hi lo gain_stage
 cloptf voptf 0 50f
 clontf vontf 0 50f
 

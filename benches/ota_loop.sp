@@ -82,14 +82,14 @@ rfinn  vfinn_s vfinn 20k
 **********************************************************************
 
 iibtw  0 ibtw 1u
-xtw    vdd 0 ibtw vinp vinn vref vcm voptw vontw rst rstb smpe smpeb smp smpb amp ampb
-+      cm1 cm1b cm2 cm2b lo hi lo hi lo hi lo hi lo hi lo hi gain_stage
+xtw    vdd 0 ibtw vinp vinn vref vcm voptw vontw rst smpe smp smpb amp ampb
++      cm1 cm2 lo hi hi hi hi hi hi gain_stage
 cloptw voptw 0 50f
 clontw vontw 0 50f
 
 iibtf  0 ibtf 1u
-xtf    vdd 0 ibtf vfinp vfinn vref vcm voptf vontf rst rstb smpe smpeb smp smpb amp ampb
-+      cm1 cm1b cm2 cm2b hi lo lo hi lo hi lo hi lo hi hi lo gain_stage
+xtf    vdd 0 ibtf vfinp vfinn vref vcm voptf vontf rst smpe smp smpb amp ampb
++      cm1 cm2 hi lo hi hi hi hi lo gain_stage
 cloptf voptf 0 50f
 clontf vontf 0 50f
 

@@ -19,8 +19,8 @@ ren   en_src en 1k
 *============================================================================
 xbias   vdd 0 en vref ib_gain ib_ramp ib_comp vcm vstart bias_gen
 xsensor vdd 0 en vptat vctat sensor_core
-xgain   vdd 0 ib_gain vptat vctat vref vcm vop von rst rstb smpe smpeb smp smpb amp ampb
-+       cm1 cm1b cm2 cm2b fine fineb ctr0 ctr0b ctr1 ctr1b ctr2 ctr2b ctr3 ctr3b ctr4 ctr4b gain_stage
+xgain   vdd 0 ib_gain vptat vctat vref vcm vop von rst smpe smp smpb amp ampb
++       cm1 cm2 fine fineb ctr0b ctr1b ctr2b ctr3b ctr4b gain_stage
 
 * ramp and comparator bias loads
 xmlr ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -50,8 +50,8 @@ Cca    sca  0 10.6p
 * gain stage idle, ramp in reset, comparator as their load
 Viga   iga  igad 0
 Vgga   vdda vdga 0
-Xga    vdga 0 igad vpa vca vrefa vcma vopa vona rsta rstba smpea smpeba smpa smpba ampa ampba
-+      cm1a cm1ba cm2a cm2ba finea fineba ctra ctrba ctra ctrba ctra ctrba ctra ctrba ctra ctrba gain_stage
+Xga    vdga 0 igad vpa vca vrefa vcma vopa vona rsta smpea smpa smpba ampa ampba
++      cm1a cm2a finea fineba ctrba ctrba ctrba ctrba ctrba gain_stage
 Xra    vdda 0 ira vrefa vsta p1a p1ba p2a p2ba rrsta rrstba vrampa ramp
 Xca    vdda 0 ica vopa vona vrampa vsta lata cmpa comparator
 
@@ -111,8 +111,8 @@ Ccb    scb  0 10.6p
 
 Vigb   igb  igbd 0
 Vggb   vddb vdgb 0
-Xgb    vdgb 0 igbd vpb vcb vrefb vcmb vopb vonb rstb rstbb smpeb smpebb smpb smpbb ampb ampbb
-+      cm1b cm1bb cm2b cm2bb fineb finebb ctrb ctrbb ctrb ctrbb ctrb ctrbb ctrb ctrbb ctrb ctrbb gain_stage
+Xgb    vdgb 0 igbd vpb vcb vrefb vcmb vopb vonb rstb smpeb smpb smpbb ampb ampbb
++      cm1b cm2b fineb finebb ctrbb ctrbb ctrbb ctrbb ctrbb gain_stage
 Xrb    vddb 0 irb vrefb vstb p1b p1bb p2b p2bb rrstb rrstbb vrampb ramp
 Xcb    vddb 0 icb vopb vonb vrampb vstb latb cmpb comparator
 

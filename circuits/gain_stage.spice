@@ -2,8 +2,8 @@
 * gain_stage.spice  switched-capacitor PTAT minus CTAT gain stage
 **********************************************************************
 
-.subckt gain_stage vdd vss ib vinp vinn vref vcm vop von rst rstb smpe smpeb smp smpb amp ampb
-+ cm1 cm1b cm2 cm2b fine fineb ctr0 ctr0b ctr1 ctr1b ctr2 ctr2b ctr3 ctr3b ctr4 ctr4b
+.subckt gain_stage vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb
++ cm1 cm2 fine fineb ctr0b ctr1b ctr2b ctr3b ctr4b
 xota     vdd vss ib sn sp vop von cmc ota_fc
 xnet     vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb cm1 cm2 fine fineb
 + ctr0b ctr1b ctr2b ctr3b ctr4b sp sn cmc lp ln gain_network

@@ -42,37 +42,23 @@ xm2    fb   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=192  l=4       ad=55.7 
 * Long units in strong inversion keep the sinks' gm, and with it their
 * channel noise, low beside the pair's. In weak inversion they gave most of
 * the OTA's noise.
-xmsa0  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6    $ 1 uA units, repeated so each draws its own mismatch
-xmsa1  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsa2  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsa3  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsa4  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsa5  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsb0  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsb1  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsb2  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsb3  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsb4  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmsb5  fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmsa   fa   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6 mult=6 m=6    $ 6 units of 1 uA; mult scales the mismatch draw as 6 units
+xmsb   fb   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=12   l=16      ad=3.48 as=3.48 pd=24.6 ps=24.6 mult=6 m=6
 
 * fold sinks, CMFB part
 * Shorter units at the VGS of the fixed part keep the gate load on cmc small
 * beside the CMFB capacitors. Units of the fixed size load cmc with several
 * picofarads and pulled the output common mode low when hot.
-xmqa0  fa   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0    $ a quarter of the sink, for the CM loop
-xmqa1  fa   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0
-xmqb0  fb   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0
-xmqb1  fb   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0
+xmqa   fa   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0 mult=2 m=2    $ a quarter of the sink, for the CM loop
+xmqb   fb   cmc  vss  vss  sky130_fd_pr__nfet_01v8     w=6.2  l=8       ad=1.80 as=1.80 pd=13.0 ps=13.0 mult=2 m=2
 
 * NMOS cascodes
 xmc1   outn cn   fa   vss  sky130_fd_pr__nfet_01v8     w=64   l=8       ad=18.6 as=18.6 pd=129  ps=129     $ 2 uA at the replica's density, so the fold nodes sit at cny
 xmc2   outp cn   fb   vss  sky130_fd_pr__nfet_01v8     w=64   l=8       ad=18.6 as=18.6 pd=129  ps=129     $ 2 uA
 
 * PMOS sources
-xmpa0  pa   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA units
-xmpa1  pa   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpb0  pb   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpb1  pb   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa   pa   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2    $ 2 units of 1 uA
+xmpb   pb   bp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
 * PMOS cascodes
 xmpc1  outn cp   pa   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2       ad=2.32 as=2.32 pd=16.6 ps=16.6    $ 2 uA at the replica's density

@@ -23,26 +23,8 @@ XRZ     g      gz     vss         sky130_fd_pr__res_high_po_0p35 l=800  $ 0.88 M
 XCC     gz     x                  sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5  $ 5 pF Miller capacitor, Rz Cc of 4.4 us for start-up within 50 us
 
 * reference mirror, ten units
-XMR1    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR2    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR3    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR4    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR5    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR6    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR7    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR8    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR9    a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMR10   a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ unit, moderate inversion
-XMC1    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC2    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC3    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC4    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC5    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC6    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC7    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC8    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC9    x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
-XMC10   x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode unit
+XMR     a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=10 m=10  $ 10 units, moderate inversion
+XMC     x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=10 m=10  $ 10 units, cascodes
 
 * switched capacitor, one unit per phase
 * Two units against ten mirror units and 48 ramp units give a slope of

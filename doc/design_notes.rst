@@ -109,6 +109,21 @@ the same circuits.
    from 0.5 V. Twelve 20 x 20 um gate capacitors on each output hold it,
    and the same case settles in 6.9 us.
 
+1.17 Summing-node drift through the sampling capacitors
+   While the plates sample, the summing nodes are reset to vcm, which the
+   vref divider gives through about 73 kohm. The plates' charge at the start
+   of sampling and the CMFB refresh on every clock moved vcm and the summing
+   nodes by several millivolts, and their drift drove current through Cs
+   into the sensor outputs, whose output resistances differ: vptat - vctat
+   sat 30.6 uV from its settled value when smpe fell at ff, 125 C (the
+   sampling-settling row allows 26 uV). Twelve more or six fewer gate
+   capacitor units on the outputs and 10 or 40 pF on vcm changed it little
+   (30.6, 24.6, 30.1 and 21.4 uV, scratch runs at ff); four divider strings
+   in parallel gave 17.1 uV. The divider units are now 2.1 kohm in place of
+   5.5 kohm (one string, same count, 9.5 uA from vref), and the row reads
+   18.9, 18.0 and 21.0 uV at tt, ss and ff (conversion bench, schematic,
+   signoff sim).
+
 2. Gain stage
 =============
 
@@ -420,3 +435,24 @@ comparator_trip benches and in scratch decks of the same blocks.
    the later kick does not reach the held output. The row now reads the
    pair 2 ns before smpe falls; the value before smp falls is printed
    beside it.
+
+4.19 Switch drivers with nothing to drive
+   The top placed a kit buf_1 and inv_1 on every control line, but no switch
+   used rstb, smpeb, cm1b, cm2b or the true centring lines ctr0 to ctr4: nine
+   kit cells, 28 MOSFETs, switched at the logic's edges and were evaluated
+   at every time point of every conversion. They and the gain stage's
+   matching unused pins are removed; the top places only the polarities
+   that a switch uses.
+
+4.20 Unit devices evaluated one by one
+   Equal units on the same nets (mirror and sink units, cascodes, the
+   sensor's gate-capacitor units, the ramp mirror) were typed out one
+   instance a unit, 106 kit MOSFET instances more than the circuit needs,
+   and device evaluation is about 70% of a conversion's time. They are now
+   one kit instance each with mult=N m=N. The kit divides a device's
+   mismatch draw by the square root of l w mult, so such an instance has
+   the spread of N independent units, which a scratch run of 200 samples
+   showed (doc/records/conversion_sim_time.rst, section 8). Parallel poly
+   resistor strings stay typed out: ngspice drops m on the kit's
+   two-level resistor cell, and one instance with m=4 carried the current
+   of one strip.

@@ -44,12 +44,20 @@ SIZES = {
 }
 
 
-def mos(name, d, g, s, b, model, w, l, note="", drain=1):
-    """One MOSFET with junctions of a 0.29 um diffusion strip. drain scales the drain junction."""
+def mos(name, d, g, s, b, model, w, l, note="", drain=1, units=1):
+    """One MOSFET with junctions of a 0.29 um diffusion strip. drain scales the drain junction.
+
+    units > 1 gives that many equal units on the same nets as one kit instance
+    with mult and m: m multiplies the device, and the kit divides the unit's
+    mismatch draw by the square root of mult, which is the spread of that many
+    independent units in parallel. One instance costs ngspice one device
+    evaluation a time point in place of one a unit."""
     area = round(w * 0.29, 4)
     perimeter = round(2 * (w + 0.29), 4)
     line = (f"X{name:<7} {d:<4} {g:<4} {s:<4} {b:<4} sky130_fd_pr__{model:<14} w={w:<5g} l={l:<5g} "
             f"ad={round(area * drain, 4):<6g} as={area:<6g} pd={round(perimeter * drain, 4):<6g} ps={perimeter:<6g}")
+    if units > 1:
+        line += f" mult={units} m={units}"
     return (line + (f"  $ {note}" if note else "")).rstrip() + "\n"
 
 
@@ -110,8 +118,7 @@ def loop(device):
     lines.append(res('rc', 'pa', 'pb', LOOP['rca'], 'output cascode gate, mp3 just out of triode', device))
     lines.append(res('rcb', 'pb', 'pc', LOOP['rc'] - LOOP['rca'], 'keeps mp1, mp2 and mp4 out of triode', device))
     lines.append(mos('mnc', 'pc', 'nd', 'x', 'vss', 'nfet_01v8', LOOP['wnc'], LOOP['lnc'], 'keeps the mn2 drains off vdd'))
-    for i in range(8):
-        lines.append(mos(f'mn2_{i}', 'x', 'n1', 's2', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], 'ratio 8 to mn1, two fingers on one drain' if i == 0 else '', LOOP['drain']))
+    lines.append(mos('mn2', 'x', 'n1', 's2', 'vss', 'nfet_01v8', LOOP['wn'], LOOP['ln'], '8 units, ratio 8 to mn1, two fingers on one drain', LOOP['drain'], 8))
     lines += parallel('r1', 's2', 'vss', LOOP['r1'], LOOP['r1par'], 'loop current about 3.2 uA', device)
     lines.append(mos('mp2', 'd2', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp']))
     lines.append(mos('mpc2', 'n1', 'pc', 'd2', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
@@ -140,13 +147,10 @@ def cell(name, title, size, device=HIGH_PO):
     lines += loop(device)
 
     lines.append("\n* output branch\n")
-    for i in range(size['mo']):
-        lines.append(mos(f'mp3_{i}', 'd3', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wo'], LOOP['lo'], f"{size['mo']} units, W/L of mp1" if i == 0 else ''))
-    for i in range(size['mo']):
-        lines.append(mos(f'mpc3_{i}', 'out', 'pb', 'd3', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc'], 'holds the mp3 drains a fixed drop below vdd' if i == 0 else ''))
+    lines.append(mos('mp3', 'd3', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wo'], LOOP['lo'], f"{size['mo']} units, W/L of mp1", units=size['mo']))
+    lines.append(mos('mpc3', 'out', 'pb', 'd3', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc'], f"{size['mo']} units, hold the mp3 drains a fixed drop below vdd", units=size['mo']))
     lines.append(mos('mn3', 'out', 'g', 'vss', 'vss', 'nfet_01v8', size['w3'], 1, 'shunt device, low output impedance'))
-    for i in range(LOOP['cout']):
-        lines.append(mos(f'mco_{i}', 'vss', 'out', 'vss', 'vss', 'nfet_01v8', LOOP['wco'], LOOP['lco'], 'gate capacitor, holds out against the sampling kick' if i == 0 else ''))
+    lines.append(mos('mco', 'vss', 'out', 'vss', 'vss', 'nfet_01v8', LOOP['wco'], LOOP['lco'], f"{LOOP['cout']} units, gate capacitor, holds out against the sampling kick", units=LOOP['cout']))
     segments = size.get('nsega', 0)
     if segments:
         lines.append("* ra is mostly short segments. Their heads have no temperature coefficient, so ra\n")
@@ -160,18 +164,15 @@ def cell(name, title, size, device=HIGH_PO):
     lines.append("\n* strong-inversion diode, mnc gate and sink bias\n")
     lines.append("* mnc takes its gate from this long-channel diode, not from the loop, so that the\n")
     lines.append("* mn2 drains stay out of triode at any loop current and start-up is quick.\n")
-    for i in range(size['md']):
-        lines.append(mos(f'mp4_{i}', 'd4', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], f"{size['md']} units of mp1" if i == 0 and size['md'] > 1 else ('unit of mp1' if i == 0 else '')))
-    for i in range(size['md']):
-        lines.append(mos(f'mpc4_{i}', 'nd', 'pc', 'd4', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc']))
+    md = size['md']
+    lines.append(mos('mp4', 'd4', 'pa', 'vdd', 'vdd', 'pfet_01v8_lvt', LOOP['wp'], LOOP['lp'], f"{md} units of mp1" if md > 1 else 'unit of mp1', units=md))
+    lines.append(mos('mpc4', 'nd', 'pc', 'd4', 'vdd', 'pfet_01v8_lvt', LOOP['wc'], LOOP['lc'], units=md))
     diode_drain = 'ndd' if size['ms'] else 'nd'
-    for i in range(size['md']):
-        lines.append(mos(f'mnd_{i}', diode_drain, 'nd', 'vss', 'vss', 'nfet_01v8', LOOP['wsn'], LOOP['lsn'], 'strong inversion, long L' if i == 0 else ''))
+    lines.append(mos('mnd', diode_drain, 'nd', 'vss', 'vss', 'nfet_01v8', LOOP['wsn'], LOOP['lsn'], 'strong inversion, long L', units=md))
     if size['ms']:
         lines.append(res('rd', 'nd', 'ndd', size['rd'], 'drops the diode drain to the level of g', device))
         lines.append("\n* sink through ra, PTAT drop\n")
-        for i in range(size['ms']):
-            lines.append(mos(f'ms_{i}', 'g', 'nd', 'vss', 'vss', 'nfet_01v8', LOOP['wsn'], LOOP['lsn'], f"{size['ms']} units, {size['ms']} times the loop current" if i == 0 else ''))
+        lines.append(mos('ms', 'g', 'nd', 'vss', 'vss', 'nfet_01v8', LOOP['wsn'], LOOP['lsn'], f"{size['ms']} units, {size['ms']} times the loop current", units=size['ms']))
 
     lines += hold_and_start(LOOP['kick'], 'pc', 'nd', LOOP['detect'])
     lines.append("\n.ends " + name + "\n")
@@ -184,22 +185,25 @@ def bias_gen():
     lines.append(".subckt bias_gen vdd vss en vref ib_gain ib_ramp ib_comp vcm vstart\n\n")
     lines += enable_and_mirror("beta multiplier, 1 uA a branch")
     lines.append(mos('mn1', 'n1', 'n1', 'vss', 'vss', 'nfet_01v8', 20, 1, 'weak inversion at 1 uA'))
-    for i in range(8):
-        lines.append(mos(f'mn2_{i}', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', 20, 1, 'ratio 8 to mn1' if i == 0 else ''))
+    lines.append(mos('mn2', 'pa', 'n1', 's2', 'vss', 'nfet_01v8', 20, 1, '8 units, ratio 8 to mn1', units=8))
     lines.append(res('r1', 's2', 'vss', 66, 'sets 1 uA at 27 C'))
     lines.append("\n* current outputs\n")
     lines.append(mos('mgain', 'ib_gain', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4, 'unit of mp1'))
     lines.append(mos('mramp', 'ib_ramp', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
     lines.append(mos('mcomp', 'ib_comp', 'pa', 'vdd', 'vdd', 'pfet_01v8', 2, 4))
     lines += hold_and_start()
-    lines.append("\n* vref divider, 60 units of 5 kohm\n")
+    lines.append("\n* vref divider, 60 units of 2.1 kohm\n")
+    lines.append("* The summing nodes are reset to vcm while the plates sample, so the divider's\n")
+    lines.append("* source impedance sets how far they drift, and the drift drives current through\n")
+    lines.append("* Cs into the sensor outputs. Units of 5.5 kohm left vptat - vctat 31 uV from its\n")
+    lines.append("* value at the end of sampling at ff, 125 C; these leave about 22 uV.\n")
     lines.append("* Units of one length keep the ratios exact, heads included: vcm at 25/60 and vstart\n")
     lines.append("* at 21/60 of vref. The switch at the bottom opens the divider while en is low.\n")
     names = ['vref'] + [f'd{i}' for i in range(1, 60)] + ['dbot']
     names[60 - 25] = 'vcm'
     names[60 - 21] = 'vstart'
     for i in range(60):
-        lines.append(res(f'rd{i}', names[i], names[i + 1], 4.6, 'unit, low source impedance for the ramp reset' if i == 0 else ''))
+        lines.append(res(f'rd{i}', names[i], names[i + 1], 1.15, 'unit, low source impedance for the ramp reset and the summing nodes' if i == 0 else ''))
     lines.append(mos('mdiv', 'dbot', 'en', 'vss', 'vss', 'nfet_01v8', 8, 0.15, 'about 150 ohm, 0.05% of the bottom leg'))
     lines.append("\n.ends bias_gen\n")
     return ''.join(lines)

@@ -15,6 +15,22 @@ CONTROLS = ["rst", "smpe", "smp", "amp", "rrst", "p1", "p2", "cm1", "cm2", "fine
 CENTRE = [f"ctr{bit}" for bit in range(5)]
 SUPPLY = "vss vss vdd vdd"
 
+# Polarities that some switch uses. A driver with no switch on its output
+# only loads the logic and the supply, and costs a device evaluation at every
+# time point of every conversion, so none is placed: rst, smpe, cm1 and cm2
+# gate NMOS switches only, and the centring switches take only ctrNb.
+TRUE_ONLY = ["rst", "smpe", "cm1", "cm2"]
+COMPLEMENT_ONLY = CENTRE
+
+
+def polarities(name):
+    """The nets that the driver pair of a control line gives."""
+    if name in TRUE_ONLY:
+        return [name]
+    if name in COMPLEMENT_ONLY:
+        return [name + "b"]
+    return [name, name + "b"]
+
 
 def rule(text):
     return ["*" + "=" * 76, f"* {text}", "*" + "=" * 76]
@@ -33,8 +49,8 @@ def main():
     lines += [
         "xbias   vdd vss en vref ib_gain ib_ramp ib_comp vcm vstart bias_gen",
         "xsensor vdd vss en vptat vctat sensor_core",
-        "xgain   vdd vss ib_gain vptat vctat vref vcm vop von rst rstb smpe smpeb smp smpb amp ampb",
-        "+       cm1 cm1b cm2 cm2b fine fineb " + " ".join(f"{name} {name}b" for name in CENTRE) + " gain_stage",
+        "xgain   vdd vss ib_gain vptat vctat vref vcm vop von rst smpe smp smpb amp ampb",
+        "+       cm1 cm2 fine fineb " + " ".join(f"{name}b" for name in CENTRE) + " gain_stage",
         "xramp   vdd vss ib_ramp vref vstart p1 p1b p2 p2b rrst rrstb vramp ramp",
         "xcomp   vdd vss ib_comp vop von vramp vstart lat cmp comparator",
         "",
@@ -43,9 +59,9 @@ def main():
     lines += rule("Estimated wire loads")
     for node in ["vptat", "vctat", "vop", "von", "vramp", "vstart", "vcm", "cmp"]:
         lines.append(f"cw_{node:<8} {node:<8} vss 20f")
-    for node in CONTROLS + CENTRE:
-        lines.append(f"cw_{node:<8} {node:<8} vss 10f")
-        lines.append(f"cw_{node + 'b':<8} {node + 'b':<8} vss 10f")
+    for name in CONTROLS + CENTRE:
+        for node in polarities(name):
+            lines.append(f"cw_{node:<8} {node:<8} vss 10f")
     lines.append(f"cw_{'lat':<8} {'lat':<8} vss 10f")
     lines.append("")
 
@@ -82,8 +98,10 @@ def main():
     lines.append("adrive [" + " ".join(f"d_{name}" for name in driven) + "]")
     lines.append("+      [" + " ".join(f"q_{name}" for name in driven) + "] logic_out")
     for name in driven:
-        lines.append(f"xbuf_{name:<5} q_{name:<5} {SUPPLY} {name:<6} sky130_fd_sc_hd__buf_1")
-        lines.append(f"xinv_{name:<5} q_{name:<5} {SUPPLY} {name + 'b':<6} sky130_fd_sc_hd__inv_1")
+        if name in polarities(name):
+            lines.append(f"xbuf_{name:<5} q_{name:<5} {SUPPLY} {name:<6} sky130_fd_sc_hd__buf_1")
+        if name + "b" in polarities(name):
+            lines.append(f"xinv_{name:<5} q_{name:<5} {SUPPLY} {name + 'b':<6} sky130_fd_sc_hd__inv_1")
     lines.append("")
 
     lines += rule("Outputs")

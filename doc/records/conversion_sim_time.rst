@@ -546,3 +546,64 @@ start and the 10 us supply ramp of the command benches, which raise en on a
 standing supply. Raising en with the supply, as the conversion bench does,
 would save at most about a sixth of the 17.8 s lead of each conversion, but
 it would change the start-up that the sweeps simulate, and it was not made.
+
+8. Units as one kit instance, and drivers with no load
+======================================================
+
+Device evaluation is about 70% of a conversion's time, and it is paid once
+a kit instance and time point. Equal units on the same nets were typed out
+one instance a unit, and nine switch drivers of the top drove no switch.
+Both are changed in the circuits (design notes 4.19 and 4.20); no bench,
+row, temperature or truncation control changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 36
+
+   * - Attempt
+     - Change
+     - Time
+     - Outcome
+   * - 32
+     - Equal parallel kit MOSFETs as one instance with mult=N m=N (106
+       instances fewer: sensor cells, bias generator, OTA sinks and
+       sources, ramp mirror)
+     - 65.0 s against 91.4 s, the wide conversion at tt, 27 C of the CI
+       run of commit 7dabaf0, plain ngspice, the two run side by side,
+       user time; 19,974 accepted time points against 19,991
+     - kept; count 112 both, interpolated code 111.2202 against 111.2227
+   * - 33
+     - As 32, with equal parallel poly resistor strings and MIM units as
+       one instance with m as well
+     - 22 s
+     - rejected: the conversion tripped at the first decision. ngspice
+       drops m on the kit's two-level resistor cell: one
+       res_high_po_0p35 of l = 10 um with mult=4 m=4 carried 91.6 uA at
+       1 V, the same as one strip, against 366.5 uA for four strips
+   * - 34
+     - As 32, with the nine unused switch drivers and the gain stage's
+       unused pins removed (top regenerated)
+     - conversion bench at tt: 86.3 s against 131.4 s for the netlists of
+       commit 3ed0d8f, the two ``signoff sim ... conversion --corner tt
+       -j 1`` run side by side, user plus system time
+     - kept; code 112, power 0.1847 mW and the sampling-settling figure
+       (17.4 uV) equal to those of the CI run of commit 7dabaf0
+
+The mismatch of a mult instance was checked against repeated units in one
+scratch deck at tt with the kit's mismatch switched on: 200 groups of six
+nfet_01v8 units (w = 12, l = 16 um, the OTA's sink unit) beside 200
+instances with mult=6 m=6, and 200 groups of ten pfet_01v8_lvt units (w =
+32, l = 8 um, the PTAT output mirror unit) beside 200 instances with
+mult=10 m=10, all at one bias (VGS 0.75 V, VDS 0.9 V in magnitude), one
+operating point. The relative sigma of the drain current was 0.084% for the
+six units and 0.089% for mult=6, and 0.128% for the ten units and 0.117%
+for mult=10; the means agree within 0.02%. Copies made with m alone would
+share one draw of a single unit's spread, 2.4 and 3.2 times wider. Each
+sigma of 200 samples is known to about 5%, so the check shows the kit's
+scaling, not a difference below about 10%.
+
+The same wide conversion deck run six times side by side on this machine
+took 85.6 to 97.8 s of user time against 82.2 and 81.8 s alone just before
+and after, so running ngspice on six cores adds about a tenth. The same deck
+alone took 65.0 s and 82.2 s twenty minutes apart, so the speed of the
+machine moves the CPU time of a CI run more than the number of lanes does.
