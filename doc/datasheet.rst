@@ -104,7 +104,7 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-commit 7dabaf0 (signoff run, fresh clone, schematic, worst of tt, ss and ff),
+commit e08f0f5 (signoff run, fresh clone, schematic, worst of tt, ss and ff),
 the run that the README's results table also comes from.
 
 ===================================================  ==========  ==========
@@ -112,9 +112,9 @@ Figure                                               Limit       Schematic
 ===================================================  ==========  ==========
 Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    -0.98 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    0.052 C
-Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.10 C
-Sensor-pair residual from the code                   0.8 %       0.15 %
-Curvature gain (tt)                                  2.5         2.91
+Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.078 C
+Sensor-pair residual from the code                   0.8 %       0.13 %
+Curvature gain (tt)                                  2.5         3.11
 Conversion time (ff, code 222)                       300 us      244.5 us
 Average supply power (tt)                            0.7 mW      0.185 mW
 ===================================================  ==========  ==========
@@ -145,15 +145,13 @@ Resistor heads                 The curvature correction rests on the heads of th
                                crossed against transistors the pair's own residual
                                reaches 0.60% (doc/records/crossings.rst).
 Sensor offset                  The untrimmed sensor pair and gain stage spread by
-                               3.9 LSB at one sigma in the wide range (wide_spread,
+                               3.1 LSB at one sigma in the wide range (wide_spread,
                                30 samples), and every one of 30 samples centres in
-                               the fine range with at least 21.9 codes of room.
+                               the fine range with at least 21.5 codes of room.
 Comparator offset and drift    33.4 LSB of offset at one sigma, and up to 4.9 LSB of
                                drift from 27 to 125 C at three sigma
                                (comparator_offset, 30 samples, tt).
 Noise                          0.39 to 0.49 C at three sigma in the fine range, an
                                estimate from .noise and the sampled kT/C (noise),
                                set mostly by the sensor pair's own noise.
-Sampling settling              vptat - vctat is 30.6 uV from its settled value when
-                               the sample is taken at ff, against 26 uV.
 =============================  =====================================================

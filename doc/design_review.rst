@@ -516,9 +516,9 @@ rows, and are entered with that work.
        nodes start to float (smpe), half a clock before the input switches
        open, because the sampled charge is fixed there.
      - conversion bench, row sample_settling (at most 26 uV, below the
-       35 uV of 0.25 fine LSB at the fine gain of 9) at tt, ss and ff; 17.3,
-       12.2 and 30.6 uV in the CI run of commit 7dabaf0, so the row is
-       pending at ff.
+       35 uV of 0.25 fine LSB at the fine gain of 9) at tt, ss and ff; 18.9,
+       18.0 and 21.0 uV in the CI run of commit e08f0f5, after the vref
+       divider was made of 2.1 kohm units (design note 1.17).
 
 7. Review of the redrawn sensor pair and gain stage
 ===================================================
@@ -586,8 +586,9 @@ and what was done are below.
      - KLU in five transient block benches (about 180 s). No safe saving
        of the same size was found in the conversions; an earlier cycle 0
        moved the held output, so it was not taken.
-     - The CI run's wall and CPU time (README, section 1); ci_cpu_time
-       stays pending.
+     - The CI run's wall and CPU time (README, section 1): 22 min 36 s
+       and 1.45 CPU-hours for commit e08f0f5, after equal units became one
+       kit instance with mult and m (design note 4.20).
    * - N5
      - With Cs and Cf doubled and the same OTA, the amplify time constant
        rises to about 1.3 us and the settling error to about 0.25%.

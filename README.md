@@ -23,17 +23,13 @@ bench.
 
 Every figure below comes from the schematic, because no block is drawn yet.
 All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
-through `.ci/run` in a fresh clone with an empty HOME (commit 7dabaf0), at tt
+through `.ci/run` in a fresh clone with an empty HOME (commit e08f0f5), at tt
 (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C, res
 and cap low). The table is the run's own `spec/table.md`; Worst is the worst
 over the corners, temperatures and samples that the row names, and Least and
 Greatest span the values behind it.
 
-That run ended SIGNOFF FAIL, because the new sampling-settling row read
-30.6 uV at ff against 26 uV and was not yet on the pending list. It has
-been added to `signoff/pending` since, with no other change to the circuits
-or benches, and `.ci/run` was not run again after that. Every other failing
-row of the run is on the list.
+That run ended SIGNOFF OPEN: every row that failed is on the pending list.
 
 The CI runs are listed below, each timed by `/usr/bin/time -v bash .ci/run`
 on a fresh clone on this 8-core machine. The ngspice time of the whole
@@ -43,30 +39,32 @@ conversions of the command benches is read from each conversion's log.
 |---|---|---|---|---|---|
 | a6d8497 (before this work, with the store of conversions) | 6 | 31 min 41 s | 2.05 h (7,393 s) | 41 | 5,188 s |
 | 7dabaf0 | 6 | 39 min 44 s | 2.87 h (10,318 s: 10,228.3 s user, 90.1 s system) | 50 decks | 7,974 s |
+| e08f0f5 | 6 | 22 min 36 s | 1.45 h (5,220 s: 5,114.4 s user, 105.7 s system) | 50 decks | 4,204 s |
 
-Every bench now simulates the conversions that it reports, so the run
-simulates 50 conversion decks where the store of conversions let it share
-ten of them, and each conversion carries the redrawn sensor pair and the
-doubled gain-stage network (about 160 s of ngspice each against 127 s). The
-run misses the 30 minutes and 2 CPU-hours that CI allows, and the item stands
-in `signoff/pending` (ci_cpu_time). No run on a 2-core machine was made; at
-this CPU time it would take about 90 minutes of the 120 that CI allows.
+Every bench simulates the conversions that it reports, so the run simulates
+50 conversion decks where the store of conversions let it share ten of them.
+Since commit 7dabaf0, equal units on the same nets are one kit instance with
+mult and m, and the unused switch drivers are gone
+(`doc/records/conversion_sim_time.rst`, section 8), which halved the
+conversions' ngspice time. The run of commit e08f0f5 is within the 30 minutes
+and 2 CPU-hours that CI allows. No run on a 2-core machine was made; at this
+CPU time it would take about 45 minutes of the 120 that CI allows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 177 | codes | tt | 177 | 177 | met on the schematic |
-| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 226 | codes | tt | 49 | 226 | met on the schematic |
+| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 178 | codes | tt | 178 | 178 | met on the schematic |
+| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 227 | codes | tt | 49 | 227 | met on the schematic |
 | One whole conversion, start to done | at most 300 | 244.5 | us | ff | 56.502 | 244.5 | met on the schematic |
 | Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 222 | codes | ff | 34 | 222 | met on the schematic |
 | Average supply power over a conversion | at most 0.7 | 0.18468 | mW | tt | 0.18468 | 0.18468 | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.14797 | % | ff | 0.06942 | 0.14797 | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 2.91 |  | tt | 2.91 | 2.91 | met on the schematic |
-| Wide range error after trim at 27 C | at least -5, at most 5 | -0.9752 | C | ss | -0.9752 | 0.8912 | met on the schematic |
-| Wide range error after trim, stretch | at least -3, at most 3 | -0.9752 | C | ss | -0.9752 | 0.8912 | met on the schematic (stretch) |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.12527 | % | ss | 0.069302 | 0.12527 | met on the schematic |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.1075 |  | tt | 3.1075 | 3.1075 | met on the schematic |
+| Wide range error after trim at 27 C | at least -5, at most 5 | -0.9752 | C | tt | -0.9752 | 0.8912 | met on the schematic |
+| Wide range error after trim, stretch | at least -3, at most 3 | -0.9752 | C | tt | -0.9752 | 0.8912 | met on the schematic (stretch) |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | 0.05225 | C | tt | -0.03325 | 0.05225 | met on the schematic |
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | 0.05225 | C | tt | -0.03325 | 0.05225 | met on the schematic (stretch) |
-| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.066247 | C | tt, 3sigma of 30 samples | -0.066247 | 0.060801 | met on the schematic |
-| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.10023 | C | tt, 3sigma of 30 samples | -0.10023 | 0.061123 | met on the schematic |
+| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.077109 | C | tt, 3sigma of 30 samples | -0.077109 | 0.056592 | met on the schematic |
+| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.078445 | C | tt, 3sigma of 30 samples | -0.078445 | 0.074439 | met on the schematic |
 | ADC INL, wide range, on the model | at most 1 |  | LSB |  |  |  | not measured |
 | ADC INL, fine range, on the model | at most 1 |  | LSB |  |  |  | not measured |
 | Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  |  |  | not measured |
@@ -74,9 +72,9 @@ this CPU time it would take about 90 minutes of the 120 that CI allows.
 | Gain-stage differential loop, wide and fine gain | at least 60 | 79.232 | deg | ff temp=-40 | 79.232 | 103.17 | met on the schematic |
 | Gain-stage common-mode loop | at least 45 | 59.833 | deg | ff temp=-40 | 59.833 | 65.678 | met on the schematic |
 | Ramp current reference loop | at least 60 | 66.174 | deg | ff temp=125 | 66.174 | 74.919 | met on the schematic |
-| PTAT cell start-up from a supply ramp | at most 50 | 35.696 | us | ss temp=125 | 23.178 | 35.696 | met on the schematic |
-| CTAT cell start-up from a supply ramp | at most 50 | 23.292 | us | ss temp=125 | 15.47 | 23.292 | met on the schematic |
-| Bias generator start-up from a supply ramp | at most 50 | 10.606 | us | ss temp=-40 | 10.053 | 10.606 | met on the schematic |
+| PTAT cell start-up from a supply ramp | at most 50 | 35.696 | us | ss temp=125 | 22.579 | 35.696 | met on the schematic |
+| CTAT cell start-up from a supply ramp | at most 50 | 22.892 | us | ss temp=125 | 15.46 | 22.892 | met on the schematic |
+| Bias generator start-up from a supply ramp | at most 50 | 10.606 | us | ss temp=-40 | 10.041 | 10.606 | met on the schematic |
 | Self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -86,27 +84,27 @@ this CPU time it would take about 90 minutes of the 120 that CI allows.
 | Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.18523 | % | ff | 0.094391 | 0.18523 | met on the schematic |
 | Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.3643 | % | tt | 0.3643 | 0.3643 | missed on the schematic |
 | Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 3.1382 | % | ff | 2.911 | 3.1382 | missed on the schematic |
-| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 2.8228e-07 | mV | tt | 1.8516e-07 | 2.8228e-07 | met on the schematic |
+| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 1.3738e-07 | mV | ss | 1.0003e-07 | 1.3738e-07 | met on the schematic |
 | Shift of vptat - vctat at 1.7 and 1.9 V from 1.8 V, -40, 37 and 125 C, referred to C, sensor pair alone | at most 0.1 | 0.083324 | C | ff | 0.056085 | 0.083324 | met on the schematic |
 | Gain stage settling error at the end of amplify | at most 0.05 | 6.4593e-05 | % | ss | 4.6492e-05 | 6.4593e-05 | met on the schematic |
 | Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0004 | mV | ff | 2e-05 | 0.0004 | met on the schematic |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030583 | % | tt | -0.015775 | 0.0030583 | met on the schematic |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | 0.0991 | 0.1287 | met on the schematic |
+| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030583 | % | tt | -0.015777 | 0.0030583 | met on the schematic |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | 0.099106 | 0.1287 | met on the schematic |
 | Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | 0.022056 | 0.081956 | met on the schematic |
 | Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | -4.0096 | 3.901 | missed on the schematic |
 | Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | -4.8607 | 4.9173 | missed on the schematic |
 | Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | 33.413 | 33.413 | missed on the schematic |
-| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 44.8 | us | ss temp=-40 | 30.4 | 44.8 | met on the schematic |
-| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 49.8 | us | ss temp=-40 | 35 | 49.8 | met on the schematic |
+| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 42.4 | us | ss temp=-40 | 30.4 | 42.4 | met on the schematic |
+| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 50 | us | ss temp=-40 | 35 | 50 | met on the schematic |
 | Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.4925 | C | ff | 0.38922 | 0.4925 | missed on the schematic |
-| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 30.6 | uV | ff | 12.19 | 30.6 | missed on the schematic |
+| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 21 | uV | ff | 18.02 | 21 | met on the schematic |
 | Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.8768 | LSB | tt, sigma of 30 samples | 3.8768 | 3.8768 | met on the schematic |
-| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.4339 | LSB | tt, sigma of 30 samples | 3.4339 | 3.4339 | met on the schematic |
+| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.0949 | LSB | tt, sigma of 30 samples | 3.0949 | 3.0949 | met on the schematic |
+| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 2.6928 | LSB | tt, sigma of 30 samples | 2.6928 | 2.6928 | met on the schematic |
 | Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic |
 | Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic |
-| Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 11 | codes | tt sample 19 | 11 | 17 | met on the schematic |
-| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.931 | codes | tt sample 20 | 21.931 | 38.03 | met on the schematic |
+| Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 12 | codes | tt sample 18 | 12 | 18 | met on the schematic |
+| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.452 | codes | tt sample 8 | 21.452 | 37.196 | met on the schematic |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. Every binding row that is built is met at tt, ss and ff.
@@ -115,7 +113,7 @@ times the current, strong-inversion mirrors, gate capacitors on both
 outputs) and resized the gain stage (18 Cs units a side, fine gain 9 and
 wide gain 9/11, an OTA with strong-inversion fold sinks and 1.5 pF
 common-mode refresh capacitors). The pair's supply shift fell from 2.80 C to
-0.083 C, its untrimmed spread through the gain stage from 18.5 to 3.9 LSB at
+0.083 C, its untrimmed spread through the gain stage from 18.5 to 3.1 LSB at
 one sigma, and the noise estimate from 2.82 to 0.49 C at three sigma, still
 above its 0.21 C (`doc/records/sensor_pair_redesign.rst`,
 `doc/records/gain_stage_noise.rst`). The wide codes at the corner
