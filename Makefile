@@ -35,7 +35,7 @@ export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 RANGES  := wide fine
 CORNERS := tt ss ff
 
-.PHONY: all rtl top channel sweep trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
+.PHONY: all rtl top layout layout-plot channel sweep trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
 
 all: rtl top
 
@@ -52,6 +52,28 @@ top: circuits/cabslopetherm.spice
 
 circuits/cabslopetherm.spice: scripts/gen_top.py
 	$(PYTHON) scripts/gen_top.py
+
+# ============================================================================
+# Layout of the sensor core
+# ============================================================================
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE    := signoff/sensor_core.toml
+
+layout: build/layout/sensor_core.gds
+
+build/layout/sensor_core_params.tcl: scripts/gen_sensor.py
+	$(PYTHON) scripts/gen_sensor.py --layout-params $@
+
+# Magic exits 0 after a script error, so the GDS itself is the check.
+build/layout/sensor_core.gds: layout/sensor_core.tcl build/layout/sensor_core_params.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sensor_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: Magic wrote no $@" >&2; exit 1; }
+
+layout-plot: doc/plots/sensor_core_layout.png
+
+doc/plots/sensor_core_layout.png: scripts/plot_layout.py build/layout/sensor_core.gds
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/sensor_core.gds $@
 
 # ============================================================================
 # Argument checks
@@ -89,8 +111,16 @@ plots: doc/plots/wide_sweep.png
 doc/plots/wide_sweep.png: scripts/plot_sweeps.py doc/records/sweeps_redrawn_pair.rst
 	$(PYTHON) scripts/plot_sweeps.py $(RECORDS)/sweeps_redrawn_pair.rst $@
 
-core-lvs core-pex:
-	@echo "error: the sensor core is not drawn yet, so there is no layout for $@ (listed in signoff/pending)" >&2; exit 1
+core-lvs: layout
+	signoff run $(CORE) --only lvs
+
+core-pex: layout
+	signoff extract $(CORE) sensor_core
+	@awk '/^X/ { for (i = 1; i <= NF; i++) if ($$i ~ /^sky130_fd_pr__/) devices[$$i]++ } \
+	     /^C/ { count++; total += $$4; if ($$2 ~ /^v(ptat|ctat)$$/ || $$3 ~ /^v(ptat|ctat)$$/) outputs += $$4 } \
+	     END { for (model in devices) printf "%5d  %s\n", devices[model], model; \
+	           printf "%5d  wiring capacitors, %.1f fF in all, %.1f fF on vptat and vctat\n", count, total * 1e15, outputs * 1e15 }' \
+	  build/extracted/sensor_core.spice
 
 model-inl:
 	@echo "error: the behavioural model is not built yet (listed in signoff/pending)" >&2; exit 1

@@ -6,8 +6,4 @@
 Xptat vdd vss en vptat ptat_cell
 Xctat vdd vss en vctat ctat_cell
 
-* wire loads to the gain stage inputs
-Cwp   vptat vss 5f
-Cwc   vctat vss 5f
-
 .ends sensor_core
