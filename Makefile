@@ -116,11 +116,7 @@ core-lvs: layout
 
 core-pex: layout
 	signoff extract $(CORE) sensor_core
-	@awk '/^X/ { for (i = 1; i <= NF; i++) if ($$i ~ /^sky130_fd_pr__/) devices[$$i]++ } \
-	     /^C/ { count++; total += $$4; if ($$2 ~ /^v(ptat|ctat)$$/ || $$3 ~ /^v(ptat|ctat)$$/) outputs += $$4 } \
-	     END { for (model in devices) printf "%5d  %s\n", devices[model], model; \
-	           printf "%5d  wiring capacitors, %.1f fF in all, %.1f fF on vptat and vctat\n", count, total * 1e15, outputs * 1e15 }' \
-	  build/extracted/sensor_core.spice
+	$(PYTHON) scripts/core_pex_summary.py build/extracted/sensor_core.spice circuits/ptat_cell.spice circuits/ctat_cell.spice
 
 model-inl:
 	@echo "error: the behavioural model is not built yet (listed in signoff/pending)" >&2; exit 1
