@@ -26,8 +26,9 @@ capacitance or the clock frequency. The comparator's latch is clocked only
 while the ramp runs. The logic counts the decisions until the first trip,
 ends the conversion on the next clock edge, and adds a digital offset.
 
-All figures in this preliminary datasheet come from the schematic. Each table
-names the run that made it.
+All figures in this preliminary datasheet come from the schematic, except
+those of section 7, which come from the drawn sensor core. Each table names
+the run that made it.
 
 2. Pins
 =======
@@ -157,3 +158,89 @@ Noise                          0.39 to 0.49 C at three sigma in the fine range, 
 Sampling settling              vptat - vctat is 30.6 uV from its settled value when
                                the sample is taken at ff, against 26 uV.
 =============================  =====================================================
+
+7. Layout of the sensor core
+============================
+
+The sensor core is drawn flat in one Magic cell, ``sensor_core``, by
+``layout/sensor_core.tcl``. The script places the kit's device generators and
+draws its own wires from the sizes and device lists that
+``scripts/gen_sensor.py --layout-params`` writes, so ``make layout`` redraws
+a resized pair. The devices stand in rows, and each row has its own guard
+ring: a p+ ring on vss around every NMOS and resistor row, and an n+ ring on
+vdd in the n-well of every PMOS row. Tap columns between the transistors keep
+every diffusion within 15 um of a tap. Straight metal2 tracks run below each
+row (sources, drains and lower resistor ends) and above it (gates and upper
+ends), and vertical metal1 straps reach them. A net that leaves its row runs
+along its track to its own metal3 spine in a channel on the left, where the
+ports vdd, vss, en, vptat and vctat are labelled. vss is the only ground that
+taps the substrate.
+
+Every transistor array is mirrored about its centre, so each of its devices
+has its centroid there, and a shorted dummy (gate, source, drain and bulk on
+the rail) stands at both ends. mp1, mp2, mp4, their cascodes, mn3 and mnc are
+drawn as two halves of half the width, one on either side of the centre. Every
+MOSFET keeps the schematic's length, and its fingers add up to its width. The
+arrays of the two cells come from the same code. The table below gives each
+array from its left end to the centre (D is a dummy), and the right half
+mirrors it.
+
+==============  ======  ====================================  ====================================
+Array           Cell    Left end to centre                    Drawn unit (w/l in um)
+==============  ======  ====================================  ====================================
+Mirror          PTAT    D, 5 mp3, 2 mp4, mp1, mp2             mp3 32/8, halves 40/20
+Mirror          CTAT    D, 2 mp3, mp4, mp1, mp2               as PTAT
+Cascode         PTAT    D, 5 mpc3, 2 mpc4, mpc1, mpc2         mpc3 4 fingers 32/4, halves 2 fingers
+Cascode         CTAT    D, 2 mpc3, mpc4, mpc1, mpc2           as PTAT
+Loop pair       both    D, 4 mn2, then mn1 at the centre      2 fingers 30.12/1 on one drain
+Shunt           both    D, mn3, mnc                           halves, 2 fingers each
+Sink, diode     PTAT    D, 2 ms, mnd, then ms at the centre   3/12
+Sink, diode     CTAT    D, then mnd at the centre             3/12
+==============  ======  ====================================  ====================================
+
+The gate capacitors (mco), the enable inverter, the off switches and the
+start-up devices follow the arrays in their rows without dummies.
+
+Each resistor that the schematic has as one device is one device in the
+layout, so the extraction carries the same heads and bodies as the
+simulation. A long resistor is a snake of an odd number of legs, whose leg is
+set so that Magic's extracted length (nx times the leg, less 4.29 um, plus
+0.13 um a leg) lies within 0.05% of the schematic. The 36 segments of the PTAT
+ra stay straight 1.06 um devices. Strings of the same kind from both cells
+alternate in one array where both cells have them. A plain poly strip as long
+as the resistor beside it, without the resistor implants, closes each end of
+every array, because Magic extracts a res_high_po dummy with both ends on vss as a
+device of one node, which the netlist cannot hold. The PTAT ra groups
+alternate in direction, so the node between two groups is a short track
+shared by those two alone. The resistor arrays are listed below.
+
+=========  =================================================  ==================================
+Array      Order (each end closed by a poly strip)            Drawn device
+=========  =================================================  ==================================
+r1         PTAT and CTAT r1 alternating, 8 of each            snake, 7 legs of 24.55 um
+rc         rc PTAT, rc CTAT, rcb PTAT, rcb CTAT, rd PTAT      rc straight; rcb, rd snakes of 3
+PTAT ra    36 groups of 4 segments, then 4 trim pieces        segments straight; trim 3 legs
+rb         PTAT and CTAT rb alternating, 4 of each            snakes of 15 and 39 legs
+CTAT ra    4 ra                                               snake, 31 legs of 26.82 um
+=========  =================================================  ==================================
+
+Every extracted resistor length lies within 0.027% of the schematic
+(``make core-pex`` on commit d26cf9c, extracted layout). The figures below
+come from the sign-off run ``signoff run signoff/sensor_core.toml -j 1`` on
+commit d26cf9c, which ended SIGNOFF PASS with DRC (Magic's full rules and the
+kit's KLayout deck) and LVS clean and the planted fault caught by LVS. The
+schematic column comes from ``signoff sim signoff/sensor_core.toml sensor_dc
+--schematic`` at each corner, on the circuits of the same commit.
+
+==================================================  =====  ========  ========  ========
+Figure                                              Limit  tt        ss        ff
+==================================================  =====  ========  ========  ========
+Residual of vptat - vctat, -40 to 125 C, extracted  0.2 %  0.0840 %  0.0965 %  0.1723 %
+Residual of vptat - vctat, -40 to 125 C, schematic  0.2 %  0.0944 %  0.1042 %  0.1852 %
+==================================================  =====  ========  ========  ========
+
+The core takes 305,227 um\ :sup:`2` (sensor_core.area_um2 of that run, a
+463 by 659 um outline). Its extracted wiring capacitance is 12.5 pF in all
+(sensor_core.wiring_fF), of which 172 fF load vptat and 164 fF load vctat to
+vss, in place of the 5 fF estimates that the schematic carried before the
+core was drawn.
