@@ -35,9 +35,9 @@ export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 RANGES  := wide fine
 CORNERS := tt ss ff
 
-.PHONY: all rtl top layout layout-plot channel sweep trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
+.PHONY: all rtl top layout layout-plot extraction channel sweep trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
 
-all: rtl top
+all: rtl top extraction
 
 # ============================================================================
 # Build
@@ -117,6 +117,13 @@ core-lvs: layout
 core-pex: layout
 	signoff extract $(CORE) sensor_core
 	$(PYTHON) scripts/core_pex_summary.py build/extracted/sensor_core.spice circuits/ptat_cell.spice circuits/ctat_cell.spice
+
+# The channel simulates the extraction with its equal units merged.
+extraction: build/extracted/sensor_core_units.spice
+
+build/extracted/sensor_core_units.spice: build/layout/sensor_core.gds scripts/merge_units.py
+	signoff extract $(CORE) sensor_core
+	$(PYTHON) scripts/merge_units.py build/extracted/sensor_core.spice $@
 
 model-inl:
 	@echo "error: the behavioural model is not built yet (listed in signoff/pending)" >&2; exit 1

@@ -141,8 +141,9 @@ trim at 27 C formed from the integer codes, with the ±5 C limit dashed.
 ## 2. Set-up
 
 The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU
-make, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and
-the sign-off tool `signoff`. The project's sign-off is `signoff run` on each
+make, Python 3 with numpy and pytest, Magic, netgen and KLayout (its Python
+module under `$PYTHON_EXE` for the layout plot), the sky130A PDK under
+`$PDK_ROOT`, and the sign-off tool `signoff`. The project's sign-off is `signoff run` on each
 configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -169,7 +170,8 @@ channel`, `make sweep` and `make trim` simulate on every call.
 ## 3. Commands
 
 The commands below drive the benches through `signoff sim`, so each run gets
-the corner's models and the schematic netlists.
+the corner's models and the netlists of the sign-off configuration: the
+sensor core extracted from its layout, the other blocks as schematics.
 
 | Command | What it does |
 |---|---|
@@ -177,7 +179,10 @@ the corner's models and the schematic netlists.
 | `make sweep RANGE=wide CORNER=ss` | seven temperatures (wide) or the centring search and 30, 37, 45 C (fine), residual and error after trim, recorded in `doc/records/` |
 | `make trim RANGE=fine [CORNER=tt]` | the one-point trim: centring code and offset at 37 C (fine) or offset at 27 C (wide) |
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
-| `make core-lvs`, `make core-pex` | not available until the sensor core is drawn |
+| `make layout` | draws the sensor core into `build/layout/sensor_core.gds` from the sizes in `scripts/gen_sensor.py` |
+| `make core-lvs` | layout versus schematic of the sensor core through signoff, with DRC left out |
+| `make core-pex` | capacitance extraction of the sensor core into `build/extracted/sensor_core.spice`, with its device count, wiring capacitance and every poly resistor length against the schematic |
+| `make layout-plot` | redraws `doc/plots/sensor_core_layout.png` from the GDS (needs the klayout module) |
 | `make model-inl` | not available until the behavioural model is built |
 | `make test` | the CI check |
 
@@ -189,6 +194,7 @@ error.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; the top `cabslopetherm.spice` |
+| `layout/` | the Magic script that draws the sensor core |
 | `rtl/` | the conversion logic `tsense_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks of the blocks and the channel |
 | `scripts/` | sweeps, trim, fit and raw-file reader (`tsense/`), netlist generators |
