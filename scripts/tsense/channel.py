@@ -47,6 +47,7 @@ class Setting:
     offset: int = 0
     tag: str = ""
     extra: str = ""
+    ahead: tuple = ()
     before: tuple = ()
     spacing: float = CONVERSION + 4 * CLOCK_PERIOD
 
@@ -116,8 +117,11 @@ def deck(setting, header, netlist):
     stop = times[-1] + CONVERSION + 6 * CLOCK_PERIOD
     top = TOP.read_text().replace("$ROOT/build/rtl/tsense_ctrl.vvp", "./tsense_ctrl.vvp")
 
-    lines = [f"* cabslopetherm conversion {setting.name}"]
-    lines += [f'.include "{header}"', f'.include "{netlist}"', setting.extra, top]
+    # ngspice keeps the first .subckt of a name and ignores a later one with a
+    # warning, so the files of setting.ahead replace the netlist's cells of the same names.
+    lines = [f"* cabslopetherm conversion {setting.name}", f'.include "{header}"']
+    lines += [f'.include "{path}"' for path in setting.ahead]
+    lines += [f'.include "{netlist}"', setting.extra, top]
     pulses = " ".join(f"{at:g} 0 {at + EDGE:g} {{vdd}} {at + 2e-6:g} {{vdd}} {at + 2e-6 + EDGE:g} 0" for at in times)
     lines += [
         "* Supplies and reference",

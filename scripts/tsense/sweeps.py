@@ -11,7 +11,9 @@ WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
 WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
 FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
 TRIAL_STEP = 8
-TC2_ZERO = pathlib.Path(__file__).resolve().parents[2] / "benches" / "tc2_zero.inc"
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+TC2_ZERO = ROOT / "benches" / "tc2_zero.inc"
+SCHEMATIC_CORE = tuple(ROOT / "circuits" / f"{cell}.spice" for cell in ("sensor_core", "ptat_cell", "ctat_cell"))
 
 
 def show(name, value):
@@ -107,12 +109,22 @@ def fine_span():
     show("span_codes", results[1].code - results[0].code)
 
 
+def curvature_settings():
+    """(tc2 at zero, as drawn) conversions of the curvature row, both on the schematic core.
+
+    The row is judged on the schematic, so the core's schematic goes ahead of
+    the sign-off netlist, which holds the extracted core once it is drawn."""
+    for path in (TC2_ZERO, *SCHEMATIC_CORE):
+        if not path.is_file():
+            raise channel.RunError(f"{path} is missing")
+    flat = [channel.Setting(t, tag="tc2zero", extra=f'.include "{TC2_ZERO}"', ahead=SCHEMATIC_CORE) for t in WIDE_TEMPERATURES]
+    drawn = [channel.Setting(t, ahead=SCHEMATIC_CORE) for t in WIDE_TEMPERATURES]
+    return flat, drawn
+
+
 def curvature():
     """Residual of the channel as drawn and with the resistors' tc2 at zero, at one corner."""
-    if not TC2_ZERO.is_file():
-        raise channel.RunError(f"{TC2_ZERO} is missing")
-    flat = [channel.Setting(t, tag="tc2zero", extra=f'.include "{TC2_ZERO}"') for t in WIDE_TEMPERATURES]
-    drawn = [channel.Setting(t) for t in WIDE_TEMPERATURES]
+    flat, drawn = curvature_settings()
     results = channel.run_all(flat + drawn)
     _check(results)
     without = residuals(results[: len(flat)])
