@@ -93,6 +93,14 @@ xcunit unit    0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 vtherm therm   0 0.1
 xtherm therm   0 0 sky130_fd_pr__res_high_po_0p35 l=10
 
+* lone poly probe
+* A res_high_po unit of the size of the PTAT cell's r1, outside the sensor
+* core, shows that the kit's poly resistors make noise in .noise. It is read
+* by its own node, because an extracted core is flat and renames its devices.
+vprobe probe_s 0 dc 0 ac 1
+xprobe probe_s probe 0 sky130_fd_pr__res_high_po_0p35 l=168.46
+iprobe probe   0 1u
+
 **********************************************************************
 * Gain stage, fine range, centring code 16
 **********************************************************************
@@ -215,8 +223,10 @@ let op_err_mv = 1000 * max(max(abs(v(vopaf) - $opf), abs(v(vonaf) - $onf)), max(
 let cmc_err_mv = 1000 * abs(v(cmcaf) - $cmf)
 let sensor_on = (v(xsense.xptat.n1) gt 0.2) * (v(xsense.xctat.n1) gt 0.2)
 let tk = @r.xtherm.x0.rbody[temp] + 273.15
-print op_err_mv cmc_err_mv sensor_on tk
+let probe_kohm = -v(probe) / 1e-6 / 1e3
+print op_err_mv cmc_err_mv sensor_on tk probe_kohm
 set tk = $&tk
+set probe_kohm = $&probe_kohm
 
 * unit capacitance at this corner
 ac lin 1 1meg 1meg
@@ -264,8 +274,7 @@ let switch_sq = onoise_total.m.xswpn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m
 + + onoise_total.m.xswnn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xswnp.msky130_fd_pr__pfet_01v8_lvt^2
 let sensor_in_uv_rms = 1e6 * sqrt(plate_total^2 - switch_sq)
 let switch_in_uv_rms = 1e6 * sqrt(switch_sq)
-let poly_uv_rms = 1e6 * onoise_total_r.xsense.xptat.xr1.x0.rbody
-print sensor_in_uv_rms switch_in_uv_rms poly_uv_rms
+print sensor_in_uv_rms switch_in_uv_rms
 set sensor_in = $&sensor_in_uv_rms
 set switch_in = $&switch_in_uv_rms
 
@@ -304,5 +313,12 @@ let noise_3sigma_c = 3 * sqrt(2) * noise_rms_c
 let cunit_pf = $cunit * 1e12
 print cunit_pf sensor_uv_rms switch_uv_rms ota_uv_rms ota_in_uv_rms ktc_cs_uv_rms ktc_reset_uv_rms ktc_uv_rms
 print total_uv_rms noise_rms_c noise_3sigma_c
+
+* poly probe over 1 Hz at 1 kHz, against the thermal noise of its resistance
+noise v(probe) vprobe lin 2 1k 1.001k
+let poly_probe_nv_rthz = 1e9 * onoise_total
+let poly_thermal_nv_rthz = 1e9 * sqrt(4 * 1.380649e-23 * $tk * $probe_kohm * 1e3)
+let poly_probe_ratio = poly_probe_nv_rthz / poly_thermal_nv_rthz
+print poly_probe_nv_rthz poly_thermal_nv_rthz poly_probe_ratio
 .endc
 .end
