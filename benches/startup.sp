@@ -156,7 +156,7 @@ set num_threads=1
 save v(vcma) v(vsta) v(vpa) v(vca) v(vpb) v(vcb) i(viga) i(vigb) i(vgga) i(vggb)
 + v(xsa.xptat.n1) v(xsa.xctat.n1) v(xsb.xptat.n1) v(xsb.xctat.n1) v(xba.n1) v(xbb.n1)
 + v(xra.x) v(xrb.x) v(vopa) v(vona) v(vopb) v(vonb)
-tran 0.2u 100u
+tran 0.02u 100u 0 0.2u
 let last = length(time) - 1
 
 * A cell left at zero current keeps its loop node low, and then no figure is printed.
@@ -218,7 +218,7 @@ print ib_gain_ua vcm_v vstart_v
 *------------------------------------------------------------------------------
 * The CMFB refresh kicks the OTA's ib node once every 4-us pattern, and the
 * switched capacitor pulls the ramp's reference node x once a phase, so both
-* are read as a trailing average over one pattern (20 points of 0.2 us).
+* are read as a trailing average over one pattern.
 * Settling band: 1% of the final OTA supply current for the gain stage, and
 * 0.1% of the final average of x for the ramp (0.26 LSB of ramp slope over
 * the full count). The OTA current at every instant (gain_inst_us) and the
@@ -238,25 +238,74 @@ if gain_inst_b > gain_inst_a
 end
 print gain_inst_a gain_inst_b gain_inst_us vocm_a_v vocm_b_v
 
-linearize ota_a_ua ota_b_ua v(xra.x) v(xrb.x)
+* The averages are integrated on the simulator's own steps and read on the
+* 0.02 us grid of the tran step; the 0.2 us maximum step keeps the run's cost.
+* Each figure is the time after which the average stays in its band, the
+* crossing interpolated between the last grid point outside and the next. The
+* final value is the last pattern's average, and its drift over the last
+* 20 us is printed to show that it has settled.
+let sga = integ(ota_a_ua)
+let sgb = integ(ota_b_ua)
+let sxa = integ(v(xra.x))
+let sxb = integ(v(xrb.x))
+linearize sga sgb sxa sxb
 let n = length(time)
-let w = 20
+let w = 200
 let k = n - 1 - w
 let tw = time[w, n - 1] * 1e6
-let sa = integ(ota_a_ua)
-let sb = integ(ota_b_ua)
-let xa = integ(v(xra.x))
-let xb = integ(v(xrb.x))
-let ota_a_avg = (sa[w, n - 1] - sa[0, k]) / 4e-6
-let ota_b_avg = (sb[w, n - 1] - sb[0, k]) / 4e-6
-let x_a_avg = (xa[w, n - 1] - xa[0, k]) / 4e-6
-let x_b_avg = (xb[w, n - 1] - xb[0, k]) / 4e-6
 let m = length(tw) - 1
-
+let index = vector(m + 1)
+let ota_a_avg = (sga[w, n - 1] - sga[0, k]) / 4e-6
+let ota_b_avg = (sgb[w, n - 1] - sgb[0, k]) / 4e-6
+let x_a_avg = (sxa[w, n - 1] - sxa[0, k]) / 4e-6
+let x_b_avg = (sxb[w, n - 1] - sxb[0, k]) / 4e-6
 let ota_a_end = ota_a_avg[m]
 let ota_b_end = ota_b_avg[m]
-let gain_a = vecmax((abs(ota_a_avg - ota_a_end) gt 0.01 * ota_a_end) * tw)
-let gain_b = vecmax((abs(ota_b_avg - ota_b_end) gt 0.01 * ota_b_end) * (tw - 5))
+let x_a_end = x_a_avg[m]
+let x_b_end = x_b_avg[m]
+
+* deviation, band and time origin of each figure
+let dev_gain_a = abs(ota_a_avg - ota_a_end) / ota_a_end
+let dev_gain_b = abs(ota_b_avg - ota_b_end) / ota_b_end
+let dev_ramp_a = abs(x_a_avg - x_a_end) / x_a_end
+let dev_ramp_b = abs(x_b_avg - x_b_end) / x_b_end
+let dev_ramp_coarse_a = dev_ramp_a
+let dev_ramp_coarse_b = dev_ramp_b
+let band_gain_a = 0.01
+let band_gain_b = 0.01
+let band_ramp_a = 1e-3
+let band_ramp_b = 1e-3
+let band_ramp_coarse_a = 0.01
+let band_ramp_coarse_b = 0.01
+let origin_gain_a = 0
+let origin_gain_b = 5
+let origin_ramp_a = 0
+let origin_ramp_b = 5
+let origin_ramp_coarse_a = 0
+let origin_ramp_coarse_b = 5
+
+* last crossing into the band
+foreach fig gain_a gain_b ramp_a ramp_b ramp_coarse_a ramp_coarse_b
+  let dev = dev_$fig
+  let band = band_$fig
+  let j = vecmax((dev gt band) * index)
+  if j = m
+    let $fig = tw[m] - origin_$fig
+  else
+    let $fig = tw[j] + (tw[j + 1] - tw[j]) * (dev[j] - band) / (dev[j] - dev[j + 1]) - origin_$fig
+  end
+  if j = 0
+    if dev[0] le band
+      let $fig = tw[0] - origin_$fig
+    end
+  end
+end
+
+let late = tw ge tw[m] - 20
+let x_drift_pct = 100 * vecmax(late * dev_ramp_a)
+if 100 * vecmax(late * dev_ramp_b) > x_drift_pct
+  let x_drift_pct = 100 * vecmax(late * dev_ramp_b)
+end
 let gain_on = (ota_a_end gt 3) * (ota_b_end gt 3)
 if gain_on > 0.5
   let gain_us = gain_a
@@ -268,23 +317,17 @@ else
   echo "gain-stage OTA left at zero current"
 end
 
-let x_a_end = x_a_avg[m]
-let x_b_end = x_b_avg[m]
-let ramp_a = vecmax((abs(x_a_avg - x_a_end) gt 1e-3 * x_a_end) * tw)
-let ramp_b = vecmax((abs(x_b_avg - x_b_end) gt 1e-3 * x_b_end) * (tw - 5))
 let ramp_on = (x_a_end gt 0.9) * (x_b_end gt 0.9)
 if ramp_on > 0.5
   let ramp_us = ramp_a
   if ramp_b > ramp_a
     let ramp_us = ramp_b
   end
-  let ramp_coarse_a = vecmax((abs(x_a_avg - x_a_end) gt 1e-2 * x_a_end) * tw)
-  let ramp_coarse_b = vecmax((abs(x_b_avg - x_b_end) gt 1e-2 * x_b_end) * (tw - 5))
   let ramp_coarse_us = ramp_coarse_a
   if ramp_coarse_b > ramp_coarse_a
     let ramp_coarse_us = ramp_coarse_b
   end
-  print ramp_a ramp_b ramp_us ramp_coarse_us x_a_end x_b_end
+  print ramp_a ramp_b ramp_us ramp_coarse_us x_a_end x_b_end x_drift_pct
 else
   echo "ramp reference left at zero current"
 end
