@@ -82,6 +82,7 @@ meas tran lb find v(vleak) at=318u
 meas tran iunit_off avg @m.xleak.xmc0.msky130_fd_pr__pfet_01v8_lvt[id] from=118u to=318u
 meas tran iunit_on avg @m.xramp.xmc0.msky130_fd_pr__pfet_01v8_lvt[id] from=118u to=318u
 let leak_pct = 100*(((lb - la)/200)*1e3/slope_mv_us - iunit_off/iunit_on)
+let leak_abs_pct = abs(leak_pct)
 
 * supply current over the ramp
 meas tran iavg avg i(vdd1) from=68u to=324u
@@ -92,7 +93,7 @@ meas tran x50 avg v(xramp.x) from=46u to=50u
 meas tran xend avg v(xramp.x) from=316u to=320u
 let settle_err_pct = 100*(x50 - xend)/xend
 
-print slope_mv_us v_end v_start v_vstart leak_pct i_ramp_ua settle_err_pct
+print slope_mv_us v_end v_start v_vstart leak_pct leak_abs_pct i_ramp_ua settle_err_pct
 
 * linearity, peak deviation from the least-squares line
 linearize vramp
