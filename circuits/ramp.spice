@@ -22,6 +22,15 @@ XCG     g      vdd                sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF h
 XRZ     g      gz     vss         sky130_fd_pr__res_high_po_0p35 l=800  $ 0.88 Mohm moves the zero into the left half plane
 XCC     gz     x                  sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5  $ 5 pF Miller capacitor, Rz Cc of 4.4 us for start-up within 50 us
 
+* idle hold of the reference node
+* While ib is off no phase runs and leakage lifts x toward vdd, and the loop
+* then pulls x far below vref on its way back after en, its slowest start. A
+* weak pull-up against a mirror of ib holds x at vss until ib flows.
+XMKP1   kp     vss    vdd    vdd   sky130_fd_pr__pfet_01v8    w=0.42  l=20    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, two in series
+XMKP2   k      vss    kp     vdd   sky130_fd_pr__pfet_01v8    w=0.42  l=20    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN    k      ib     vss    vss   sky130_fd_pr__nfet_01v8    w=2     l=1     ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4x the ib diode, wins once ib flows
+XMKX    x      k      vss    vss   sky130_fd_pr__nfet_01v8    w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds x low while k is high
+
 * reference mirror, ten units
 XMR     a      g      vdd    vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=10 m=10  $ 10 units, moderate inversion
 XMC     x      vc     a      vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=10 m=10  $ 10 units, cascodes
