@@ -275,6 +275,19 @@ comparator_trip benches and in scratch decks of the same blocks.
    Start-up took 70.8 us at ss and -40 C. Cc of 5 pF with Rz of 0.88 Mohm
    (4.4 us) gives 50.0 us, with at least 66 degrees of phase margin.
 
+3.12 Ramp reference start from a leakage-lifted node
+   Read as the time after which the pattern average stays within 0.1%, the
+   reference took 49.9 us after en at ss and -40 C (startup bench,
+   schematic). While ib is off no phase runs and leakage lifts x to about
+   1.58 V. After en the OTA slews g down from the supply and the Miller
+   capacitor drags x to about 0.96 V. Two pfet_01v8 of 0.42/20 um in series
+   against an NMOS of four times the ib diode's W/L now drive a node that
+   holds x at vss through a 0.42/4 um NMOS until ib flows: 35.5 us for the
+   en edge, 43.9 us at worst with the supply ramp. Not taken, from scratch
+   copies of the startup deck: anti-parallel NMOS across Rz (53.0 us at ss,
+   -40 C), g pulled to vss with x (44.7 us at ff, -40 C), and g precharged
+   by an NMOS follower with x at vref (47.4 us) or at vss (45.6 us).
+
 4. Channel and benches
 ======================
 
@@ -456,3 +469,41 @@ comparator_trip benches and in scratch decks of the same blocks.
    resistor strings stay typed out: ngspice drops m on the kit's
    two-level resistor cell, and one instance with m=4 carried the current
    of one strip.
+
+5. Layout of the sensor core
+============================
+
+5.1 Latch-up rule in Magic's full deck
+   Magic's full rules hold every diffusion within 15 um of a tap (LU.2,
+   LU.3). The ring around each row alone left the middle of the tall devices
+   too far from it, so a tap column now runs between every pair of
+   transistors.
+
+5.2 Via enclosure at the straps and track ends
+   Straps narrower than the via and tracks that ended flush with their vias
+   failed the via1 and via2 enclosure rules. Straps are 0.26 um with a
+   0.26 um via1, tracks run 0.2 um past the spine via, and spines are 0.5 um
+   wide with a 0.3 um overhang.
+
+5.3 Snake legs off the manufacturing grid
+   Legs that were not on the 0.01 um grid extracted long (PTAT rb 393.17
+   against 391.9 um, CTAT ra 833.51 against 831.11 um). Magic extracts a
+   snake as nx x leg - 4.29 + 0.13 x nx um, so each leg is rounded to
+   0.01 um and the odd leg count nearest to the length is taken. Every
+   extracted length is now within 0.027% of the schematic (make core-pex).
+
+5.4 Dummy resistors shorted to vss
+   A res_high_po with both ends on vss extracted as a device with one node,
+   or with a width of several metres, and the extraction was refused. The
+   dummy segments at the ends of the resistor arrays are plain poly strips.
+
+5.5 Drawn units simulated one by one
+   The extracted core holds every drawn unit and dummy as its own instance
+   (258 MOSFETs against 72 after merging), and a wide conversion at tt took
+   91.7 s of analysis against 58.7 s with the schematic core, with the same
+   time points (plain ngspice on copies of one conversion deck). The
+   channel now simulates Magic's extraction with equal units on the same
+   nets merged into one kit instance with mult and m, as the schematic has
+   them, and shorted dummies dropped (scripts/merge_units.py). The sensor
+   pair's residual moved from 0.083957 to 0.083955% at tt (sensor_dc).
+

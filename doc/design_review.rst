@@ -192,8 +192,9 @@ schematic.
      - Both loops are started in the startup bench with the real bias
        generator and loads. The ramp's reference loop took 70.8 us at ss and
        -40 C; its Miller capacitor is now 5 pF with 0.88 Mohm (was 10 pF and
-       0.55 Mohm), which gives 50.0 us there and at least 66 degrees of
-       margin (doc/records/startup_loops.rst).
+       0.55 Mohm), which gave 50.0 us there and at least 66 degrees of
+       margin (doc/records/startup_loops.rst). Read as R23 asks and with x
+       held at vss until ib flows, it now takes 43.9 us.
      - startup bench (supply ramp and en on a standing supply), rows
        startup_gain and startup_ramp.
    * - R16
@@ -443,8 +444,9 @@ the sensor pair alone on its sampling load at tt, ss and ff, the pair's
 outputs at 1.7, 1.8 and 1.9 V, and the waveforms of the wide conversion at
 tt, 27 C. The findings below that concern the sensor pair, the benches and
 the die-level budget are entered here with the run that now covers them.
-R21 to R24 concern the drawn core, the logic and two start-up and leakage
-rows, and are entered with that work.
+R21, R23 and R24 concern the drawn core and two start-up and leakage rows,
+and are entered with the drawn core. R22 concerns the logic and is entered
+with the logic's bench.
 
 .. list-table::
    :header-rows: 1
@@ -495,6 +497,46 @@ rows, and are entered with that work.
      - sensor_supply bench, row sensor_supply (at most 0.1 C) at tt,
        ss and ff; a fine trim at 1.8 V read at 1.7 and 1.9 V, recorded
        once outside CI (supply record).
+   * - R21
+     - The curvature conversions included the sign-off netlist and then
+       tc2_zero.inc, with no schematic core ahead of the netlist. Once the
+       core has a layout key, both sets would run on the extracted core,
+       while the specification judges the row on the schematic.
+     - major (latent)
+     - Both sets include the schematic sensor_core, ptat_cell and ctat_cell
+       ahead of the sign-off netlist. ngspice keeps the first .subckt of a
+       name and ignores a later one with a warning (a deck with 1 and
+       2 kohm definitions of one name read 1 kohm), so the schematic core
+       is simulated whatever the netlist holds. Other benches keep the
+       netlist's core, which is now the extracted one.
+     - tests/test_curvature_deck.py (ngspice keeps the first definition,
+       and every deck of both sets, built with an extracted-looking
+       sensor_core in the netlist, uses the schematic cells); curvature
+       bench at tt, row curvature_gain.
+   * - R23
+     - ramp_us was the last sample outside the 0.1% band on a 0.2 us grid,
+       a lower bound, and read 50.0 us at ss and -40 C against the 50 us
+       row.
+     - moderate
+     - The pattern averages are integrated on the simulator's steps and
+       read on a 0.02 us grid, each figure the interpolated time after
+       which the average stays in its band; the circuit as it was then
+       read 49.88 us. While ib is off, leakage lifted x to about 1.58 V
+       and the loop dragged it to 0.96 V after en. A weak pull-up against a
+       mirror of ib now holds x at vss until ib flows (design note 3.12).
+       The gain-stage figure is read the same way.
+     - startup bench, row startup_ramp at tt, ss and ff, -40 and 125 C:
+       43.9 us at worst (ss, -40 C, supply ramp, signoff sim, schematic
+       core); ramp_loop, ramp_tran and a conversion at ss unchanged.
+   * - R24
+     - leak_pct is signed and its row bounded it from above only. At ff it
+       reads -0.016%, so a leakage ten times the budget of that sign would
+       pass.
+     - moderate
+     - ramp_tran prints the magnitude, leak_abs_pct, beside the signed
+       figure, and the row ramp_leakage bounds the magnitude at 0.05%.
+     - ramp_tran, row ramp_leakage at tt, ss and ff: 0.0031, 0.0024 and
+       0.0158% (signoff sim, schematic).
    * - R25
      - At three sigma the comparator's trip drift is +-4.9 LSB (0.37 C in
        the fine range), which with the pair and gain-stage mismatch and the
