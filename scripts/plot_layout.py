@@ -7,7 +7,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 900, 1280
+WIDTH = 900
 
 # Layers drawn, GDS layer/datatype
 SHOWN = {
@@ -32,7 +32,8 @@ def main(gds, png):
         layers.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))
 
 
 if __name__ == "__main__":
