@@ -169,65 +169,103 @@ draws its own wires from the sizes and device lists that
 a resized pair. The devices stand in rows, and each row has its own guard
 ring: a p+ ring on vss around every NMOS and resistor row, and an n+ ring on
 vdd in the n-well of every PMOS row. Tap columns between the transistors keep
-every diffusion within 15 um of a tap. Straight metal2 tracks run below each
-row (sources, drains and lower resistor ends) and above it (gates and upper
-ends), and vertical metal1 straps reach them. A net that leaves its row runs
-along its track to its own metal3 spine in a channel on the left, where the
-ports vdd, vss, en, vptat and vctat are labelled. vss is the only ground that
-taps the substrate.
+every diffusion within 15 um of a tap. The rows are set in eight tiers on
+both sides of a channel of metal3 spines in the middle of the core. The rows
+of a tier share its straight metal2 tracks, which run below the devices
+(sources, drains and lower resistor ends) and above them (gates and upper
+ends), and vertical metal1 straps reach them. A net that leaves its tier, or
+has pins both above and below its devices, runs along its track to its own
+spine, where the ports vdd, vss, en, vptat and vctat are labelled. vss is the
+only ground that taps the substrate.
+
+The tiers are listed below from the bottom up, and the rows of each side from
+the channel outward.
+
+====  ==================================  ==================================
+Tier  Left of the channel                 Right of the channel
+====  ==================================  ==================================
+1     PTAT ra, rc array                   PTAT sink, CTAT sink
+2     PTAT mco row a, PTAT shunt          CTAT mco row a, CTAT shunt
+3     PTAT mco row b, PTAT loop pair      CTAT mco row b, CTAT loop pair
+4     PTAT switches, PMOS and NMOS        CTAT switches, PMOS and NMOS
+5     PTAT cascode row a                  CTAT cascode row a, CTAT ra
+6     PTAT cascode row b                  CTAT cascode row b, r1
+7     PTAT mirror row a                   CTAT mirror row a, rb row a
+8     PTAT mirror row b                   CTAT mirror row b, rb row b
+====  ==================================  ==================================
+
+.. figure:: plots/sensor_core_layout.png
+
+   The drawn sensor core of commit 04d668c, wells, diffusion, poly and metal
+   up to metal3. Drawn by ``scripts/plot_layout.py`` (``make layout-plot``).
+
+Each output runs on the track next to its own devices, so its straps cross
+no other track, and a vss track runs beside it along its whole length. Its
+spine stands between two vss spines.
 
 Every transistor array is mirrored about its centre, so each of its devices
-has its centroid there, and a shorted dummy (gate, source, drain and bulk on
-the rail) stands at both ends. mp1, mp2, mp4, their cascodes, mn3 and mnc are
-drawn as two halves of half the width, one on either side of the centre. Every
-MOSFET keeps the schematic's length, and its fingers add up to its width. The
-arrays of the two cells come from the same code. The table below gives each
-array from its left end to the centre (D is a dummy), and the right half
-mirrors it.
+has its centroid there. mp1, mp2, mp4, their cascodes, mn3 and mnc are drawn
+as two halves of half the width, one on either side of the centre. The mirror
+and cascode arrays of both cells are folded into two rows, row b directly
+above row a and of the same width. Row a holds the mirrored order up to the
+centre, and row b the rest in the same order, so every device keeps its
+centroid at the centre point of the pair. Every row of an array ends in a
+shorted dummy (gate, source, drain and bulk on the rail) at both sides, a
+copy of the unit next to it. Every MOSFET keeps the schematic's length, and
+its fingers add up to its width. The arrays of the two cells come from the
+same code. The table below gives each row from left to right (D is a dummy).
 
-==============  ======  ====================================  ====================================
-Array           Cell    Left end to centre                    Drawn unit (w/l in um)
-==============  ======  ====================================  ====================================
-Mirror          PTAT    D, 5 mp3, 2 mp4, mp1, mp2             mp3 32/8, halves 40/20
-Mirror          CTAT    D, 2 mp3, mp4, mp1, mp2               as PTAT
-Cascode         PTAT    D, 5 mpc3, 2 mpc4, mpc1, mpc2         mpc3 4 fingers 32/4, halves 2 fingers
-Cascode         CTAT    D, 2 mpc3, mpc4, mpc1, mpc2           as PTAT
-Loop pair       both    D, 4 mn2, then mn1 at the centre      2 fingers 30.12/1 on one drain
-Shunt           both    D, mn3, mnc                           halves, 2 fingers each
-Sink, diode     PTAT    D, 2 ms, mnd, then ms at the centre   3/12
-Sink, diode     CTAT    D, then mnd at the centre             3/12
-==============  ======  ====================================  ====================================
+============  ======  ============================================  ====================================
+Array         Cell    Left to right                                 Drawn unit (w/l in um)
+============  ======  ============================================  ====================================
+Mirror a      PTAT    D, 5 mp3, 2 mp4, mp1, mp2, D                  mp3 32/8, halves 40/20
+Mirror b      PTAT    D, mp2, mp1, 2 mp4, 5 mp3, D                  as row a
+Mirror a      CTAT    D, 2 mp3, mp4, mp1, mp2, D                    as PTAT
+Mirror b      CTAT    D, mp2, mp1, mp4, 2 mp3, D                    as PTAT
+Cascode a     PTAT    D, 5 mpc3, 2 mpc4, mpc1, mpc2, D              mpc3 4 fingers 32/4, halves 2 fingers
+Cascode b     PTAT    D, mpc2, mpc1, 2 mpc4, 5 mpc3, D              as row a
+Cascode a     CTAT    D, 2 mpc3, mpc4, mpc1, mpc2, D                as PTAT
+Cascode b     CTAT    D, mpc2, mpc1, mpc4, 2 mpc3, D                as PTAT
+Loop pair     both    D, 4 mn2, mn1, 4 mn2, D                       2 fingers 30.12/1 on one drain
+Shunt         both    D, mn3, mnc, mnc, mn3, D                      halves, 2 fingers each
+Sink, diode   PTAT    D, 2 ms, mnd, ms, mnd, 2 ms, D                3/12
+Sink, diode   CTAT    D, mnd, D                                     3/12
+============  ======  ============================================  ====================================
 
-The gate capacitors (mco), the enable inverter, the off switches and the
-start-up devices follow the arrays in their rows without dummies.
+The gate capacitors (mco) stand in two rows of six for each cell, and the
+enable inverter, the off switches and the start-up devices in a PMOS and an
+NMOS row for each cell, all without dummies.
 
 Each resistor that the schematic has as one device is one device in the
 layout, so the extraction carries the same heads and bodies as the
-simulation. A long resistor is a snake of an odd number of legs, whose leg is
-set so that Magic's extracted length (nx times the leg, less 4.29 um, plus
-0.13 um a leg) lies within 0.05% of the schematic. The 36 segments of the PTAT
-ra stay straight 1.06 um devices. Strings of the same kind from both cells
-alternate in one array where both cells have them. A plain poly strip as long
-as the resistor beside it, without the resistor implants, closes each end of
-every array, because Magic extracts a res_high_po dummy with both ends on vss as a
-device of one node, which the netlist cannot hold. The PTAT ra groups
-alternate in direction, so the node between two groups is a short track
-shared by those two alone. The resistor arrays are listed below.
+simulation. A long resistor is a snake of an odd number of legs. Magic
+extracts nx times the leg, less 4.29 um, plus 0.13 um a leg, and the fewest
+legs that bring this within 0.03% of the schematic are drawn. A leg is at
+most 34.5 um long, 40.8 um in rb, which stands beside the mirror rows, and
+13 um in the rc array, which stands in the low first tier. The 36 segments
+of the PTAT ra stay straight 1.06 um devices. Strings of the same kind from
+both cells alternate in one array where both cells have them. A plain poly
+strip as long as the resistor beside it, without the resistor implants,
+closes each end of every array, because Magic extracts a res_high_po dummy
+with both ends on vss as a device of one node, which the netlist cannot
+hold. The PTAT ra groups alternate in direction, so the node between two
+groups is a short track shared by those two alone. The resistor arrays are
+listed below.
 
-=========  =================================================  ==================================
+=========  =================================================  ======================================
 Array      Order (each end closed by a poly strip)            Drawn device
-=========  =================================================  ==================================
-r1         PTAT and CTAT r1 alternating, 8 of each            snake, 7 legs of 24.55 um
-rc         rc PTAT, rc CTAT, rcb PTAT, rcb CTAT, rd PTAT      rc straight; rcb, rd snakes of 3
-PTAT ra    36 groups of 4 segments, then 4 trim pieces        segments straight; trim 3 legs
-rb         PTAT and CTAT rb alternating, 4 of each            snakes of 15 and 39 legs
-CTAT ra    4 ra                                               snake, 31 legs of 26.82 um
-=========  =================================================  ==================================
+=========  =================================================  ======================================
+r1         PTAT and CTAT r1 alternating, 8 of each            snake, 5 legs of 34.42 um
+rc         rc PTAT, rc CTAT, rcb PTAT, rcb CTAT, rd PTAT      snakes, rc 3 legs, rcb and rd 5 legs
+PTAT ra    36 groups of 4 segments, then 4 trim pieces        segments straight, trim 3 legs
+rb a, b    PTAT and CTAT rb alternating, 2 of each a row      snakes of 11 (PTAT) and 29 legs (CTAT)
+CTAT ra    4 ra                                               snake, 25 legs of 33.29 um
+=========  =================================================  ======================================
 
 Every extracted resistor length lies within 0.027% of the schematic
-(``make core-pex`` on commit d26cf9c, extracted layout). The figures below
+(``make core-pex`` on commit 04d668c, extracted layout). The figures below
 come from the sign-off run ``signoff run signoff/sensor_core.toml -j 1`` on
-commit d26cf9c, which ended SIGNOFF PASS with DRC (Magic's full rules and the
+commit 04d668c, which ended SIGNOFF PASS with DRC (Magic's full rules and the
 kit's KLayout deck) and LVS clean and the planted fault caught by LVS. The
 schematic column comes from ``signoff sim signoff/sensor_core.toml sensor_dc
 --schematic`` at each corner, on the circuits of the same commit.
@@ -235,12 +273,28 @@ schematic column comes from ``signoff sim signoff/sensor_core.toml sensor_dc
 ==================================================  =====  ========  ========  ========
 Figure                                              Limit  tt        ss        ff
 ==================================================  =====  ========  ========  ========
-Residual of vptat - vctat, -40 to 125 C, extracted  0.2 %  0.0840 %  0.0965 %  0.1723 %
+Residual of vptat - vctat, -40 to 125 C, extracted  0.2 %  0.0849 %  0.0959 %  0.1733 %
 Residual of vptat - vctat, -40 to 125 C, schematic  0.2 %  0.0944 %  0.1042 %  0.1852 %
 ==================================================  =====  ========  ========  ========
 
-The core takes 305,227 um\ :sup:`2` (sensor_core.area_um2 of that run, a
-463 by 659 um outline). Its extracted wiring capacitance is 12.5 pF in all
-(sensor_core.wiring_fF), of which 172 fF load vptat and 164 fF load vctat to
-vss, in place of the 5 fF estimates that the schematic carried before the
-core was drawn.
+The core takes 146,694 um\ :sup:`2` (sensor_core.area_um2 of that run, a
+427.7 by 343.0 um outline). Its extracted wiring capacitance is 12.5 pF in
+all (sensor_core.wiring_fF). The couplings of the outputs in the extraction
+of ``make core-pex`` on commit 04d668c are given below in fF. The larger ones
+lie inside the output cascodes mpc3. Extracted alone by Magic, one mpc3 unit
+of the kit's generator (4 fingers of 32/4) couples its drain stripes by
+10.4 fF to the gate beside them, by 2.1 fF to the source stripes and by
+4.2 fF to the n-well, so the ten PTAT units alone give 104, 21 and 42 fF and
+the four CTAT units 42, 8 and 17 fF. The wiring adds at most 5 fF to any of
+these nets.
+
+===========================  =====  =====
+Net                          vptat  vctat
+===========================  =====  =====
+vss                          250    237
+pb (mpc3 gate)               109    44
+vdd (mpc3 n-well)            41     22
+d3 (mpc3 source)             24     10
+g (mn3 gate)                 4.2    4.1
+Any other net, at most       1.3    1.6
+===========================  =====  =====
