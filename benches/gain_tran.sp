@@ -72,8 +72,9 @@ vipw   vipw_s  0 {vcmid+dwide/2}
 vinw   vinw_s  0 {vcmid-dwide/2}
 ripw   vipw_s  vipw  20k
 rinw   vinw_s  vinw  20k
+* preb high: no plate precharge, the plates start from the bench sources
 xw     vddw 0 ibw vipw vinw vref vcm vopw vonw rst smpe smp smpb amp ampb
-+      cm1 cm2 lo hi hi hi hi hi hi gain_stage
++      cm1 cm2 lo hi hi hi hi hi hi hi gain_stage
 clpw   vopw    0 50f
 clnw   vonw    0 50f
 
@@ -88,7 +89,7 @@ vina   vina_s  0 {vcmid-dfa/2}
 ripa   vipa_s  vipa  20k
 rina   vina_s  vina  20k
 xfa    vddfa 0 ibfa vipa vina vref vcm vopa vona rst smpe smp smpb amp ampb
-+      cm1 cm2 hi lo hi hi hi hi lo gain_stage
++      cm1 cm2 hi lo hi hi hi hi lo hi gain_stage
 clpa   vopa    0 50f
 clna   vona    0 50f
 
@@ -99,7 +100,7 @@ vinb   vinb_s  0 {vcmid-dfb/2}
 ripb   vipb_s  vipb  20k
 rinb   vinb_s  vinb  20k
 xfb    vddfb 0 ibfb vipb vinb vref vcm vopb vonb rst smpe smp smpb amp ampb
-+      cm1 cm2 hi lo hi hi hi hi lo gain_stage
++      cm1 cm2 hi lo hi hi hi hi lo hi gain_stage
 clpb   vopb    0 50f
 clnb   vonb    0 50f
 

@@ -154,15 +154,16 @@ rfinn  vfinn_s vfinn 20k
 
 * transient copy
 iibt   0 ibt 1u
+* preb high: no plate precharge, the plates start from the bench sources
 xtf    vdd 0 ibt vfinp vfinn vref vcm voptf vontf rst smpe smp smpb amp ampb
-+      cm1 cm2 hi lo hi hi hi hi lo gain_stage
++      cm1 cm2 hi lo hi hi hi hi lo hi gain_stage
 cloptf voptf 0 50f
 clontf vontf 0 50f
 
 * noise copy, amplify
 iiba   0 iba 1u
 xnaf   vdd 0 iba vfinp vfinn vref vcm vopaf vonaf lo lo lo hi hi lo lo lo hi lo
-+      hi hi hi hi lo spaf snaf cmcaf lpaf lnaf gain_network
++      hi hi hi hi lo spaf snaf cmcaf lpaf lnaf hi gain_network
 xoaf   vdd 0 iba gnaf gpaf vopaf vonaf cmcaf ota_fc
 cloaf  vopaf 0 50f
 clnaf  vonaf 0 50f

@@ -82,14 +82,15 @@ rfinn  vfinn_s vfinn 20k
 **********************************************************************
 
 iibtw  0 ibtw 1u
+* preb high: no plate precharge, the plates start from the bench sources
 xtw    vdd 0 ibtw vinp vinn vref vcm voptw vontw rst smpe smp smpb amp ampb
-+      cm1 cm2 lo hi hi hi hi hi hi gain_stage
++      cm1 cm2 lo hi hi hi hi hi hi hi gain_stage
 cloptw voptw 0 50f
 clontw vontw 0 50f
 
 iibtf  0 ibtf 1u
 xtf    vdd 0 ibtf vfinp vfinn vref vcm voptf vontf rst smpe smp smpb amp ampb
-+      cm1 cm2 hi lo hi hi hi hi lo gain_stage
++      cm1 cm2 hi lo hi hi hi hi lo hi gain_stage
 cloptf voptf 0 50f
 clontf vontf 0 50f
 
@@ -99,7 +100,7 @@ clontf vontf 0 50f
 
 iibaw  0 ibaw 1u
 xnaw   vdd 0 ibaw vinp vinn vref vcm vopaw vonaw lo lo lo hi hi lo lo lo lo hi
-+      hi hi hi hi hi spaw snaw cmcaw lpaw lnaw gain_network
++      hi hi hi hi hi spaw snaw cmcaw lpaw lnaw hi gain_network
 xoaw   vdd 0 ibaw gnaw gpaw vopaw vonaw cgaw ota_fc
 cloaw  vopaw 0 50f
 clnaw  vonaw 0 50f
@@ -126,7 +127,7 @@ lhlaw  dlaw  lpaw {lbig}
 
 iibaf  0 ibaf 1u
 xnaf   vdd 0 ibaf vfinp vfinn vref vcm vopaf vonaf lo lo lo hi hi lo lo lo hi lo
-+      hi hi hi hi lo spaf snaf cmcaf lpaf lnaf gain_network
++      hi hi hi hi lo spaf snaf cmcaf lpaf lnaf hi gain_network
 xoaf   vdd 0 ibaf gnaf gpaf vopaf vonaf cgaf ota_fc
 cloaf  vopaf 0 50f
 clnaf  vonaf 0 50f

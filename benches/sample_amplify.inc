@@ -20,7 +20,7 @@ ren   en_src en 1k
 xbias   vdd 0 en vref ib_gain ib_ramp ib_comp vcm vstart bias_gen
 xsensor vdd 0 en vptat vctat sensor_core
 xgain   vdd 0 ib_gain vptat vctat vref vcm vop von rst smpe smp smpb amp ampb
-+       cm1 cm2 fine fineb ctr0b ctr1b ctr2b ctr3b ctr4b gain_stage
++       cm1 cm2 fine fineb ctr0b ctr1b ctr2b ctr3b ctr4b preb gain_stage
 
 * ramp and comparator bias loads
 xmlr ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,6 +36,7 @@ cvct vctat 0 20f
 * Phases, cycle 0 at 50 us
 *============================================================================
 vrst rst_in 0 pwl(0 {vdd} 59u {vdd} 59.005u 0)
+vpre pre_in 0 pwl(0 {vdd} 51u {vdd} 51.005u 0)
 vsmpe smpe_in 0 pwl(0 0 51u 0 51.005u {vdd} 59u {vdd} 59.005u 0 72.0u 0)
 vsmp smp_in 0 pwl(0 0 51.5u 0 51.505u {vdd} 59.5u {vdd} 59.505u 0 72.0u 0)
 vamp amp_in 0 pwl(0 0 60u 0 60.005u {vdd} 71.9u {vdd} 71.905u 0 72.0u 0)
@@ -70,6 +71,7 @@ xbsmpe smpe_in 0 0 vdd vdd smpe  sky130_fd_sc_hd__buf_1
 xismpe smpe_in 0 0 vdd vdd smpeb sky130_fd_sc_hd__inv_1
 xbsmp  smp_in  0 0 vdd vdd smp   sky130_fd_sc_hd__buf_1
 xismp  smp_in  0 0 vdd vdd smpb  sky130_fd_sc_hd__inv_1
+xipre  pre_in  0 0 vdd vdd preb  sky130_fd_sc_hd__inv_1
 xbamp  amp_in  0 0 vdd vdd amp   sky130_fd_sc_hd__buf_1
 xiamp  amp_in  0 0 vdd vdd ampb  sky130_fd_sc_hd__inv_1
 xbcm1  cm1_in  0 0 vdd vdd cm1   sky130_fd_sc_hd__buf_1

@@ -48,10 +48,11 @@ XSca   vca  vdda sca 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Cca    sca  0 10.6p
 
 * gain stage idle, ramp in reset, comparator as their load
+* preb low: the plates wait at vref, as in the idle channel
 Viga   iga  igad 0
 Vgga   vdda vdga 0
 Xga    vdga 0 igad vpa vca vrefa vcma vopa vona rsta smpea smpa smpba ampa ampba
-+      cm1a cm2a finea fineba ctrba ctrba ctrba ctrba ctrba gain_stage
++      cm1a cm2a finea fineba ctrba ctrba ctrba ctrba ctrba 0 gain_stage
 Xra    vdda 0 ira vrefa vsta p1a p1ba p2a p2ba rrsta rrstba vrampa ramp
 Xca    vdda 0 ica vopa vona vrampa vsta lata cmpa comparator
 
@@ -112,7 +113,7 @@ Ccb    scb  0 10.6p
 Vigb   igb  igbd 0
 Vggb   vddb vdgb 0
 Xgb    vdgb 0 igbd vpb vcb vrefb vcmb vopb vonb rstb smpeb smpb smpbb ampb ampbb
-+      cm1b cm2b fineb finebb ctrbb ctrbb ctrbb ctrbb ctrbb gain_stage
++      cm1b cm2b fineb finebb ctrbb ctrbb ctrbb ctrbb ctrbb 0 gain_stage
 Xrb    vddb 0 irb vrefb vstb p1b p1bb p2b p2bb rrstb rrstbb vrampb ramp
 Xcb    vddb 0 icb vopb vonb vrampb vstb latb cmpb comparator
 

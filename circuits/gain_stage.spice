@@ -3,10 +3,10 @@
 **********************************************************************
 
 .subckt gain_stage vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb
-+ cm1 cm2 fine fineb ctr0b ctr1b ctr2b ctr3b ctr4b
++ cm1 cm2 fine fineb ctr0b ctr1b ctr2b ctr3b ctr4b preb
 xota     vdd vss ib sn sp vop von cmc ota_fc
 xnet     vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb cm1 cm2 fine fineb
-+ ctr0b ctr1b ctr2b ctr3b ctr4b sp sn cmc lp ln gain_network
++ ctr0b ctr1b ctr2b ctr3b ctr4b sp sn cmc lp ln preb gain_network
 .ends gain_stage
 
 **********************************************************************
@@ -17,7 +17,14 @@ xnet     vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb cm1 cm
 * halves, lp and ln the sampling plates.
 
 .subckt gain_network vdd vss ib vinp vinn vref vcm vop von rst smpe smp smpb amp ampb cm1 cm2 fine fineb
-+ ctr0b ctr1b ctr2b ctr3b ctr4b sp sn cmc lp ln
++ ctr0b ctr1b ctr2b ctr3b ctr4b sp sn cmc lp ln preb
+
+* plate precharge
+* Both plates wait at vref until sampling starts. From their old level the
+* plates pulled vptat down by about 250 mV, and the kick coupled into the
+* output cascode gates inside mpc3 and left a tail of several microseconds.
+xmqp     lp    preb   vref  vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ off from the first sampling cycle, so its charge is overwritten by tracking
+xmqn     ln    preb   vref  vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input sampling
 xmsp     vinp  smp    lp    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ switch time constant 36 ns with 10.6 pF, small beside the 20 kohm source

@@ -18,7 +18,9 @@ coefficient, set the quadratic term that cancels the curvature of the MOS
 devices. The cells' loops and output mirrors are cascoded, so the outputs
 follow temperature and not the supply. A fully differential
 switched-capacitor stage subtracts the two outputs with a gain of 0.818
-(wide range) or 9.0 (fine range). In the fine range a charge from vref,
+(wide range) or 9.0 (fine range). Its sampling plates wait at vref until
+sampling starts, so that connecting them moves the sensor outputs little.
+In the fine range a charge from vref,
 set by the 5-bit centring code, is subtracted before the gain. The held output
 is compared with a ramp whose current comes from vref across a switched
 capacitor, so the code does not depend on the poly sheet resistance, the MIM

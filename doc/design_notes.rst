@@ -507,3 +507,16 @@ comparator_trip benches and in scratch decks of the same blocks.
    them, and shorted dummies dropped (scripts/merge_units.py). The sensor
    pair's residual moved from 0.083957 to 0.083955% at tt (sensor_dc).
 
+5.6 Sampling kick into the output cascode gates
+   On the extracted core, vptat - vctat was 43.7, 73.9 and 35.6 uV from its
+   settled value when the sample was fixed at tt, ss and ff (conversion
+   bench), against 18.9, 18.0 and 21.0 uV on the schematic. The drain
+   stripes of the mpc3 units couple vptat by 109 fF and vctat by 44 fF to
+   their gates (pb), which rc feeds, so the plates' kick of about 250 mV
+   left a tail of several microseconds. In scratch copies of the extracted
+   deck at tt, that coupling moved to vss gave 25.1 uV, doubled 62.7 uV;
+   twice the output gate capacitors gave 41.9 uV, mp3 at twice its length
+   62.5 uV, and mpc3 at a quarter of its area 23.0 uV with the supply row
+   missed (0.107 C, schematic). The plates now wait at vref until sampling
+   starts (design review, section 8), and the row reads 1.0, 8.5 and 10 uV.
+

@@ -678,3 +678,58 @@ and what was done are below.
      - The row stays at 26 uV, below 0.25 fine LSB (35 uV at the fine gain
        of 9), so it holds with margin.
      - conversion bench, row sample_settling.
+
+8. Review of the plate precharge
+================================
+
+With the sensor core drawn and extracted, the sampling-settling row read
+43.7, 73.9 and 35.6 uV at tt, ss and ff against 26 uV (conversion bench,
+extracted core). The extraction couples vptat by 109 fF and vctat by 44 fF
+to the output cascode gate pb of their cell, inside the mpc3 units, and pb
+is fed through rc, so the kick of the plates left a tail of several
+microseconds. The change reviewed gives the logic a phase pre, high while
+idle and in cycle 0 and low from the first sampling cycle to the end of the
+conversion, and two pfet_01v8_lvt switches that hold both plates at vref
+while pre is high. The plan was read by a reviewer with no part in it, given
+the specification, the plan and the circuits, who built it in a scratch copy
+and ran the conversion at tt, ss and ff, a second conversion in one
+transient at tt, and the logic bench with checks of the new phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The logic bench connects the logic by name with a wildcard, so a new
+       output stops Icarus from building it, and its unknown-output check
+       and phase checks would not see the new phase.
+     - serious
+     - The bench declares phase_pre, checks it for unknown values, requires
+       it low in every busy cycle from the first sampling cycle, high
+       whenever the logic is idle and after a reset, and never high with
+       smpe, smp or amp.
+     - tests/test_logic.py (logic bench, 3,427 checks passed).
+   * - V2
+     - The d_cosim wrapper tied its spare response bit to 0. Had the new
+       output been left off the wrapper, preb would stay high and only the
+       settling row would show it.
+     - minor
+     - The wrapper maps phase_pre to that bit, and the top drives preb from
+       it through a kit inverter with its own wire load.
+     - tests/test_build.py (every response bit comes from the logic and the
+       top lists exactly that many), and the sampling-settling row.
+
+The phase equals rst and not smpe in every state, but it is registered
+rather than formed from them, because both fall on the cycle-9 edge and a
+gate could glitch the plates to vref as the sample is fixed. The held
+output common mode rose by about 10 mV (0.508, 0.500 and 0.522 V at cycle
+17 at tt, ss and ff), which no row bounds; the codes at the corner
+temperatures are unchanged at tt and ff (112, 222), and 33 at ss on the
+extracted core. The settling row reads 1.0, 8.5 and 10 uV at tt, ss and ff
+(conversion bench, extracted core, signoff sim).
+

@@ -24,6 +24,7 @@ module tsense_ctrl (
     output logic       phase_p2,
     output logic       phase_cm1,
     output logic       phase_cm2,
+    output logic       phase_pre,
     output logic       range_fine,
     output logic [4:0] centre
 );
@@ -171,6 +172,7 @@ module tsense_ctrl (
             phase_p2   <= 1'b0;
             phase_cm1  <= 1'b0;
             phase_cm2  <= 1'b0;
+            phase_pre  <= 1'b1;
         end else begin
             pattern    <= en ? pattern + 2'd1 : 2'd0;
             phase_rst  <= !(next_busy && next_cycle > 9'(SAMPLE_LAST));
@@ -181,6 +183,7 @@ module tsense_ctrl (
             phase_p2   <= en && pattern == 2'd1;
             phase_cm1  <= en && pattern == 2'd3 && refresh;
             phase_cm2  <= en && pattern == 2'd1 && refresh;
+            phase_pre  <= !(next_busy && next_cycle >= 9'(SAMPLE_FIRST));
         end
     end
 

@@ -29,10 +29,9 @@ module tsense_ctrl_cosim (
         .phase_p2   (response[16]),
         .phase_cm1  (response[17]),
         .phase_cm2  (response[18]),
+        .phase_pre  (response[25]),
         .range_fine (response[19]),
         .centre     (response[24:20])
     );
-
-    assign response[25] = 1'b0;
 
 endmodule

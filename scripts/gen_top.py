@@ -11,7 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent.parent
 TARGET = HERE / "circuits" / "cabslopetherm.spice"
 
 # Logic outputs that switch analog blocks, in the order of the response vector
-CONTROLS = ["rst", "smpe", "smp", "amp", "rrst", "p1", "p2", "cm1", "cm2", "fine"]
+CONTROLS = ["rst", "smpe", "smp", "amp", "rrst", "p1", "p2", "cm1", "cm2", "fine", "pre"]
 CENTRE = [f"ctr{bit}" for bit in range(5)]
 SUPPLY = "vss vss vdd vdd"
 
@@ -20,7 +20,7 @@ SUPPLY = "vss vss vdd vdd"
 # time point of every conversion, so none is placed: rst, smpe, cm1 and cm2
 # gate NMOS switches only, and the centring switches take only ctrNb.
 TRUE_ONLY = ["rst", "smpe", "cm1", "cm2"]
-COMPLEMENT_ONLY = CENTRE
+COMPLEMENT_ONLY = CENTRE + ["pre"]
 
 
 def polarities(name):
@@ -50,7 +50,7 @@ def main():
         "xbias   vdd vss en vref ib_gain ib_ramp ib_comp vcm vstart bias_gen",
         "xsensor vdd vss en vptat vctat sensor_core",
         "xgain   vdd vss ib_gain vptat vctat vref vcm vop von rst smpe smp smpb amp ampb",
-        "+       cm1 cm2 fine fineb " + " ".join(f"{name}b" for name in CENTRE) + " gain_stage",
+        "+       cm1 cm2 fine fineb " + " ".join(f"{name}b" for name in CENTRE) + " preb gain_stage",
         "xramp   vdd vss ib_ramp vref vstart p1 p1b p2 p2b rrst rrstb vramp ramp",
         "xcomp   vdd vss ib_comp vop von vramp vstart lat cmp comparator",
         "",
@@ -77,7 +77,7 @@ def main():
     stimulus += [f"d_trim{bit}" for bit in reversed(range(5))] + ["d_fine_in", "d_start", "d_en", "d_rst_n", "d_clk"]
     analog_in = ["cmp"] + [f"offset{bit}" for bit in reversed(range(8))]
     analog_in += [f"trim{bit}" for bit in reversed(range(5))] + ["fine_in", "start", "en", "rst_n", "clk"]
-    response = ["d_spare"] + [f"d_{name}" for name in reversed(CENTRE)]
+    response = ["d_pre"] + [f"d_{name}" for name in reversed(CENTRE)]
     response += [f"d_{name}" for name in ["fine", "cm2", "cm1", "p2", "p1", "rrst", "amp", "smp", "smpe", "rst"]]
     response += ["d_busy", "d_done"] + [f"d_code{bit}" for bit in reversed(range(8))]
     lines += [

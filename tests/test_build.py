@@ -47,3 +47,17 @@ def test_two_drivers_are_caught():
     text = "aread [a b] [d_a d_b] bridge\nalogic [d_a d_b]\n+ [d_b d_c] logic\n"
     nodes = driven_nodes(text)
     assert nodes == ["d_a", "d_b", "d_b", "d_c"]
+
+
+def test_every_response_bit_comes_from_the_logic():
+    # A bit left tied in the wrapper would hold its switch still without a word
+    wrapper = (ROOT / "rtl" / "tsense_ctrl_cosim.sv").read_text()
+    width = int(re.search(r"output\s+logic\s+\[(\d+):0\]\s+response", wrapper).group(1)) + 1
+    assert not re.search(r"assign\s+response", wrapper)
+    mapped = set()
+    for high, low in re.findall(r"\(response\[(\d+)(?::(\d+))?\]\)", wrapper):
+        mapped.update(range(int(low or high), int(high) + 1))
+    assert mapped == set(range(width))
+    response = re.search(r"\[([^\]]*)\] tsense_ctrl\n", re.sub(r"\n\+\s*", " ", TOP.read_text()))
+    assert response and len(response.group(1).split()) == width
+    assert "d_spare" not in response.group(1)

@@ -16,7 +16,7 @@ module tb_tsense_ctrl;
     logic [7:0] code;
     logic       done, busy;
     logic       phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst;
-    logic       phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine;
+    logic       phase_p1, phase_p2, phase_cm1, phase_cm2, phase_pre, range_fine;
     logic [4:0] centre;
 
     int failures = 0;
@@ -60,10 +60,10 @@ module tb_tsense_ctrl;
         // Icarus 13's $isunknown once flagged a fully known vector here; a reduction XOR is x
         // exactly when a bit is x or z.
         if ((^{code, done, busy, phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst,
-               phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre}) === 1'bx) begin
+               phase_p1, phase_p2, phase_cm1, phase_cm2, phase_pre, range_fine, centre}) === 1'bx) begin
             failures++;
-            $display("FAIL unknown output %s: code %b done %b busy %b phases %b%b%b%b%b%b%b%b%b range %b centre %b", when, code, done, busy,
-                     phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst, phase_p1, phase_p2, phase_cm1, phase_cm2, range_fine, centre);
+            $display("FAIL unknown output %s: code %b done %b busy %b phases %b%b%b%b%b%b%b%b%b%b range %b centre %b", when, code, done, busy,
+                     phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst, phase_p1, phase_p2, phase_cm1, phase_cm2, phase_pre, range_fine, centre);
         end
     endtask
 
@@ -201,6 +201,7 @@ module tb_tsense_ctrl;
         expect_equal("reset shorts Cf", phase_rst, 1);
         expect_equal("reset holds the ramp", phase_rrst, 1);
         expect_equal("reset ends amplify", phase_amp, 0);
+        expect_equal("reset precharges the plates", phase_pre, 1);
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
@@ -282,6 +283,21 @@ module tb_tsense_ctrl;
             cycle <= -1;
     end
 
+    // The plates wait at vref only while no sampling, amplify or ramp runs.
+    always @(negedge clk) begin
+        if (!busy) begin
+            checks++;
+            if (phase_pre !== 1'b1) begin
+                failures++;
+                $display("FAIL no plate precharge while idle at %0t", $time);
+            end
+        end
+        if (phase_pre && (phase_smpe || phase_smp || phase_amp)) begin
+            failures++;
+            $display("FAIL plate precharge with smpe %b smp %b amp %b at %0t", phase_smpe, phase_smp, phase_amp, $time);
+        end
+    end
+
     always @(negedge clk) begin
         if (busy && cycle >= 1) begin
             checks++;
@@ -293,6 +309,10 @@ module tb_tsense_ctrl;
             if (phase_smp && phase_amp) begin
                 failures++;
                 $display("FAIL sample and amplify overlap at cycle %0d", cycle);
+            end
+            if (phase_pre !== 1'b0) begin
+                failures++;
+                $display("FAIL plate precharge at cycle %0d", cycle);
             end
             if ((phase_cm1 || phase_cm2) && cycle > 8) begin
                 failures++;
