@@ -298,3 +298,10 @@ d3 (mpc3 source)             24     10
 g (mn3 gate)                 4.2    4.1
 Any other net, at most       1.3    1.6
 ===========================  =====  =====
+
+The channel's benches simulate this extraction with the equal units on the
+same nets merged into one kit instance with mult and m, as the schematic has
+them, and the shorted dummies dropped (``make extraction``,
+``scripts/merge_units.py``). Every wiring capacitor and resistor stays as
+Magic wrote it. The sensor pair's residual at tt moved from 0.083957% to
+0.083955% with the merge (sensor_dc, first drawing of the core, extracted).
