@@ -181,6 +181,7 @@ sensor core extracted from its layout, the other blocks as schematics.
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
 | `make layout` | draws the sensor core into `build/layout/sensor_core.gds` from the sizes in `scripts/gen_sensor.py` |
 | `make core-lvs` | layout versus schematic of the sensor core through signoff, with DRC left out |
+| `make extraction` | the sensor core's extraction with equal units merged, `build/extracted/sensor_core_units.spice`, which every channel bench simulates (part of `make all`) |
 | `make core-pex` | capacitance extraction of the sensor core into `build/extracted/sensor_core.spice`, with its device count, wiring capacitance and every poly resistor length against the schematic |
 | `make layout-plot` | redraws `doc/plots/sensor_core_layout.png` from the GDS (needs the klayout module) |
 | `make model-inl` | not available until the behavioural model is built |
