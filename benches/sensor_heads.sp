@@ -3,9 +3,6 @@ sensor_heads: sensor pair against the temperature coefficient of the resistor he
 * sensor_heads.sp  sensor pair against resistor-head coefficients
 *============================================================================
 * Temperature is swept here, so the corner temperature does not apply.
-.include ../circuits/sensor_core.spice
-.include ../circuits/ptat_cell.spice
-.include ../circuits/ctat_cell.spice
 .include sensor_heads.inc
 
 * head coefficients of the bench-only copy, at tnom 30 C
@@ -17,8 +14,8 @@ Vdd    vdd 0 {vdd}
 Ven    en_src 0 {vdd}
 Ren    en_src en 1k
 
-* kit cells and the bench-only copy, side by side
-Xkit   vdd 0 en vptat_kit vctat_kit sensor_core
+* schematic cells and the bench-only copy, side by side
+Xkit   vdd 0 en vptat_kit vctat_kit sensor_core_kit
 Xheads vdd 0 en vptat vctat sensor_core_heads
 
 * lone 1.06 um segments, kit and copy

@@ -258,11 +258,16 @@ def heads_include(sizes):
     text += "*" + "=" * 76 + "\n"
     text += "* Plain resistors stand in for the kit's res_high_po here, and only here,\n"
     text += "* because the kit's model cannot give its heads a temperature coefficient.\n"
-    text += "* The including bench must set head_tc1 and head_tc2.\n\n"
+    text += "* The including bench must set head_tc1 and head_tc2. The copy with the kit's\n"
+    text += "* resistors under its own names is the reference of the calibration: signoff\n"
+    text += "* puts the drawn core in place of sensor_core, and the copies are schematics.\n\n"
     text += HEAD_SEGMENT + "\n"
     text += cell("ptat_cell_heads", "PTAT cell, plain heads", sizes["ptat"], HIGH_PO_HEADS) + "\n"
     text += cell("ctat_cell_heads", "CTAT cell, plain heads", sizes["ctat"], HIGH_PO_HEADS) + "\n"
-    text += sensor_core("sensor_core_heads", "ptat_cell_heads", "ctat_cell_heads")
+    text += sensor_core("sensor_core_heads", "ptat_cell_heads", "ctat_cell_heads") + "\n"
+    text += cell("ptat_cell_kit", "PTAT cell, kit resistors", sizes["ptat"]) + "\n"
+    text += cell("ctat_cell_kit", "CTAT cell, kit resistors", sizes["ctat"]) + "\n"
+    text += sensor_core("sensor_core_kit", "ptat_cell_kit", "ctat_cell_kit")
     return text
 
 
