@@ -520,3 +520,12 @@ comparator_trip benches and in scratch decks of the same blocks.
    missed (0.107 C, schematic). The plates now wait at vref until sampling
    starts (design review, section 8), and the row reads 1.0, 8.5 and 10 uV.
 
+
+5.7 Head-coefficient calibration against the drawn core
+   The head-coefficient bench compared its bench-only copy of the cells with
+   sensor_core, which the sign-off netlist now gives as the drawn core, so
+   the calibration row read 0.20 to 0.34 mV against 0.01 mV (CI run, commit
+   b640b33) and measured the layout, not the copy. The generator now also
+   writes a copy of the cells with the kit's resistors under its own names
+   (sensor_core_kit), and the bench compares the two schematics: 1.4e-7 mV
+   at ss (signoff sim).
