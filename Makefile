@@ -24,12 +24,14 @@ unexport TEMP
 # 8-core machine took 1.2 times the CPU time of one alone on average and up
 # to 1.5 times, six or four took the same as one
 # (doc/records/conversion_sim_time.rst). signoff runs its benches on
-# SIGNOFF_JOBS of them, and the channel commands run their extra ngspice
-# processes in a pool of the rest, so that no more ngspice processes run at
-# once than RUNS.
+# SIGNOFF_JOBS of them, two thirds, and the channel commands run their extra
+# ngspice processes in a pool of the rest, so that no more ngspice processes
+# run at once than RUNS. With half of them as jobs, the fine sweep at ff
+# could start only 19 minutes into the run, when the one at tt ended, because
+# the fine sweeps at tt and ss and the curvature bench held every job slot.
 CORES       := $(shell nproc)
 RUNS        := $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
-SIGNOFF_JOBS = $(shell echo $$(( $(RUNS) - $(RUNS) / 2 )))
+SIGNOFF_JOBS = $(shell echo $$(( $(RUNS) - $(RUNS) / 3 )))
 export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 
 RANGES  := wide fine

@@ -28,9 +28,9 @@ capacitance or the clock frequency. The comparator's latch is clocked only
 while the ramp runs. The logic counts the decisions until the first trip,
 ends the conversion on the next clock edge, and adds a digital offset.
 
-All figures in this preliminary datasheet come from the schematic, except
-those of section 7, which come from the drawn sensor core. Each table names
-the run that made it.
+The sensor core is drawn and extracted, and the other blocks are
+schematics. Each table of this preliminary datasheet names the run that made
+it and whether its figures come through the extracted core.
 
 2. Pins
 =======
@@ -107,22 +107,24 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-commit e08f0f5 (signoff run, fresh clone, schematic, worst of tt, ss and ff),
-the run that the README's results table also comes from.
+commit dff7bea (signoff run, fresh clone, worst of tt, ss and ff), the run
+that the README's results table also comes from. Every figure but the
+curvature gain comes through the extracted sensor core, with the other
+blocks as schematics; the curvature gain is formed on the schematic core.
 
-===================================================  ==========  ==========
-Figure                                               Limit       Schematic
-===================================================  ==========  ==========
-Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    -0.98 C
-Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    0.052 C
-Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    -0.078 C
+===================================================  ==========  ==============
+Figure                                               Limit       Extracted core
+===================================================  ==========  ==============
+Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    1.07 C
+Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.118 C
+Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    0.075 C
 Sensor-pair residual from the code                   0.8 %       0.13 %
-Curvature gain (tt)                                  2.5         3.11
+Curvature gain (tt, schematic core)                  2.5         3.46
 Conversion time (ff, code 222)                       300 us      244.5 us
 Average supply power (tt)                            0.7 mW      0.185 mW
-===================================================  ==========  ==========
+===================================================  ==========  ==============
 
-Before trim the wide codes at the corner temperature were 112 (tt, 27 C), 34
+Before trim the wide codes at the corner temperature were 112 (tt, 27 C), 33
 (ss, -40 C) and 222 (ff, 125 C). The conversion time from the start pulse
 falls with the code, after the wait of 0 to 3 clocks for the refresh
 pattern. The curvature gain is read from the interpolated code; its attempts
@@ -138,7 +140,7 @@ below show where a real die can still fail, and each stands open in
 ``signoff/pending``.
 
 =============================  =====================================================
-Risk                           What the runs show (schematic)
+Risk                           What the runs show
 =============================  =====================================================
 Resistor heads                 The curvature correction rests on the heads of the
                                short res_high_po segments, which the loaded models
@@ -148,9 +150,9 @@ Resistor heads                 The curvature correction rests on the heads of th
                                crossed against transistors the pair's own residual
                                reaches 0.60% (doc/records/crossings.rst).
 Sensor offset                  The untrimmed sensor pair and gain stage spread by
-                               3.1 LSB at one sigma in the wide range (wide_spread,
-                               30 samples), and every one of 30 samples centres in
-                               the fine range with at least 21.5 codes of room.
+                               3.5 LSB at one sigma in the wide range (wide_spread,
+                               30 samples, extracted core), and every one of 30 samples centres in
+                               the fine range with at least 21.8 codes of room.
 Comparator offset and drift    33.4 LSB of offset at one sigma, and up to 4.9 LSB of
                                drift from 27 to 125 C at three sigma
                                (comparator_offset, 30 samples, tt).

@@ -21,15 +21,96 @@ bench.
 
 ## 1. Results
 
-Every figure below comes from the schematic, because no block is drawn yet.
-All of them were made by one run, `signoff run signoff/cabslopetherm.toml`
-through `.ci/run` in a fresh clone with an empty HOME (commit e08f0f5), at tt
-(1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C, res
-and cap low). The table is the run's own `spec/table.md`; Worst is the worst
-over the corners, temperatures and samples that the row names, and Least and
-Greatest span the values behind it.
+The sensor core is drawn and extracted (`doc/datasheet.rst`, section 7), and
+every bench that holds the sensor core simulates its extraction, with equal
+units on the same nets merged as the schematic has them (`make extraction`).
+The gain stage, ramp, comparator and bias generator are still schematics
+with estimated wire loads. The curvature row stays on the schematic core, as
+the specification asks, and so do the head-coefficient rows, whose bench
+compares two schematic copies of the cells. All figures below were made by
+one run of `make test` through `.ci/run` in a fresh clone with an empty HOME
+(commit dff7bea), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high)
+and ff (1.9 V, 125 C, res and cap low).
 
-That run ended SIGNOFF OPEN: every row that failed is on the pending list.
+The drawn core is signed off on its own by `signoff run
+signoff/sensor_core.toml` (kind analog), which that run ended with SIGNOFF
+PASS. Its figures are given below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Residual of vptat - vctat, -40 to 125 C, at most 0.2% (sensor_dc, extracted) | 0.0849% | 0.0959% | 0.1733% |
+
+The core takes 146,694 um2 (sensor_core.area_um2, a 427.7 by 343.0 um
+outline), with 12.5 pF of extracted wiring capacitance. DRC (Magic's full
+rules and the kit's KLayout deck) and LVS are clean, and the planted layout
+fault (a group of PTAT ra segments left out of its array) is caught by LVS.
+
+![The drawn sensor core, extracted and signed off](doc/plots/sensor_core_layout.png)
+
+The channel's configuration, `signoff/cabslopetherm.toml`, ended SIGNOFF
+OPEN: every row that failed is on the pending list. The table below is its
+own `spec/table.md`, with one more column that says whether the row's bench
+holds the extracted sensor core, its schematic, or no sensor core; signoff's
+Status column says "on the schematic" for every row that holds any
+schematic block. Worst is the worst over the corners, temperatures and
+samples that the row names, and Least and Greatest span the values behind
+it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Sensor core |
+|---|---|---|---|---|---|---|---|---|
+| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 177 | codes | tt | 177 | 177 | met on the schematic | extracted |
+| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 225 | codes | tt | 48 | 225 | met on the schematic | extracted |
+| One whole conversion, start to done | at most 300 | 244.5 | us | ff | 55.502 | 244.5 | met on the schematic | extracted |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 33 | codes | ss | 33 | 222 | met on the schematic | extracted |
+| Average supply power over a conversion | at most 0.7 | 0.18528 | mW | tt | 0.18528 | 0.18528 | met on the schematic | extracted |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.1275 | % | ss | 0.052708 | 0.1275 | met on the schematic | extracted |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.4552 |  | tt | 3.4552 | 3.4552 | met on the schematic | schematic |
+| Wide range error after trim at 27 C | at least -5, at most 5 | 1.0676 | C | ss | -0.9752 | 1.0676 | met on the schematic | extracted |
+| Wide range error after trim, stretch | at least -3, at most 3 | 1.0676 | C | ss | -0.9752 | 1.0676 | met on the schematic (stretch) | extracted |
+| Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic | extracted |
+| Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic (stretch) | extracted |
+| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.075637 | C | tt, 3sigma of 30 samples | -0.075637 | 0.057327 | met on the schematic | extracted |
+| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.075004 | C | tt, 3sigma of 30 samples | -0.071321 | 0.075004 | met on the schematic | extracted |
+| ADC INL, wide range, on the model | at most 1 |  | LSB |  |  |  | not measured | no bench yet |
+| ADC INL, fine range, on the model | at most 1 |  | LSB |  |  |  | not measured | no bench yet |
+| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  |  |  | not measured | extracted |
+| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  |  |  | not measured | extracted |
+| Gain-stage differential loop, wide and fine gain | at least 60 | 79.231 | deg | ff temp=-40 | 79.231 | 103.17 | met on the schematic | none |
+| Gain-stage common-mode loop | at least 45 | 59.821 | deg | ff temp=-40 | 59.821 | 65.679 | met on the schematic | none |
+| Ramp current reference loop | at least 60 | 66.175 | deg | ff temp=125 | 66.175 | 74.919 | met on the schematic | none |
+| PTAT cell start-up from a supply ramp | at most 50 | 36.886 | us | ss temp=125 | 22.752 | 36.886 | met on the schematic | extracted |
+| CTAT cell start-up from a supply ramp | at most 50 | 22.884 | us | ss temp=-40 | 14.98 | 22.884 | met on the schematic | extracted |
+| Bias generator start-up from a supply ramp | at most 50 | 10.635 | us | ss temp=-40 | 10.04 | 10.635 | met on the schematic | extracted |
+| Self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured | no bench yet |
+| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured | no bench yet |
+| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | no bench yet |
+| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | no bench yet |
+| Routed logic, violations | at most 0 |  |  |  |  |  | not measured | no bench yet |
+| Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6439 | mV/C | ff | 1.6439 | 1.6571 | met | extracted |
+| Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.17332 | % | ff | 0.084859 | 0.17332 | met | extracted |
+| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.35512 | % | tt | 0.35512 | 0.35512 | missed | extracted |
+| Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 3.1382 | % | ff | 2.911 | 3.1382 | missed | schematic |
+| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 1.3738e-07 | mV | ss | 1.0003e-07 | 1.3738e-07 | met | schematic |
+| Shift of vptat - vctat at 1.7 and 1.9 V from 1.8 V, -40, 37 and 125 C, referred to C, sensor pair alone | at most 0.1 | 0.083338 | C | ff | 0.056721 | 0.083338 | met | extracted |
+| Gain stage settling error at the end of amplify | at most 0.05 | 8.0621e-05 | % | ss | 4.6416e-05 | 8.0621e-05 | met on the schematic | none |
+| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0004 | mV | ff | 1e-05 | 0.0004 | met on the schematic | none |
+| Ramp-node leakage as a share of the ramp current, either sign | at most 0.05 | 0.015775 | % | ff | 0.0024154 | 0.015775 | met on the schematic | none |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | 0.099098 | 0.1287 | met on the schematic | none |
+| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | 0.022056 | 0.081956 | met on the schematic | none |
+| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | -4.0096 | 3.901 | missed on the schematic | none |
+| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | -4.8607 | 4.9173 | missed on the schematic | none |
+| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | 33.413 | 33.413 | missed on the schematic | none |
+| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 41.136 | us | ss temp=-40 | 28.089 | 41.136 | met on the schematic | extracted |
+| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 44.292 | us | ss temp=-40 | 35.34 | 44.292 | met on the schematic | extracted |
+| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.49044 | C | ff | 0.38736 | 0.49044 | missed on the schematic | extracted |
+| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 10 | uV | ff | 1 | 10 | met on the schematic | extracted |
+| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
+| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5455 | LSB | tt, sigma of 30 samples | 3.5455 | 3.5455 | met on the schematic | extracted |
+| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5342 | LSB | tt, sigma of 30 samples | 3.5342 | 3.5342 | met on the schematic | extracted |
+| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 33 | codes | ss | 33 | 47 | met on the schematic | extracted |
+| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic | extracted |
+| Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 11 | codes | tt sample 29 | 11 | 19 | met on the schematic | extracted |
+| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.761 | codes | tt sample 8 | 21.761 | 37.462 | met on the schematic | extracted |
 
 The CI runs are listed below, each timed by `/usr/bin/time -v bash .ci/run`
 on a fresh clone on this 8-core machine. The ngspice time of the whole
@@ -40,101 +121,52 @@ conversions of the command benches is read from each conversion's log.
 | a6d8497 (before this work, with the store of conversions) | 6 | 31 min 41 s | 2.05 h (7,393 s) | 41 | 5,188 s |
 | 7dabaf0 | 6 | 39 min 44 s | 2.87 h (10,318 s: 10,228.3 s user, 90.1 s system) | 50 decks | 7,974 s |
 | e08f0f5 | 6 | 22 min 36 s | 1.45 h (5,220 s: 5,114.4 s user, 105.7 s system) | 50 decks | 4,204 s |
+| b640b33 (drawn core; SIGNOFF FAIL on the head-coefficient calibration, design note 5.7) | 6 | 24 min 19 s | 1.68 h (6,044 s: 5,937.7 s user, 106.3 s system) | 50 decks | not kept |
+| dff7bea | 6 | 30 min 35 s | 1.97 h (7,109 s: 6,941.4 s user, 167.2 s system) | 50 decks | 6,547 s |
 
 Every bench simulates the conversions that it reports, so the run simulates
-50 conversion decks where the store of conversions let it share ten of them.
-Since commit 7dabaf0, equal units on the same nets are one kit instance with
-mult and m, and the unused switch drivers are gone
-(`doc/records/conversion_sim_time.rst`, section 8), which halved the
-conversions' ngspice time. The run of commit e08f0f5 is within the 30 minutes
-and 2 CPU-hours that CI allows. No run on a 2-core machine was made; at this
-CPU time it would take about 45 minutes of the 120 that CI allows.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 178 | codes | tt | 178 | 178 | met on the schematic |
-| Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 227 | codes | tt | 49 | 227 | met on the schematic |
-| One whole conversion, start to done | at most 300 | 244.5 | us | ff | 56.502 | 244.5 | met on the schematic |
-| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 222 | codes | ff | 34 | 222 | met on the schematic |
-| Average supply power over a conversion | at most 0.7 | 0.18468 | mW | tt | 0.18468 | 0.18468 | met on the schematic |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.12527 | % | ss | 0.069302 | 0.12527 | met on the schematic |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.1075 |  | tt | 3.1075 | 3.1075 | met on the schematic |
-| Wide range error after trim at 27 C | at least -5, at most 5 | -0.9752 | C | tt | -0.9752 | 0.8912 | met on the schematic |
-| Wide range error after trim, stretch | at least -3, at most 3 | -0.9752 | C | tt | -0.9752 | 0.8912 | met on the schematic (stretch) |
-| Fine range error after trim at 37 C | at least -0.5, at most 0.5 | 0.05225 | C | tt | -0.03325 | 0.05225 | met on the schematic |
-| Fine range error after trim, stretch | at least -0.25, at most 0.25 | 0.05225 | C | tt | -0.03325 | 0.05225 | met on the schematic (stretch) |
-| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.077109 | C | tt, 3sigma of 30 samples | -0.077109 | 0.056592 | met on the schematic |
-| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.078445 | C | tt, 3sigma of 30 samples | -0.078445 | 0.074439 | met on the schematic |
-| ADC INL, wide range, on the model | at most 1 |  | LSB |  |  |  | not measured |
-| ADC INL, fine range, on the model | at most 1 |  | LSB |  |  |  | not measured |
-| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  |  |  | not measured |
-| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  |  |  | not measured |
-| Gain-stage differential loop, wide and fine gain | at least 60 | 79.232 | deg | ff temp=-40 | 79.232 | 103.17 | met on the schematic |
-| Gain-stage common-mode loop | at least 45 | 59.833 | deg | ff temp=-40 | 59.833 | 65.678 | met on the schematic |
-| Ramp current reference loop | at least 60 | 66.174 | deg | ff temp=125 | 66.174 | 74.919 | met on the schematic |
-| PTAT cell start-up from a supply ramp | at most 50 | 35.696 | us | ss temp=125 | 22.579 | 35.696 | met on the schematic |
-| CTAT cell start-up from a supply ramp | at most 50 | 22.892 | us | ss temp=125 | 15.46 | 22.892 | met on the schematic |
-| Bias generator start-up from a supply ramp | at most 50 | 10.606 | us | ss temp=-40 | 10.041 | 10.606 | met on the schematic |
-| Self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routed logic, violations | at most 0 |  |  |  |  |  | not measured |
-| Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6442 | mV/C | ff | 1.6442 | 1.6581 | met on the schematic |
-| Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.18523 | % | ff | 0.094391 | 0.18523 | met on the schematic |
-| Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.3643 | % | tt | 0.3643 | 0.3643 | missed on the schematic |
-| Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 3.1382 | % | ff | 2.911 | 3.1382 | missed on the schematic |
-| Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 1.3738e-07 | mV | ss | 1.0003e-07 | 1.3738e-07 | met on the schematic |
-| Shift of vptat - vctat at 1.7 and 1.9 V from 1.8 V, -40, 37 and 125 C, referred to C, sensor pair alone | at most 0.1 | 0.083324 | C | ff | 0.056085 | 0.083324 | met on the schematic |
-| Gain stage settling error at the end of amplify | at most 0.05 | 6.4593e-05 | % | ss | 4.6492e-05 | 6.4593e-05 | met on the schematic |
-| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0004 | mV | ff | 2e-05 | 0.0004 | met on the schematic |
-| Ramp-node leakage as a share of the ramp current | at most 0.05 | 0.0030583 | % | tt | -0.015777 | 0.0030583 | met on the schematic |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | 0.099106 | 0.1287 | met on the schematic |
-| Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | 0.022056 | 0.081956 | met on the schematic |
-| Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | -4.0096 | 3.901 | missed on the schematic |
-| Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | -4.8607 | 4.9173 | missed on the schematic |
-| Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | 33.413 | 33.413 | missed on the schematic |
-| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 42.4 | us | ss temp=-40 | 30.4 | 42.4 | met on the schematic |
-| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 50 | us | ss temp=-40 | 35 | 50 | met on the schematic |
-| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.4925 | C | ff | 0.38922 | 0.4925 | missed on the schematic |
-| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 21 | uV | ff | 18.02 | 21 | met on the schematic |
-| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.0949 | LSB | tt, sigma of 30 samples | 3.0949 | 3.0949 | met on the schematic |
-| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 2.6928 | LSB | tt, sigma of 30 samples | 2.6928 | 2.6928 | met on the schematic |
-| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic |
-| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic |
-| Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 12 | codes | tt sample 18 | 12 | 18 | met on the schematic |
-| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.452 | codes | tt sample 8 | 21.452 | 37.196 | met on the schematic |
+50 conversion decks. Since commit 7dabaf0, equal units on the same nets are
+one kit instance with mult and m (`doc/records/conversion_sim_time.rst`,
+section 8), which halved the conversions' ngspice time. The drawn core adds
+about a fifth to a conversion: the wide conversion at tt, 27 C took 59.8 s
+with the extracted core and 49.8 s with the schematic core (plain ngspice on
+copies of the deck of the run of dff7bea, side by side with nothing else
+running). The same deck took 97.7 s inside that run, with six ngspice
+processes at once, and the runs of b640b33 and dff7bea, whose circuits and
+benches differ only in the head-coefficient bench, differ by a quarter in
+wall and CPU time, so the load of the machine moves these figures as much as
+the design does. The run of dff7bea missed the 30 minutes by 35 s; since
+then the benches with the longest chains of conversions start first and
+signoff gets two thirds of the lanes (section 2). No run on a 2-core machine
+was made; at this CPU time it would take about an hour of the 120 minutes
+that CI allows.
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
-which CI prints. Every binding row that is built is met at tt, ss and ff.
-This work redrew the sensor pair (cascoded loops and output mirrors at four
-times the current, strong-inversion mirrors, gate capacitors on both
-outputs) and resized the gain stage (18 Cs units a side, fine gain 9 and
-wide gain 9/11, an OTA with strong-inversion fold sinks and 1.5 pF
-common-mode refresh capacitors). The pair's supply shift fell from 2.80 C to
-0.083 C, its untrimmed spread through the gain stage from 18.5 to 3.1 LSB at
-one sigma, and the noise estimate from 2.82 to 0.49 C at three sigma, still
-above its 0.21 C (`doc/records/sensor_pair_redesign.rst`,
-`doc/records/gain_stage_noise.rst`). The wide codes at the corner
-temperatures fell with the gain to 112, 34 and 222 at tt, ss and ff, and the
-transfer constants of `scripts/tsense/trim.py` and the design centring code
-(15) were set again from the typical sweeps. A fine trim at 1.8 V read at
-1.7 and 1.9 V moves by at most 0.086 C at 37 C (`doc/records/supply_trim.rst`,
-outside CI). The wide and fine errors come from the integer code after the
-one-point trim, and the residual rows read the interpolated code. Block
-figures at the crossings of the corners are in `doc/records/crossings.rst`,
-where the pair misses its own residual target with passives crossed against
-transistors (listed in `signoff/pending`). With every block mismatched, all
-ten samples of a whole-channel run centre and read within ±0.5 C, but their
-spread is about 0.97 C at three sigma, set by the comparator's drift
-(`doc/records/channel_mismatch.rst`, section 3, outside CI).
+which CI prints. Every binding row that is built is met at tt, ss and ff,
+through the drawn core wherever a bench holds the sensor core. The drawn
+core's extraction moved the sampling settling from 18.9 to 43.7 uV at tt and
+to 73.9 uV at ss, against 26 uV, because the kick of the sampling plates
+coupled into the output cascode gates inside mpc3; the plates now wait at
+vref until sampling starts, by a new logic phase (`doc/design_review.rst`,
+section 8), and the row reads 1 to 10 uV. The ramp reference's start-up is
+now read as the time after which it stays in its band, on a 0.02 us grid,
+and its node is held at vss until its current flows (44.3 us at worst,
+against 50.0 us read on the coarse grid before); the ramp leakage row bounds
+the magnitude (design review R21, R23 and R24). The curvature row is formed
+on the schematic core ahead of the sign-off netlist. Block figures at the
+crossings of the corners, a fine trim read at 1.7 and 1.9 V, and a
+whole-channel mismatch run are kept in `doc/records/` (crossings, supply
+trim and channel mismatch records, schematic, outside CI); the pair misses
+its own residual target with passives crossed against transistors, and the
+whole-channel spread at three sigma is about 0.97 C, set by the
+comparator's drift (both listed in `signoff/pending`).
 
 ![Wide range: interpolated code and error after the trim at 27 C at tt, ss and ff, schematic](doc/plots/wide_sweep.png)
 
 The plot above is drawn by `make plots` (`scripts/plot_sweeps.py`, which
-needs matplotlib) from the sweep_wide codes of the CI run above, recorded in
-`doc/records/sweeps_redrawn_pair.rst`; it is a schematic figure. The upper
+needs matplotlib) from the sweep_wide codes of the CI run of commit 7dabaf0,
+recorded in `doc/records/sweeps_redrawn_pair.rst`; it is a schematic figure,
+made before the core was drawn. The upper
 panel is the interpolated code, the lower one the error after the one-point
 trim at 27 C formed from the integer codes, with the ±5 C limit dashed.
 
@@ -158,10 +190,12 @@ make test               # pytest, then signoff run on every configuration
 of a 2-core machine): eight copies of one conversion deck side by side on
 this 8-core machine took 1.2 times the CPU time of one alone on average and
 up to 1.5 times, while six took the same as one
-(`doc/records/conversion_sim_time.rst`, section 6). signoff gets half of
-those cores (`signoff run -j`), and the channel's command benches run their
-extra ngspice processes in a pool of the other half, so that no more ngspice
-processes run at once than that. The pool is a set of lock files in `build/slots`, one for each lane.
+(`doc/records/conversion_sim_time.rst`, section 6). signoff gets two thirds
+of those cores (`signoff run -j`), and the channel's command benches run
+their extra ngspice processes in a pool of the rest, so that no more ngspice
+processes run at once than that. The benches with the longest chains of
+conversions (curvature and the fine sweep) are listed first, so that they
+start while every job slot is free. The pool is a set of lock files in `build/slots`, one for each lane.
 
 Every bench simulates the conversions that it reports in its own run folder,
 and reads nothing that another bench or an earlier run wrote, so `make
