@@ -107,7 +107,7 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-commit dff7bea (signoff run, fresh clone, worst of tt, ss and ff), the run
+commit cbed821 (signoff run, fresh clone, worst of tt, ss and ff), the run
 that the README's results table also comes from. Every figure but the
 curvature gain comes through the extracted sensor core, with the other
 blocks as schematics; the curvature gain is formed on the schematic core.

@@ -560,7 +560,10 @@ with the logic's bench.
      - conversion bench, row sample_settling (at most 26 uV, below the
        35 uV of 0.25 fine LSB at the fine gain of 9) at tt, ss and ff; 18.9,
        18.0 and 21.0 uV in the CI run of commit e08f0f5, after the vref
-       divider was made of 2.1 kohm units (design note 1.17).
+       divider was made of 2.1 kohm units (design note 1.17). On the
+       extracted core the kick reached the output cascode gates, and the
+       plates now wait at vref before sampling (section 8): 1, 8.49 and
+       10 uV in the CI run of commit cbed821.
 
 7. Review of the redrawn sensor pair and gain stage
 ===================================================

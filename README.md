@@ -29,7 +29,7 @@ with estimated wire loads. The curvature row stays on the schematic core, as
 the specification asks, and so do the head-coefficient rows, whose bench
 compares two schematic copies of the cells. All figures below were made by
 one run of `make test` through `.ci/run` in a fresh clone with an empty HOME
-(commit dff7bea), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high)
+(commit cbed821), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high)
 and ff (1.9 V, 125 C, res and cap low).
 
 The drawn core is signed off on its own by `signoff run
@@ -123,6 +123,7 @@ conversions of the command benches is read from each conversion's log.
 | e08f0f5 | 6 | 22 min 36 s | 1.45 h (5,220 s: 5,114.4 s user, 105.7 s system) | 50 decks | 4,204 s |
 | b640b33 (drawn core; SIGNOFF FAIL on the head-coefficient calibration, design note 5.7) | 6 | 24 min 19 s | 1.68 h (6,044 s: 5,937.7 s user, 106.3 s system) | 50 decks | not kept |
 | dff7bea | 6 | 30 min 35 s | 1.97 h (7,109 s: 6,941.4 s user, 167.2 s system) | 50 decks | 6,547 s |
+| cbed821 (longest chains first, two thirds of the lanes to signoff) | 6 | 27 min 23 s | 1.93 h (6,952 s: 6,794.6 s user, 157.5 s system) | 50 decks | 6,272 s |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks. Since commit 7dabaf0, equal units on the same nets are
@@ -135,11 +136,13 @@ running). The same deck took 97.7 s inside that run, with six ngspice
 processes at once, and the runs of b640b33 and dff7bea, whose circuits and
 benches differ only in the head-coefficient bench, differ by a quarter in
 wall and CPU time, so the load of the machine moves these figures as much as
-the design does. The run of dff7bea missed the 30 minutes by 35 s; since
-then the benches with the longest chains of conversions start first and
-signoff gets two thirds of the lanes (section 2). No run on a 2-core machine
-was made; at this CPU time it would take about an hour of the 120 minutes
-that CI allows.
+the design does. The run of dff7bea missed the 30 minutes by 35 s. In the
+run of cbed821 the benches with the longest chains of conversions start
+first and signoff gets two thirds of the lanes (section 2), with the same
+figures in every row, and the run is within the 30 minutes and 2 CPU-hours
+that CI allows, by 2.6 minutes and 0.07 hours. No run on a 2-core machine was
+made; at this CPU time it would take about an hour of the 120 minutes that
+CI allows.
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. Every binding row that is built is met at tt, ss and ff,
