@@ -30,15 +30,15 @@ def logical_lines(text):
 
 
 def merge(text):
-    lines = logical_lines(text)
+    """(netlist text, MOSFET units, instances, dummies dropped); each group stands where its first unit stood."""
     groups = collections.OrderedDict()
-    kept, dummies = [], 0
-    for line in lines:
+    out, dummies = [], 0
+    for line in logical_lines(text):
         words = line.split()
         is_mosfet = (words and words[0][0] in "Xx" and len(words) > 5
                      and MOSFET_MARK in words[5] and words[5].startswith("sky130_fd_pr__"))
         if not is_mosfet:
-            kept.append(line)
+            out.append(line)
             continue
         if any(word.lower().startswith(("m=", "mult=")) for word in words[6:]):
             raise SystemExit(f"error: {words[0]} already carries m or mult")
@@ -47,22 +47,19 @@ def merge(text):
             dummies += 1
             continue
         key = (drain, gate, source, bulk, words[5], tuple(sorted(words[6:])))
-        groups.setdefault(key, []).append(words)
-        kept.append(key)
+        if key not in groups:
+            groups[key] = [words]
+            out.append(key)
+        else:
+            groups[key].append(words)
 
-    out, emitted = [], set()
-    for item in kept:
-        if isinstance(item, str):
-            out.append(item)
-            continue
-        if item in emitted:
-            continue
-        emitted.add(item)
-        members = groups[item]
-        line = " ".join(members[0])
-        if len(members) > 1:
-            line += f" mult={len(members)} m={len(members)}"
-        out.append(line)
+    for index, item in enumerate(out):
+        if isinstance(item, tuple):
+            members = groups[item]
+            line = " ".join(members[0])
+            if len(members) > 1:
+                line += f" mult={len(members)} m={len(members)}"
+            out[index] = line
     units = sum(len(members) for members in groups.values())
     return "\n".join(out) + "\n", units, len(groups), dummies
 
