@@ -124,6 +124,7 @@ conversions of the command benches is read from each conversion's log.
 | b640b33 (drawn core; SIGNOFF FAIL on the head-coefficient calibration, design note 5.7) | 6 | 24 min 19 s | 1.68 h (6,044 s: 5,937.7 s user, 106.3 s system) | 50 decks | not kept |
 | dff7bea | 6 | 30 min 35 s | 1.97 h (7,109 s: 6,941.4 s user, 167.2 s system) | 50 decks | 6,547 s |
 | cbed821 (longest chains first, two thirds of the lanes to signoff) | 6 | 27 min 23 s | 1.93 h (6,952 s: 6,794.6 s user, 157.5 s system) | 50 decks | 6,272 s |
+| 36e98fe (unit merge in one pass, same netlist; the last run) | 6 | 24 min 9 s | 1.80 h (6,477 s: 6,357.4 s user, 119.3 s system) | 50 decks | 4,805 s |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks. Since commit 7dabaf0, equal units on the same nets are
@@ -140,7 +141,9 @@ the design does. The run of dff7bea missed the 30 minutes by 35 s. In the
 run of cbed821 the benches with the longest chains of conversions start
 first and signoff gets two thirds of the lanes (section 2), with the same
 figures in every row, and the run is within the 30 minutes and 2 CPU-hours
-that CI allows, by 2.6 minutes and 0.07 hours. No run on a 2-core machine was
+that CI allows, by 2.6 minutes and 0.07 hours. The run of 36e98fe, whose
+simulated netlists are byte-identical, printed the same table in 24 min 9 s
+and 1.80 CPU-hours. No run on a 2-core machine was
 made; at this CPU time it would take about an hour of the 120 minutes that
 CI allows.
 
