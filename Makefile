@@ -127,8 +127,12 @@ build/extracted/sensor_core_units.spice: build/layout/sensor_core.gds scripts/me
 	signoff extract $(CORE) sensor_core
 	$(PYTHON) scripts/merge_units.py build/extracted/sensor_core.spice $@
 
-model-inl:
-	@echo "error: the behavioural model is not built yet (listed in signoff/pending)" >&2; exit 1
+# The model bench simulates its block benches at the corner, then the model
+# over every code of both ranges; the plot is drawn from that run's tables.
+model-inl: check-corner
+	rm -rf build/model-inl
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model-inl
+	$(PYTHON) scripts/plot_inl.py build/model-inl/spec/model/$(CORNER) doc/plots/model_inl.png
 
 # ============================================================================
 # Checks

@@ -27,9 +27,10 @@ CONVERSION = 276e-6
 EDGE = 5e-9
 READ_AFTER = 1e-6
 MAX_STEP = 100e-9
+SAMPLE_LEAD = 2e-9
 
 SAVED = ["v(clk)", "v(xdut.rrst)", "v(xdut.cmp)", "v(xdut.xcomp.pre_p)", "v(xdut.xcomp.pre_n)",
-         "v(done)", "v(xdut.vop)", "v(xdut.von)", "v(xdut.vptat)", "v(xdut.vctat)", "i(vsup)"]
+         "v(done)", "v(xdut.vop)", "v(xdut.von)", "v(xdut.vptat)", "v(xdut.vctat)", "v(xdut.smpe)", "i(vsup)"]
 SAVED += [f"v(code{bit})" for bit in range(8)]
 
 
@@ -65,6 +66,7 @@ class Result:
     interpolated: float
     time_us: float
     power_mw: float
+    difference: float
     folder: pathlib.Path
 
 
@@ -229,7 +231,18 @@ def measure(setting, folder):
         fraction = interp.interpolated(time, waves["v(clk)"], waves["v(xdut.rrst)"], waves["v(xdut.cmp)"], preamp, threshold)
     except interp.ConversionError:
         fraction = float("nan")
-    return Result(setting, code, count, fraction, (finished - start) * 1e6, current * vdd * 1e3, folder)
+    return Result(setting, code, count, fraction, (finished - start) * 1e6, current * vdd * 1e3,
+                  sampled_difference(time, waves, start, threshold, setting.name), folder)
+
+
+def sampled_difference(time, waves, start, threshold, name):
+    """vptat - vctat as the gain stage samples it, 2 ns before smpe opens the summing nodes."""
+    opens = interp.edges(time, waves["v(xdut.smpe)"], threshold, -1)
+    opens = opens[opens > start]
+    if opens.size == 0:
+        raise RunError(f"{name}: smpe never fell after the start")
+    at = opens[0] - SAMPLE_LEAD
+    return float(np.interp(at, time, waves["v(xdut.vptat)"] - waves["v(xdut.vctat)"]))
 
 
 def lanes(settings, work, pool_size=None, slots=None):

@@ -5,7 +5,7 @@ import math
 import os
 import pathlib
 
-from . import channel, fit, trim
+from . import channel, fit, model, trim
 
 WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
 WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
@@ -42,6 +42,29 @@ def residuals(results):
     return fit.residual_pct(temperatures, interpolated), fit.residual_pct(temperatures, [result.code for result in results])
 
 
+def agreement(results, fine, centre):
+    """The model's codes for the sensor differences of the transistor runs, against their codes.
+
+    The model takes its figures from its block benches, simulated here at the
+    same corner, with the gain stage at the conversions' centring code."""
+    place = channel.environment()
+    folder = pathlib.Path(place["folder"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = model.figures(place["header"], place["netlist"], folder, centre, os.environ.get("SIGNOFF_CORNER", "unknown"),
+                            lanes=channel.lanes)
+    image = model.build(folder)
+    rows = [(fine, centre, 0, result.difference) for result in results]
+    table = model.convert(image, folder / "model_parameters.txt", rows, folder, "agreement")
+    deltas = []
+    for result, row in zip(results, table):
+        label = f"{result.setting.temperature:g}c".replace("-", "m")
+        show(f"difference_{label}_mv", 1e3 * result.difference)
+        show(f"model_code_{label}", int(row[0]))
+        deltas.append(int(row[0]) - result.code)
+    show("model_ramp_step_mv", 1e3 * figures.ramp_step_v)
+    show("model_delta_lsb", max(abs(delta) for delta in deltas))
+
+
 def wide(settings_extra=None):
     results = channel.run_all([channel.Setting(temperature) for temperature in WIDE_TEMPERATURES])
     _check(results)
@@ -61,6 +84,7 @@ def wide(settings_extra=None):
         show(f"error_{temperature:g}c".replace("-", "m"), error)
     slope = fit.line([r.setting.temperature for r in results], [r.interpolated for r in results])[0]
     show("codes_per_c", slope)
+    agreement(results, False, trim.DESIGN_CENTRE)
 
 
 def centring():
@@ -100,6 +124,7 @@ def fine():
         show(f"code_{temperature:g}c", code)
         show("error_c", error)
         show(f"error_{temperature:g}c", error)
+    agreement([by_temperature[t] for t in FINE_ERROR_POINTS], True, centre)
 
 
 def fine_span():

@@ -1,0 +1,64 @@
+model_ramp  ramp voltage against time for the channel model
+*==============================================================================
+* model_ramp.sp  one ramp after power-up, loaded by its comparator
+*==============================================================================
+* The model command puts the corner's models and the sign-off netlist ahead
+* of this body and reads model_ramp.raw.
+
+*------------------------------------------------------------------------------
+* Supplies, rising over 10 us
+*------------------------------------------------------------------------------
+vsup   vsup   0  pwl(0 0 10u {vdd})
+vdd1   vdd1   vsup 0
+vdd3   vdd3   vsup 0
+vdd4   vdd4   vsup 0
+iib1   vdd1   ib1  pwl(0 0 10u 1u)
+iib3   vdd3   ib3  pwl(0 0 10u 1u)
+
+*------------------------------------------------------------------------------
+* Reference and start level as the bias generator makes them
+*------------------------------------------------------------------------------
+vrefs  vrefs  0  pwl(0 0 10u {vref})
+rref   vrefs  vref 1k
+xdv1   vref   vcm   0 sky130_fd_pr__res_high_po_0p35 l=326
+xdv2   vcm    vstart 0 sky130_fd_pr__res_high_po_0p35 l=37.3
+xdv3   vstart 0     0 sky130_fd_pr__res_high_po_0p35 l=196
+
+*------------------------------------------------------------------------------
+* Clocks and controls through kit buffers
+*------------------------------------------------------------------------------
+* The ramp is released on a rising clock edge at 68 us, as at cycle 18 of a
+* conversion, and the latch decides on every falling edge after it.
+vp1    p1s    0  pulse(0 {vdd} 0 5n 5n 995n 4u)
+vp1b   p1bs   0  pulse({vdd} 0 0 5n 5n 995n 4u)
+vp2    p2s    0  pulse(0 {vdd} 2u 5n 5n 995n 4u)
+vp2b   p2bs   0  pulse({vdd} 0 2u 5n 5n 995n 4u)
+vrr    rrs    0  pwl(0 {vdd} 68u {vdd} 68.005u 0)
+vrrb   rrbs   0  pwl(0 0 68u 0 68.005u {vdd})
+vclk   clks   0  pulse(0 {vdd} 0 5n 5n 495n 1u)
+xbp1   p1s    0 0 vdd4 vdd4 p1    sky130_fd_sc_hd__buf_2
+xbp1b  p1bs   0 0 vdd4 vdd4 p1b   sky130_fd_sc_hd__buf_2
+xbp2   p2s    0 0 vdd4 vdd4 p2    sky130_fd_sc_hd__buf_2
+xbp2b  p2bs   0 0 vdd4 vdd4 p2b   sky130_fd_sc_hd__buf_2
+xbrr   rrs    0 0 vdd4 vdd4 rrst  sky130_fd_sc_hd__buf_2
+xbrrb  rrbs   0 0 vdd4 vdd4 rrstb sky130_fd_sc_hd__buf_2
+xlat   clks   rrst 0 0 vdd4 vdd4 lat sky130_fd_sc_hd__nor2_1
+
+*------------------------------------------------------------------------------
+* Ramp, loaded by a comparator holding 0.16 V
+*------------------------------------------------------------------------------
+xramp  vdd1 0 ib1 vref vstart p1 p1b p2 p2b rrst rrstb vramp ramp
+vinp   inps   0  0.58
+vinn   inns   0  0.42
+rinp   inps   inp 1k
+rinn   inns   inn 1k
+xcomp  vdd3 0 ib3 inp inn vramp vstart lat out comparator
+
+.control
+set num_threads=1
+option klu
+save vramp vstart lat rrst
+tran 0.1u 326u
+write model_ramp.raw vramp vstart lat rrst
+.endc
+.end
