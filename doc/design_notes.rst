@@ -529,3 +529,41 @@ comparator_trip benches and in scratch decks of the same blocks.
    writes a copy of the cells with the kit's resistors under its own names
    (sensor_core_kit), and the bench compares the two schematics: 1.4e-7 mV
    at ss (signoff sim).
+
+6. Behavioural model
+====================
+
+Each failure below was met while the real-number model and its block
+benches were built, in the model bench (signoff sim, schematic blocks) or in
+Icarus runs of the model alone.
+
+6.1 Icarus crash on an array element as a task output
+   Icarus 13 ended with a segmentation fault, before printing anything, when
+   the parameter reader passed an element of a real array (a centring
+   figure, a ramp point) as the output argument of a task. Every number is
+   now read into a scalar and copied. Icarus also failed on a case
+   statement over strings and has no associative arrays, so the reader
+   compares strings with if and keeps the centring figures in a fixed array
+   of 32 with a flag a code.
+
+6.2 Ramp table read inside the latch's kick
+   The first ramp table put decision 176 of the wide range 0.54 codes off
+   its line at ss (INL 0.54 LSB, DNL 0.60 LSB), while the ramp itself is
+   straight within 0.1 LSB. At each latch edge the comparator kicks the
+   ramp node by about 1.5 mV for some 5 ns, and the table point 0.3 ns ahead
+   of the edge was interpolated across the kick wherever the time step
+   straddled it. The table is now read with 2 ns before and 20 ns after
+   every edge of the latch clock and of the ramp reset left out: 0.21 LSB at
+   ss.
+
+6.3 Planted model fault not seen by the INL rows
+   The first circuit slips tried for the model's fault moved no INL row past
+   1 LSB (model bench, read with the ramp table of 6.2 before its fix),
+   because the ramp's output unit is 8 um long and the comparator's
+   pairs see the same 80 mV at the trip: the ramp's output cascode left out
+   gave 0.36 LSB at tt, one degeneration resistor a tenth of its length a
+   comparator gain error of 41% that an end-point INL cannot see (0.27 LSB
+   at tt), the two pairs wired uncrossed 0.33 LSB at tt, and the
+   preamplifier loads at twice their length 0.90 LSB at ff. The planted
+   fault is the ramp reset switch with its body on the ramp node, whose
+   source junction is forward biased as the ramp rises: 6.72 LSB at ff.

@@ -22,6 +22,8 @@ RAMP_STEP_NS = 100.0
 RAMP_POINTS = 2576
 FIRST_DECISION_US = 0.5
 DECISIONS = 256
+KICK_BEFORE = 2e-9
+KICK_AFTER = 20e-9
 
 # Transfer sweeps: five inputs a code, from two codes below the range to two
 # above, which places each transition to a tenth of a code
@@ -136,7 +138,14 @@ def ramp_table(path):
     latches = interp.edges(time, waves["v(lat)"], half, +1)
     if np.count_nonzero(latches > releases[0]) < DECISIONS:
         raise ModelError(f"{path}: fewer than {DECISIONS} latch edges after the release")
-    return np.interp(grid, time, waves["v(vramp)"] - waves["v(vstart)"])
+
+    # The latch kicks the ramp by about 1.5 mV for a few nanoseconds at each
+    # of its edges, and a table point that lands in a kick moves a decision by
+    # a code. The ramp is read between kicks, as the preamplifier sees it.
+    quiet = np.ones(time.size, dtype=bool)
+    for edge in np.concatenate([releases, latches, interp.edges(time, waves["v(lat)"], half, -1)]):
+        quiet &= ~((time > edge - KICK_BEFORE) & (time < edge + KICK_AFTER))
+    return np.interp(grid, time[quiet], (waves["v(vramp)"] - waves["v(vstart)"])[quiet])
 
 
 def comparator_figures(log_text, source):
