@@ -70,6 +70,12 @@ most 1 + 3 + 275 clocks (279 us). A reset with en high restarts the refresh
 pattern and disturbs the ramp reference, so a conversion should start 50 us
 after the reset is released, as after en rises.
 
+en low at a clock edge during a conversion aborts it, because every bias
+current is cut. busy clears and done stays low for that conversion, the code
+keeps its last value, and the switch phases return to their reset values on
+that edge (smp half a clock later). A done that is already high when en falls
+while idle stays high, and its code stays valid.
+
 3. Transfer function
 ====================
 

@@ -513,6 +513,25 @@ with the logic's bench.
        and every deck of both sets, built with an extracted-looking
        sensor_core in the netlist, uses the schematic cells); curvature
        bench at tt, row curvature_gain.
+   * - R22
+     - In ``tsense_ctrl`` busy and the count ignored en. With en falling at
+       cycle 100 every bias current stops, the latch decides on its own
+       imbalance, and done rose with 255 or a plausible code that nothing
+       marked invalid.
+     - major
+     - en low at a clock edge aborts the conversion. busy clears, done
+       stays low (it is cleared when the start is taken), and the phases
+       return to their reset values on that edge, smp half a clock later.
+       A done already high when en falls while idle is kept, because its
+       code was counted with the biases on.
+     - tests/logic/tb_tsense_ctrl.sv (en falling in the ramp and on the
+       ending edge, 4,366 checks passed); logic_bench around the model
+       (en falling in sampling, amplify and the ramp), rows logic_failures
+       and logic_unknown_outputs, 0 and 0 (signoff sim at tt, model); abort
+       bench, row abort_no_done, done_rises 0 with en falling 60 us after
+       start, 39 ramp cycles in (signoff sim at tt, extracted sensor core
+       and schematic blocks). The logic as it was gives done_rises 1 on the
+       same deck (plain ngspice at tt, scratch copy).
    * - R23
      - ramp_us was the last sample outside the 0.1% band on a 0.2 us grid,
        a lower bound, and read 50.0 us at ss and -40 C against the 50 us

@@ -45,13 +45,18 @@ module tsense_ctrl (
     logic [7:0] offset_q;
     logic [1:0] pattern;
     logic       finish;
+    logic       abort;
     logic       pending;
     logic       take;
     logic       go;
 
     // A conversion ends on the edge after the trip is registered, or after the
     // last ramp cycle when the comparator never trips.
-    assign finish = busy && (tripped || cycle == 9'(LAST_CYCLE));
+    assign finish = busy && en && (tripped || cycle == 9'(LAST_CYCLE));
+
+    // en low cuts every bias current, so a conversion in progress is dropped
+    // without a done and the phases return to their reset values.
+    assign abort = busy && !en;
 
     // Cycle 0 waits for the edge that ends a refresh pattern, so the CMFB
     // refresh and the ramp reference's phases fall on the same cycles in every
@@ -88,7 +93,7 @@ module tsense_ctrl (
                 busy       <= 1'b1;
                 cycle      <= '0;
             end
-        end else if (finish) begin
+        end else if (finish || abort) begin
             busy  <= 1'b0;
             cycle <= '0;
         end else begin
@@ -127,6 +132,10 @@ module tsense_ctrl (
     assign under = tripped && count == 9'd0;
     assign over  = !tripped;
 
+    // done is cleared when a start is taken, so it is low throughout a
+    // conversion and an aborted one leaves it low. A done from an earlier
+    // conversion is kept when en falls while idle, because its code was
+    // counted with the biases on and stays valid.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= '0;
@@ -157,8 +166,8 @@ module tsense_ctrl (
     logic       next_busy;
     logic       refresh;
 
-    assign next_busy  = busy ? !finish : go;
-    assign next_cycle = busy && !finish ? cycle + 9'd1 : 9'd0;
+    assign next_busy  = busy ? !(finish || abort) : go;
+    assign next_cycle = busy && next_busy ? cycle + 9'd1 : 9'd0;
     assign refresh    = !next_busy || next_cycle <= 9'(SAMPLE_LAST);
 
     always_ff @(posedge clk or negedge rst_n) begin

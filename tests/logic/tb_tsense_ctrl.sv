@@ -27,6 +27,7 @@ module tb_tsense_ctrl;
     realtime start_edge = 0;
     logic [8:1] cm1_cycles, p1_cycles, cm1_first, p1_first;
     bit         have_first = 0;
+    bit         aborted_watch = 0;
 
     tsense_ctrl dut (.*);
 
@@ -246,6 +247,51 @@ module tb_tsense_ctrl;
         repeat (8) @(negedge clk);
         expect_equal("en back: still idle", busy, 0);
 
+        // en falling in mid-conversion: aborted, no done
+        convert(21, 8'sd0, 1'b0, 5'd0);
+        trip_at = 150;
+        @(negedge clk);
+        pulse_start();
+        expect_equal("abort: done low from the taking edge", done, 0);
+        repeat (60) @(negedge clk);
+        expect_equal("abort: in the ramp as en falls", phase_rrst, 0);
+        en = 1'b0;
+        @(negedge clk);
+        expect_equal("abort: busy cleared", busy, 0);
+        expect_equal("abort: done low", done, 0);
+        expect_equal("abort: phases at reset",
+                     {phase_rst, phase_smpe, phase_smp, phase_amp, phase_rrst, phase_p1, phase_p2, phase_cm1, phase_cm2, phase_pre},
+                     10'b1000100001);
+        aborted_watch = 1'b1;
+        repeat (300) @(negedge clk);
+        aborted_watch = 1'b0;
+        expect_equal("abort: still idle", busy, 0);
+        expect_equal("abort: code of the last conversion kept", code, 21);
+        expect_known("after an abort");
+        en = 1'b1;
+        repeat (4) @(negedge clk);
+        convert_and_expect("code after an abort", 44, 8'sd0, 1'b0, 5'd0, 44);
+
+        // en falling on the ending edge: aborted, no done
+        wait_for_last_cycle(12);
+        en = 1'b0;
+        @(negedge clk);
+        expect_equal("abort on the ending edge: busy cleared", busy, 0);
+        expect_equal("abort on the ending edge: no done", done, 0);
+        repeat (4) @(negedge clk);
+        expect_equal("abort on the ending edge: still no done", done, 0);
+        en = 1'b1;
+        repeat (4) @(negedge clk);
+
+        // en falling while idle keeps a done and its code
+        convert(66, 8'sd0, 1'b0, 5'd0);
+        en = 1'b0;
+        repeat (6) @(negedge clk);
+        expect_equal("en low while idle: done kept", done, 1);
+        expect_equal("en low while idle: code kept", code, 66);
+        en = 1'b1;
+        repeat (4) @(negedge clk);
+
         // Reset while pending
         start_at_pattern(2'd0);
         rst_n = 1'b0;
@@ -270,6 +316,17 @@ module tb_tsense_ctrl;
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;
+    end
+
+    // After an abort, with en held low
+    always @(negedge clk) begin
+        if (aborted_watch) begin
+            checks++;
+            if (done !== 1'b0 || busy !== 1'b0 || phase_rrst !== 1'b1 || phase_amp !== 1'b0 || phase_smp !== 1'b0) begin
+                failures++;
+                $display("FAIL after an abort at %0t: done %b busy %b rrst %b amp %b smp %b", $time, done, busy, phase_rrst, phase_amp, phase_smp);
+            end
+        end
     end
 
     // Phase order in every conversion
