@@ -7,11 +7,11 @@ cabslopetherm wide conversion aborted by en falling in the ramp
 *============================================================================
 * Supplies and reference
 *============================================================================
-* en falls 60 clocks after start, in the ramp of a code near 112 at tt.
+* en falls 25 clocks after start, early in the ramp of a code near 112 at tt.
 vsup  vdd 0 pwl(0 0 10u {vdd})
 vvref vref_src 0 pwl(0 0 10u {vref})
 rvref vref_src vref 100
-ven   en_src 0 pwl(0 0 10u {vdd} 110u {vdd} 110.005u 0)
+ven   en_src 0 pwl(0 0 10u {vdd} 75u {vdd} 75.005u 0)
 ren   en_src en 1k
 
 *============================================================================
@@ -59,9 +59,9 @@ option klu
 save v(done) v(start) v(en) i(vsup) v(xdut.rst) v(xdut.smpe) v(xdut.amp) v(xdut.rrst) v(xdut.preb)
 
 * The latest done of a conversion comes 278.5 us after start (three clocks
-* for the refresh pattern and 275 of conversion), so the run ends 290 us
+* for the refresh pattern and 275 of conversion), so the run ends 281 us
 * after it.
-tran 20n 340u 0 100n uic
+tran 20n 331u 0 100n uic
 
 * Start and en edges
 meas tran t_start when v(start)=0.9 rise=1
@@ -94,7 +94,7 @@ meas tran preb_after find v(xdut.preb) at=$&t_after
 let phases_at_reset = (rst_after gt 0.9) * (rrst_after gt 0.9) * (amp_after lt 0.9) * (smpe_after lt 0.9) * (preb_after lt 0.9)
 print phases_at_reset
 let t_idle = t_en_fall + 100u
-meas tran idle_current avg i(vsup) from=$&t_idle to=340u
+meas tran idle_current avg i(vsup) from=$&t_idle to=330u
 let idle_ua = -idle_current * 1e6
 print idle_ua
 .endc

@@ -56,7 +56,12 @@ module model_conversions;
             start = 1'b1;
             repeat (2) @(negedge clk);
             start = 1'b0;
-            wait (done === 1'b1);
+
+            // A conversion takes at most 278 cycles after its start is taken
+            for (int cycle = 0; cycle < 300 && done !== 1'b1; cycle++)
+                @(negedge clk);
+            if (done !== 1'b1)
+                $fatal(1, "conversion %0d gave no done", number + 1);
             $fdisplay(out, "%0d %0d %.9g", code, channel.control.count, channel.ramp_held);
             number++;
         end

@@ -51,7 +51,7 @@ vc3b   c3b_s   0 {vh*(1 - c3)}
 vc2b   c2b_s   0 {vh*(1 - c2)}
 vc1b   c1b_s   0 {vh*(1 - c1)}
 vc0b   c0b_s   0 {vh*(1 - c0)}
-rrst   rst_s   rst   1k
+rrst   rst_s   rst 1k
 rsmpe  smpe_s  smpe  1k
 rsmp   smp_s   smp   1k
 rsmpb  smpb_s  smpb  1k
@@ -68,35 +68,44 @@ rc1b   c1b_s   c1b   1k
 rc0b   c0b_s   c0b   1k
 
 *------------------------------------------------------------------------------
-* References, through their source impedance
+* Enable
 *------------------------------------------------------------------------------
-vvref  vref_s  0 {vref}
-rvref  vref_s  vref  1k
-vvcm   vcm_s   0 {vref*5/12}
-rvcm   vcm_s   vcm   50k
+ven    en_s    0 pwl(0 0 10u {vdd})
+ren    en_s    en    1k
 
 *------------------------------------------------------------------------------
 * Wide range, two inputs
 *------------------------------------------------------------------------------
+* Each stage has its own bias generator on its own reference, through 100 ohm
+* as in the channel. The generator's divider current drops about 1 mV there,
+* which moves the fine centring charge by 1.2 mV of held output.
 * preb high: no plate precharge, the plates start from the bench sources
-vddwa  vddwa   0 {vdd}
-iibwa  0       ibwa  1u
+vddwa  vddwa   0 pwl(0 0 10u {vdd})
+vrwa   vrwa_s  0 pwl(0 0 10u {vref})
+rrwa   vrwa_s  vrefwa 100
+xbwa   vddwa   0 en vrefwa ibwa ibrwa ibcwa vcmwa vstwa bias_gen
+xlrwa  ibrwa   ibrwa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcwa  ibcwa   ibcwa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vipwa  vipwa_s 0 {vcmid+dwa/2}
 vinwa  vinwa_s 0 {vcmid-dwa/2}
 ripwa  vipwa_s vipwa 20k
 rinwa  vinwa_s vinwa 20k
-xwa    vddwa 0 ibwa vipwa vinwa vref vcm vopwa vonwa rst smpe smp smpb amp ampb
+xwa    vddwa 0 ibwa vipwa vinwa vrefwa vcmwa vopwa vonwa rst smpe smp smpb amp ampb
 +      cm1 cm2 lo hi hi hi hi hi hi hi gain_stage
 clpwa  vopwa   0 70f
 clnwa  vonwa   0 70f
 
-vddwb  vddwb   0 {vdd}
-iibwb  0       ibwb  1u
+vddwb  vddwb   0 pwl(0 0 10u {vdd})
+vrwb   vrwb_s  0 pwl(0 0 10u {vref})
+rrwb   vrwb_s  vrefwb 100
+xbwb   vddwb   0 en vrefwb ibwb ibrwb ibcwb vcmwb vstwb bias_gen
+xlrwb  ibrwb   ibrwb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcwb  ibcwb   ibcwb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vipwb  vipwb_s 0 {vcmid+dwb/2}
 vinwb  vinwb_s 0 {vcmid-dwb/2}
 ripwb  vipwb_s vipwb 20k
 rinwb  vinwb_s vinwb 20k
-xwb    vddwb 0 ibwb vipwb vinwb vref vcm vopwb vonwb rst smpe smp smpb amp ampb
+xwb    vddwb 0 ibwb vipwb vinwb vrefwb vcmwb vopwb vonwb rst smpe smp smpb amp ampb
 +      cm1 cm2 lo hi hi hi hi hi hi hi gain_stage
 clpwb  vopwb   0 70f
 clnwb  vonwb   0 70f
@@ -104,24 +113,32 @@ clnwb  vonwb   0 70f
 *------------------------------------------------------------------------------
 * Fine range at the centring code, two inputs
 *------------------------------------------------------------------------------
-vddfa  vddfa   0 {vdd}
-iibfa  0       ibfa  1u
+vddfa  vddfa   0 pwl(0 0 10u {vdd})
+vrfa   vrfa_s  0 pwl(0 0 10u {vref})
+rrfa   vrfa_s  vreffa 100
+xbfa   vddfa   0 en vreffa ibfa ibrfa ibcfa vcmfa vstfa bias_gen
+xlrfa  ibrfa   ibrfa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcfa  ibcfa   ibcfa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vipfa  vipfa_s 0 {vcmid+dfa/2}
 vinfa  vinfa_s 0 {vcmid-dfa/2}
 ripfa  vipfa_s vipfa 20k
 rinfa  vinfa_s vinfa 20k
-xfa    vddfa 0 ibfa vipfa vinfa vref vcm vopfa vonfa rst smpe smp smpb amp ampb
+xfa    vddfa 0 ibfa vipfa vinfa vreffa vcmfa vopfa vonfa rst smpe smp smpb amp ampb
 +      cm1 cm2 hi lo c0b c1b c2b c3b c4b hi gain_stage
 clpfa  vopfa   0 70f
 clnfa  vonfa   0 70f
 
-vddfb  vddfb   0 {vdd}
-iibfb  0       ibfb  1u
+vddfb  vddfb   0 pwl(0 0 10u {vdd})
+vrfb   vrfb_s  0 pwl(0 0 10u {vref})
+rrfb   vrfb_s  vreffb 100
+xbfb   vddfb   0 en vreffb ibfb ibrfb ibcfb vcmfb vstfb bias_gen
+xlrfb  ibrfb   ibrfb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcfb  ibcfb   ibcfb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vipfb  vipfb_s 0 {vcmid+dfb/2}
 vinfb  vinfb_s 0 {vcmid-dfb/2}
 ripfb  vipfb_s vipfb 20k
 rinfb  vinfb_s vinfb 20k
-xfb    vddfb 0 ibfb vipfb vinfb vref vcm vopfb vonfb rst smpe smp smpb amp ampb
+xfb    vddfb 0 ibfb vipfb vinfb vreffb vcmfb vopfb vonfb rst smpe smp smpb amp ampb
 +      cm1 cm2 hi lo c0b c1b c2b c3b c4b hi gain_stage
 clpfb  vopfb   0 70f
 clnfb  vonfb   0 70f

@@ -12,17 +12,19 @@ vsup   vsup   0  pwl(0 0 10u {vdd})
 vdd1   vdd1   vsup 0
 vdd3   vdd3   vsup 0
 vdd4   vdd4   vsup 0
-iib1   vdd1   ib1  pwl(0 0 10u 1u)
-iib3   vdd3   ib3  pwl(0 0 10u 1u)
+vdd5   vdd5   vsup 0
 
 *------------------------------------------------------------------------------
-* Reference and start level as the bias generator makes them
+* Bias, start level and reference load from the bias generator
 *------------------------------------------------------------------------------
+* The reference comes through 100 ohm as in the channel, where the
+* generator's divider current lowers it, and the ramp's slope, by about 1 mV.
 vrefs  vrefs  0  pwl(0 0 10u {vref})
-rref   vrefs  vref 1k
-xdv1   vref   vcm   0 sky130_fd_pr__res_high_po_0p35 l=326
-xdv2   vcm    vstart 0 sky130_fd_pr__res_high_po_0p35 l=37.3
-xdv3   vstart 0     0 sky130_fd_pr__res_high_po_0p35 l=196
+rref   vrefs  vref 100
+ven    ens    0  pwl(0 0 10u {vdd})
+ren    ens    en   1k
+xbias  vdd5   0 en vref ibg ib1 ib3 vcm vstart bias_gen
+xlg    ibg    ibg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------------------
 * Clocks and controls through kit buffers

@@ -528,10 +528,11 @@ with the logic's bench.
        ending edge, 4,366 checks passed); logic_bench around the model
        (en falling in sampling, amplify and the ramp), rows logic_failures
        and logic_unknown_outputs, 0 and 0 (signoff sim at tt, model); abort
-       bench, row abort_no_done, done_rises 0 with en falling 60 us after
-       start, 39 ramp cycles in (signoff sim at tt, extracted sensor core
-       and schematic blocks). The logic as it was gives done_rises 1 on the
-       same deck (plain ngspice at tt, scratch copy).
+       bench, row abort_no_done, done_rises 0 with en falling 25 us after
+       start, 4 ramp cycles in, and the phases at reset 3 us later
+       (signoff sim at tt, extracted sensor core and schematic blocks). The
+       logic as it was gives done_rises 1 on the deck's first form, with en
+       falling 60 us after start (plain ngspice at tt, scratch copy).
    * - R23
      - ramp_us was the last sample outside the 0.1% band on a 0.2 us grid,
        a lower bound, and read 50.0 us at ss and -40 C against the 50 us

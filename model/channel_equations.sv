@@ -40,7 +40,8 @@ package channel_equations;
     endtask
 
     // An array element given to read_real as its output crashes Icarus 13,
-    // so each number goes through value.
+    // so each number goes through value, and $fgets into a string crashes it
+    // too, so a comment line is read into a vector.
     // Every figure but centring must appear exactly once, and comparator_trip
     // three times; a missing, repeated or unknown one stops the run.
     task automatic load(input string path);
@@ -52,6 +53,7 @@ package channel_equations;
         real   value;
         string key;
         string names[7];
+        reg [8*1024-1:0] comment;
 
         names = '{"corner", "gain_wide", "gain_fine", "settling", "delay_ns", "ramp_step_ns", "ramp"};
         foreach (seen[index])
@@ -66,6 +68,10 @@ package channel_equations;
         forever begin
             if ($fscanf(file, "%s", key) != 1)
                 break;
+            if (key.substr(0, 0) == "#") begin
+                void'($fgets(comment, file));
+                continue;
+            end
             foreach (names[index])
                 if (key == names[index])
                     seen[index]++;

@@ -127,7 +127,10 @@ def write_ramp_raw(path, end=RUN_END, reset_start=VDD, resets=((RELEASE, 0.0),),
 def test_ramp_table_recovers_the_bend(tmp_path):
     table = model.ramp_table(write_ramp_raw(tmp_path / "model_ramp.raw"))
     assert table.shape == (model.RAMP_POINTS,)
-    assert np.max(np.abs(table - bent_ramp(table_times_us()))) < 1e-9
+
+    # The release point itself is bridged across the reset's kick window
+    assert np.max(np.abs(table[1:] - bent_ramp(table_times_us()[1:]))) < 1e-9
+    assert table[0] == pytest.approx(bent_ramp(0.0), abs=1e-5)
 
     # First and last decisions, 0.5 us and 255.5 us after release
     assert table[5] == pytest.approx(bent_ramp(0.5), abs=1e-9)
@@ -138,7 +141,7 @@ def test_ramp_table_recovers_the_bend(tmp_path):
 def test_truncated_ramp_raw_fails(tmp_path):
     path = write_ramp_raw(tmp_path / "model_ramp.raw")
     path.write_bytes(path.read_bytes()[:-1000])
-    with pytest.raises(rawfile.RawError, match="truncated"):
+    with pytest.raises(model.ModelError, match="truncated"):
         model.ramp_table(path)
 
 
@@ -156,9 +159,6 @@ def test_bad_ramp_run_fails(tmp_path, changes, match):
         model.ramp_table(path)
 
 
-@pytest.mark.xfail(strict=True, reason="ramp_table checks that the ramp reset falls once but not that it stays "
-                                       "low up to the last ramp point, so a reset asserted again mid-ramp still "
-                                       "gives a table")
 def test_reset_asserted_again_fails(tmp_path):
     path = write_ramp_raw(tmp_path / "model_ramp.raw", resets=((RELEASE, 0.0), (200e-6, VDD)))
     with pytest.raises(model.ModelError):
@@ -218,8 +218,6 @@ def test_comparator_log_cut_short_fails():
         model.comparator_figures(text, "model_comparator.log")
 
 
-@pytest.mark.xfail(strict=True, reason="printed skips a line whose value is not a number, so a figure printed "
-                                       "again as nan gives its earlier value instead of failing")
 def test_figure_printed_again_as_nan_fails():
     text = COMPARATOR + "trip_160_v = nan\n"
     with pytest.raises(model.ModelError):
@@ -329,7 +327,6 @@ def test_inl_of_a_transfer_that_does_not_rise_fails(levels):
 def test_sweep_rows_hold_from_two_codes_below(fine):
     figures = straight_figures()
     rows = model.sweep_rows(figures, fine)
-    assert len(rows) == (model.FULL_COUNT + 4) * model.STEPS_PER_CODE
     assert all(row[:3] == (fine, 16, 0) for row in rows)
 
     differences = np.array([row[3] for row in rows])
@@ -337,9 +334,12 @@ def test_sweep_rows_hold_from_two_codes_below(fine):
         held = figures.gain_fine * differences - figures.centring
     else:
         held = figures.gain_wide * differences + figures.offset_wide
-    codes = held / figures.ramp_step_v
-    assert codes[0] == pytest.approx(-2.0)
-    assert np.diff(codes) == pytest.approx(np.full(codes.size - 1, 1 / model.STEPS_PER_CODE))
+    step = figures.ramp_step_v
+    error = max(abs(trip_error) for _, trip_error in figures.trips)
+    assert held[0] == pytest.approx(figures.ramp[5] - error - 2 * step)
+    assert held[-1] >= figures.ramp[2555] + error + 2 * step - 1e-12
+    assert held[-1] < figures.ramp[2555] + error + 2 * step + step / model.STEPS_PER_CODE
+    assert np.diff(held / step) == pytest.approx(np.full(held.size - 1, 1 / model.STEPS_PER_CODE))
 
 
 # ============================================================================

@@ -62,6 +62,8 @@ class Figures:
 
     def text(self):
         lines = [
+            f"# Figures of the model_ramp, model_comparator and model_gain benches at {self.corner},",
+            "# written by scripts/tsense/model.py",
             f"corner          {self.corner}",
             f"gain_wide       {self.gain_wide:.9g} {self.offset_wide:.9g}",
             f"gain_fine       {self.gain_fine:.9g}",
@@ -111,10 +113,13 @@ def printed(log_text, names, source):
     """The last value printed under each name; every one must be there and finite."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log_text)
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log_text)
         if not found:
             raise ModelError(f"{source}: {name} is not printed")
-        value = float(found[-1])
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise ModelError(f"{source}: {name} = {found[-1]} is not a number") from None
         if not math.isfinite(value):
             raise ModelError(f"{source}: {name} is not a finite number")
         values[name] = value
@@ -123,7 +128,10 @@ def printed(log_text, names, source):
 
 def ramp_table(path):
     """Ramp above its start level every RAMP_STEP_NS from the release of its reset."""
-    waves = rawfile.read(path)
+    try:
+        waves = rawfile.read(path)
+    except (OSError, rawfile.RawError) as error:
+        raise ModelError(f"{path}: {error}") from None
     for name in ("time", "v(vramp)", "v(vstart)", "v(lat)", "v(rrst)"):
         if name not in waves:
             raise ModelError(f"{path}: no vector {name}")
@@ -135,6 +143,9 @@ def ramp_table(path):
     grid = releases[0] + np.arange(RAMP_POINTS) * RAMP_STEP_NS * 1e-9
     if grid[-1] > time[-1]:
         raise ModelError(f"{path}: the run ends {1e6 * (grid[-1] - time[-1]):.2f} us before the last ramp point")
+    during = (time > releases[0]) & (time <= grid[-1])
+    if np.any(waves["v(rrst)"][during] > half):
+        raise ModelError(f"{path}: the ramp reset rises again before the last ramp point")
     latches = interp.edges(time, waves["v(lat)"], half, +1)
     if np.count_nonzero(latches > releases[0]) < DECISIONS:
         raise ModelError(f"{path}: fewer than {DECISIONS} latch edges after the release")
@@ -260,9 +271,18 @@ def inl(levels):
 
 
 def sweep_rows(fig, fine):
-    """Inputs that take the held voltage from two codes below the ramp's range to two above."""
+    """Inputs that take the held voltage from two codes below the first decision's trip to two above the last's.
+
+    The trip error widens the span on both sides, so that a comparator that
+    trips early or late still leaves every transition inside the sweep."""
     step = fig.ramp_step_v
-    held = np.arange(-2 * STEPS_PER_CODE, (FULL_COUNT + 2) * STEPS_PER_CODE) * step / STEPS_PER_CODE
+    positions = np.arange(fig.ramp.size)
+    first = float(np.interp(FIRST_DECISION_US * 1e3 / RAMP_STEP_NS, positions, fig.ramp))
+    last = float(np.interp((FIRST_DECISION_US + DECISIONS - 1) * 1e3 / RAMP_STEP_NS, positions, fig.ramp))
+    error = max(abs(trip_error) for _, trip_error in fig.trips)
+    low = first - error - 2 * step
+    high = last + error + 2 * step
+    held = low + np.arange(int(math.ceil((high - low) / step * STEPS_PER_CODE)) + 1) * step / STEPS_PER_CODE
     if fine:
         differences = (held + fig.centring) / fig.gain_fine
     else:
