@@ -567,3 +567,33 @@ Icarus runs of the model alone.
    preamplifier loads at twice their length 0.90 LSB at ff. The planted
    fault is the ramp reset switch with its body on the ramp node, whose
    source junction is forward biased as the ramp rises: 6.72 LSB at ff.
+
+6.4 Fine-range model held low by 1 mV
+   With the gain stage's model bench on an ideal 1 uA bias and a 1 kohm
+   reference, the model's fine held output was 0.83 to 0.91 mV below the
+   transistors' at tt, 1.06 to 1.12 mV at ss and 1.23 to 1.28 mV at ff
+   (sweep_fine, read at the ramp's start), and the fine agreement row read
+   2 LSB at ss and ff against its limit of 2. The wide held output agreed
+   within 0.04 mV. In the channel the bias generator's divider current
+   lowers vref by about 1 mV across its 100 ohm, and the fine output is the
+   small difference of two terms near 1.5 V that both scale with vref and
+   with the OTA's loop gain. Each stage of the bench now has its own bias
+   generator on its own reference through 100 ohm, and the ramp bench takes
+   its bias, start level and reference the same way: the fine held output
+   at tt is now 0.15 to 0.27 mV above the transistors' (model bench at tt
+   against the earlier sweep_fine run).
+
+6.5 Model figures of the corner's temperature away from it
+   With its block figures taken at the corner's own temperature, the model
+   crossed 0.40 to 0.66 codes earlier than the transistors' interpolated
+   codes at ff for conversions from -40 to 90 C, and 0.24 codes later at
+   125 C (sweep_wide at ff, blocks at 125 C); with the ramp and comparator
+   at 27 C the same conversions agreed within 0.15 codes up to 90 C and
+   0.77 at 125 C. The fine agreement row read 2 LSB at ff against its limit
+   of 2. The ramp and comparator move with temperature near the hot end,
+   and the model holds one set of figures. The sweeps now simulate the
+   model's block benches at the corner's process and supply and at their
+   range's trim temperature (27 C wide, 37 C fine), in the middle of their
+   conversions: the fine codes of that ff run then agree exactly, and the
+   wide ones at ss within 0 LSB (sweep_wide at ss). The INL rows keep the
+   corner's own temperature.

@@ -81,8 +81,11 @@ class Figures:
 # ============================================================================
 # Block benches
 # ============================================================================
-def deck(name, header, netlist, centre):
-    """A model bench body behind the corner's models and the sign-off netlist."""
+def deck(name, header, netlist, centre, temperature=None):
+    """A model bench body behind the corner's models and the sign-off netlist.
+
+    A temperature given here replaces the corner's own, which the header sets,
+    through the control section's option temp, as the conversions set theirs."""
     path = DECKS[name]
     if not path.is_file():
         raise ModelError(f"{path} is missing")
@@ -90,6 +93,10 @@ def deck(name, header, netlist, centre):
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
     if name == "gain":
         lines.append(f".param centre = {centre}")
+    if temperature is not None:
+        if body.count("\n.control\n") != 1:
+            raise ModelError(f"{path} must have one control section")
+        body = body.replace("\n.control\n", f"\n.control\noption temp={temperature:g}\n")
     return "\n".join(lines) + "\n" + body
 
 
@@ -184,13 +191,13 @@ def gain_figures(log_text, centre, source):
     }
 
 
-def figures(header, netlist, folder, centre, corner, lanes=None):
+def figures(header, netlist, folder, centre, corner, lanes=None, temperature=None):
     """Simulates the three model benches at this corner and returns their figures.
 
     lanes(names, work) may run the benches side by side; by default they run
     one after another."""
     def work(name):
-        return simulate(name, deck(name, header, netlist, centre), folder)
+        return simulate(name, deck(name, header, netlist, centre, temperature), folder)
 
     names = ["ramp", "comparator", "gain"]
     runs = dict(zip(names, lanes(names, work) if lanes else [work(name) for name in names]))

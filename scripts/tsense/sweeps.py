@@ -42,16 +42,19 @@ def residuals(results):
     return fit.residual_pct(temperatures, interpolated), fit.residual_pct(temperatures, [result.code for result in results])
 
 
-def agreement(results, fine, centre):
+def agreement(results, fine, centre, temperature):
     """The model's codes for the sensor differences of the transistor runs, against their codes.
 
     The model takes its figures from its block benches, simulated here at the
-    same corner, with the gain stage at the conversions' centring code."""
+    corner's process and supply, with the gain stage at the conversions'
+    centring code. They are simulated at the range's trim temperature, in
+    the middle of its conversions, because the ramp and comparator move by
+    up to 0.8 LSB between 27 and 125 C at ff and the model holds one set."""
     place = channel.environment()
     folder = pathlib.Path(place["folder"]) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     figures = model.figures(place["header"], place["netlist"], folder, centre, os.environ.get("SIGNOFF_CORNER", "unknown"),
-                            lanes=channel.lanes)
+                            lanes=channel.lanes, temperature=temperature)
     image = model.build(folder)
     rows = [(fine, centre, 0, result.difference) for result in results]
     table = model.convert(image, folder / "model_parameters.txt", rows, folder, "agreement")
@@ -61,6 +64,7 @@ def agreement(results, fine, centre):
         show(f"difference_{label}_mv", 1e3 * result.difference)
         show(f"model_code_{label}", int(row[0]))
         deltas.append(int(row[0]) - result.code)
+    show("model_blocks_c", temperature)
     show("model_ramp_step_mv", 1e3 * figures.ramp_step_v)
     show("model_delta_lsb", max(abs(delta) for delta in deltas))
 
@@ -84,7 +88,7 @@ def wide(settings_extra=None):
         show(f"error_{temperature:g}c".replace("-", "m"), error)
     slope = fit.line([r.setting.temperature for r in results], [r.interpolated for r in results])[0]
     show("codes_per_c", slope)
-    agreement(results, False, trim.DESIGN_CENTRE)
+    agreement(results, False, trim.DESIGN_CENTRE, trim.WIDE.trim_c)
 
 
 def centring():
@@ -124,7 +128,7 @@ def fine():
         show(f"code_{temperature:g}c", code)
         show("error_c", error)
         show(f"error_{temperature:g}c", error)
-    agreement([by_temperature[t] for t in FINE_ERROR_POINTS], True, centre)
+    agreement([by_temperature[t] for t in FINE_ERROR_POINTS], True, centre, trim.FINE.trim_c)
 
 
 def fine_span():
