@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from tsense import channel
+from tsense import channel, ngspice as batch
 
 
 class Ngspice:
@@ -29,7 +29,7 @@ def ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(channel, "LOGIC", image)
     monkeypatch.setattr(channel, "measure", lambda setting, folder: (folder / "conversion.raw").read_text())
     fake = Ngspice()
-    monkeypatch.setattr(channel.subprocess, "run", fake)
+    monkeypatch.setattr(batch.subprocess, "run", fake)
     return fake
 
 

@@ -7,12 +7,11 @@ import fcntl
 import os
 import pathlib
 import re
-import subprocess
 import threading
 
 import numpy as np
 
-from . import interp, rawfile, trim
+from . import interp, ngspice, rawfile, trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOP = ROOT / "circuits" / "cabslopetherm.spice"
@@ -190,10 +189,7 @@ def simulate(text, folder):
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
     (folder / "conversion.sp").write_text(text)
-    with open(folder / "conversion.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "conversion.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log_text):
+    if ngspice.batch(folder, "conversion.sp", "conversion.log") is None:
         raise RunError(f"ngspice failed; see {folder / 'conversion.log'}")
 
 

@@ -10,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-from . import interp, rawfile
+from . import interp, ngspice, rawfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "model" / "channel_equations.sv", ROOT / "model" / "channel_model.sv",
@@ -108,10 +108,8 @@ def simulate(name, text, folder):
         if stale.is_file():
             stale.unlink()
     (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log_text):
+    log_text = ngspice.batch(folder, "run.sp", "run.log")
+    if log_text is None:
         raise ModelError(f"model_{name}: ngspice failed; see {folder / 'run.log'}")
     return folder, log_text
 
