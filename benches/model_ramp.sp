@@ -30,7 +30,7 @@ xlg    ibg    ibg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * Clocks and controls through kit buffers
 *------------------------------------------------------------------------------
 * The ramp is released on a rising clock edge at 68 us, as at cycle 18 of a
-* conversion, and the latch decides on every falling edge after it.
+* conversion, and the latch clock marks every falling edge after it.
 vp1    p1s    0  pulse(0 {vdd} 0 5n 5n 995n 4u)
 vp1b   p1bs   0  pulse({vdd} 0 0 5n 5n 995n 4u)
 vp2    p2s    0  pulse(0 {vdd} 2u 5n 5n 995n 4u)
@@ -49,12 +49,16 @@ xlat   clks   rrst 0 0 vdd4 vdd4 lat sky130_fd_sc_hd__nor2_1
 *------------------------------------------------------------------------------
 * Ramp, loaded by a comparator holding 0.16 V
 *------------------------------------------------------------------------------
+* The comparator's latch is left unclocked. Its kicks on the ramp last a few
+* nanoseconds and the table is read between them; clocked, it moved the
+* decisions' ramp values by at most 0.013 mV at tt (0.01 LSB) and made the
+* run 70% longer.
 xramp  vdd1 0 ib1 vref vstart p1 p1b p2 p2b rrst rrstb vramp ramp
 vinp   inps   0  0.58
 vinn   inns   0  0.42
 rinp   inps   inp 1k
 rinn   inns   inn 1k
-xcomp  vdd3 0 ib3 inp inn vramp vstart lat out comparator
+xcomp  vdd3 0 ib3 inp inn vramp vstart 0 out comparator
 
 .control
 set num_threads=1

@@ -566,7 +566,8 @@ Icarus runs of the model alone.
    at tt), the two pairs wired uncrossed 0.33 LSB at tt, and the
    preamplifier loads at twice their length 0.90 LSB at ff. The planted
    fault is the ramp reset switch with its body on the ramp node, whose
-   source junction is forward biased as the ramp rises: 6.72 LSB at ff.
+   source junction is forward biased as the ramp rises: 6.52 LSB at ff
+   (model bench, ramp bench as committed).
 
 6.4 Fine-range model held low by 1 mV
    With the gain stage's model bench on an ideal 1 uA bias and a 1 kohm
