@@ -598,3 +598,12 @@ Icarus runs of the model alone.
    conversions: the fine codes of that ff run then agree exactly, and the
    wide ones at ss within 0 LSB (sweep_wide at ss). The INL rows keep the
    corner's own temperature.
+
+6.6 Scratch block run stopped on a kit model check
+   The model's ramp bench, run by hand at ss and 37 C without signoff's
+   start-up file, stopped in ngspice's parameter check of the ramp's weak
+   pull-up (pfet_01v8, w 0.42, l 20: Pclm -0.001 is not positive), while
+   the same deck under signoff ran (sweep_fine at ss in the CI run of
+   commit 68ae0c1). As with 4.10, scratch
+   runs of the model's benches point SPICE_USERINIT_DIR at a copy of that
+   file.

@@ -15,7 +15,8 @@ from . import interp, ngspice, rawfile
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "model" / "channel_equations.sv", ROOT / "model" / "channel_model.sv",
            ROOT / "rtl" / "tsense_ctrl.sv", ROOT / "benches" / "model_conversions.sv"]
-DECKS = {name: ROOT / "benches" / f"model_{name}.sp" for name in ("ramp", "comparator", "gain")}
+BLOCKS = ["ramp", "comparator", "gain"]
+DECKS = {name: ROOT / "benches" / f"model_{name}.sp" for name in BLOCKS}
 
 # Ramp table: every 100 ns from release, past the last decision at 255.5 us
 RAMP_STEP_NS = 100.0
@@ -189,16 +190,14 @@ def gain_figures(log_text, centre, source):
     }
 
 
-def figures(header, netlist, folder, centre, corner, lanes=None, temperature=None):
-    """Simulates the three model benches at this corner and returns their figures.
+def figures(header, netlist, folder, centre, corner, temperature=None):
+    """Simulates the three model benches at this corner, one after another, and returns their figures."""
+    runs = {name: simulate(name, deck(name, header, netlist, centre, temperature), folder) for name in BLOCKS}
+    return collect(runs, centre, corner, folder)
 
-    lanes(names, work) may run the benches side by side; by default they run
-    one after another."""
-    def work(name):
-        return simulate(name, deck(name, header, netlist, centre, temperature), folder)
 
-    names = ["ramp", "comparator", "gain"]
-    runs = dict(zip(names, lanes(names, work) if lanes else [work(name) for name in names]))
+def collect(runs, centre, corner, folder):
+    """Figures from the (folder, log text) of each model bench; writes the parameter file into folder."""
     ramp_folder, _ = runs["ramp"]
     trips, delay_ns = comparator_figures(runs["comparator"][1], runs["comparator"][0] / "run.log")
     gain = gain_figures(runs["gain"][1], centre, runs["gain"][0] / "run.log")

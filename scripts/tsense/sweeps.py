@@ -42,19 +42,33 @@ def residuals(results):
     return fit.residual_pct(temperatures, interpolated), fit.residual_pct(temperatures, [result.code for result in results])
 
 
-def agreement(results, fine, centre, temperature):
-    """The model's codes for the sensor differences of the transistor runs, against their codes.
+def with_blocks(settings, centre, temperature):
+    """Conversions of settings and the model's block benches, side by side in the bench's lanes.
 
-    The model takes its figures from its block benches, simulated here at the
-    corner's process and supply, with the gain stage at the conversions'
-    centring code. They are simulated at the range's trim temperature, in
-    the middle of its conversions, because the ramp and comparator move by
-    up to 0.8 LSB between 27 and 125 C at ff and the model holds one set."""
+    The block benches run at the corner's process and supply, with the gain
+    stage at the conversions' centring code, and at the range's trim
+    temperature, in the middle of its conversions, because the ramp and
+    comparator move by up to 0.8 LSB between 27 and 125 C at ff and the model
+    holds one set of figures. Returns the conversions' results and the
+    model's figures."""
     place = channel.environment()
     folder = pathlib.Path(place["folder"]) / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    figures = model.figures(place["header"], place["netlist"], folder, centre, os.environ.get("SIGNOFF_CORNER", "unknown"),
-                            lanes=channel.lanes, temperature=temperature)
+
+    def work(item):
+        if isinstance(item, channel.Setting):
+            return channel.run(item, place["header"], place["netlist"], place["folder"])
+        return model.simulate(item, model.deck(item, place["header"], place["netlist"], centre, temperature), folder)
+
+    done = channel.lanes(list(settings) + model.BLOCKS, work)
+    runs = dict(zip(model.BLOCKS, done[len(settings):]))
+    figures = model.collect(runs, centre, os.environ.get("SIGNOFF_CORNER", "unknown"), folder)
+    return done[:len(settings)], figures
+
+
+def agreement(results, figures, fine, centre, temperature):
+    """The model's codes for the sensor differences of the transistor runs, against their codes."""
+    folder = pathlib.Path(channel.environment()["folder"]) / "model"
     image = model.build(folder)
     rows = [(fine, centre, 0, result.difference) for result in results]
     table = model.convert(image, folder / "model_parameters.txt", rows, folder, "agreement")
@@ -69,8 +83,9 @@ def agreement(results, fine, centre, temperature):
     show("model_delta_lsb", max(abs(delta) for delta in deltas))
 
 
-def wide(settings_extra=None):
-    results = channel.run_all([channel.Setting(temperature) for temperature in WIDE_TEMPERATURES])
+def wide():
+    results, figures = with_blocks([channel.Setting(temperature) for temperature in WIDE_TEMPERATURES],
+                                   trim.DESIGN_CENTRE, trim.WIDE.trim_c)
     _check(results)
     for result in results:
         show(f"code_{result.setting.temperature:g}c".replace("-", "m"), result.code)
@@ -88,7 +103,7 @@ def wide(settings_extra=None):
         show(f"error_{temperature:g}c".replace("-", "m"), error)
     slope = fit.line([r.setting.temperature for r in results], [r.interpolated for r in results])[0]
     show("codes_per_c", slope)
-    agreement(results, False, trim.DESIGN_CENTRE, trim.WIDE.trim_c)
+    agreement(results, figures, False, trim.DESIGN_CENTRE, trim.WIDE.trim_c)
 
 
 def centring():
@@ -117,7 +132,7 @@ def fine():
     centre, trials = centring()
     show("centre", centre)
     wanted = [t for t in FINE_ERROR_POINTS if not (t == trim.FINE.trim_c and centre in trials)]
-    results = channel.run_all([channel.Setting(t, fine=True, centre=centre) for t in wanted])
+    results, figures = with_blocks([channel.Setting(t, fine=True, centre=centre) for t in wanted], centre, trim.FINE.trim_c)
     by_temperature = {result.setting.temperature: result for result in results}
     by_temperature.setdefault(trim.FINE.trim_c, trials.get(centre))
     _check(list(by_temperature.values()))
@@ -128,7 +143,7 @@ def fine():
         show(f"code_{temperature:g}c", code)
         show("error_c", error)
         show(f"error_{temperature:g}c", error)
-    agreement([by_temperature[t] for t in FINE_ERROR_POINTS], True, centre, trim.FINE.trim_c)
+    agreement([by_temperature[t] for t in FINE_ERROR_POINTS], figures, True, centre, trim.FINE.trim_c)
 
 
 def fine_span():
