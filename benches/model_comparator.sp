@@ -8,13 +8,30 @@ model_comparator  trip error and delay for the channel model
 *------------------------------------------------------------------------------
 * Supplies and bias
 *------------------------------------------------------------------------------
+* Each comparator has its own bias generator on its own reference through
+* 100 ohm, as in the channel, so that its bias follows the corner's
+* resistors and temperature.
 vdd1   vdd1   0  {vdd}
 vdd2   vdd2   0  {vdd}
 vdd3   vdd3   0  {vdd}
 vdd4   vdd4   0  {vdd}
-iib1   vdd1   ib1 1u
-iib2   vdd2   ib2 1u
-iib3   vdd3   ib3 1u
+ven    ens    0  {vdd}
+ren    ens    en   1k
+vr1    vr1s   0  {vref}
+vr2    vr2s   0  {vref}
+vr3    vr3s   0  {vref}
+rr1b   vr1s   vref1 100
+rr2b   vr2s   vref2 100
+rr3b   vr3s   vref3 100
+xb1    vdd1   0 en vref1 ibg1 ibr1 ib1 vcm1 vst1 bias_gen
+xb2    vdd2   0 en vref2 ibg2 ibr2 ib2 vcm2 vst2 bias_gen
+xb3    vdd3   0 en vref3 ibg3 ibr3 ib3 vcm3 vst3 bias_gen
+xlg1   ibg1   ibg1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlg2   ibg2   ibg2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlg3   ibg3   ibg3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr1   ibr1   ibr1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr2   ibr2   ibr2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr3   ibr3   ibr3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------------------
 * Latch clock, the inverted 1 MHz clock through a kit buffer

@@ -607,3 +607,12 @@ Icarus runs of the model alone.
    commit 68ae0c1). As with 4.10, scratch
    runs of the model's benches point SPICE_USERINIT_DIR at a copy of that
    file.
+
+6.7 Comparator bench on an ideal bias
+   The model's comparator bench fed each comparator an ideal 1 uA, which
+   neither the corner's resistors nor its temperature move, while in the
+   channel the bias generator sets it. With a bias generator and a 100 ohm
+   reference for each comparator, the trip error at 0.30 V held moved from
+   -0.23 to -0.86 mV at ff and the INL from 0.20 to 0.46 LSB (model bench,
+   signoff sim), because the preamplifier's headroom at 125 C follows its
+   bias (3.8).

@@ -756,3 +756,78 @@ temperatures are unchanged at tt and ff (112, 222), and 33 at ss on the
 extracted core. The settling row reads 1.0, 8.5 and 10 uV at tt, ss and ff
 (conversion bench, extracted core, signoff sim).
 
+
+9. Review of the model's agreement path
+=======================================
+
+The sweeps first took the model's block figures at the corner's own
+temperature, and the fine agreement row read 2 LSB at ff against its
+limit of 2 (design note 6.5). They were changed to simulate the model's
+block benches at the corner's process and supply and at the range's trim
+temperature (27 C wide, 37 C fine). That change was built and run in CI
+(commit f3ec15b) before a reviewer with no part in it read the
+specification, the plan's verification section, the model's sources and
+benches and the design notes, and worked cases through them. Its findings
+and what was done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ss and ff the INL rows use block figures at -40 and 125 C, while
+       the agreement rows used figures at 27 and 37 C, so no row compared
+       the INL rows' figures with transistors. At ff the model was 0.24
+       codes off the 125 C conversion with 125 C figures (design note 6.5),
+       which nothing measured any more.
+     - moderate
+     - At a corner whose own temperature is not 27 C, sweep_wide also
+       simulates the block benches at that temperature and compares the
+       model so built with its conversion there; model_delta_lsb is the
+       larger of the two differences, both printed beside it.
+     - sweep_wide at ss and ff (model_delta_trim_lsb,
+       model_delta_corner_lsb).
+   * - M2
+     - The model's comparator bench fed each comparator an ideal 1 uA, while
+       in the channel the bias follows the bias generator, its resistors
+       and temperature. At ff the trip error at 0.30 V held depends on the
+       preamplifier's headroom (design note 3.8).
+     - moderate
+     - Each comparator of the bench has its own bias generator on its own
+       reference through 100 ohm. At ff the trip error at 0.30 V held moved
+       from -0.23 to -0.86 mV and the INL from 0.20 to 0.46 LSB; at ss from
+       0.05 to 0.11 mV (model bench, signoff sim).
+     - model bench at tt, ss and ff; the agreement rows.
+   * - M3
+     - The agreement rows compare integer codes, so a model crossing 1.5
+       codes from the transistors' interpolated code can read 1 LSB.
+     - moderate
+     - None. The specification and the plan judge the model against the
+       transistor code, and the rows keep that figure. The transistors'
+       interpolated codes are printed beside theirs in sweep_wide, and the
+       model's fractional crossing is not formed.
+     - Not covered; listed here.
+   * - M4
+     - Nothing tested that the model's decks take the given temperature.
+     - minor
+     - Tests of the deck text with and without a temperature.
+     - tests/test_model.py.
+   * - M5
+     - The sweeps' parameter files were labelled with the corner alone.
+     - minor
+     - The label names the corner and the block temperature (ff_27c).
+     - Parameter file comment line.
+   * - M6
+     - The plan's verification section says the model takes the sensor
+       voltages from block benches; the agreement rows feed each
+       transistor run's own sampled difference instead, so the sensor pair
+       is outside these rows.
+     - minor
+     - None needed by the specification. The README says what the rows
+       cover.
+     - README, section 1.1.

@@ -528,3 +528,22 @@ def test_stale_results_are_not_read(tmp_path, image):
     parameters.write_text(without_figure(figures.text(), "delay_ns"))
     with pytest.raises(model.ModelError):
         model.convert(image, parameters, rows, tmp_path, "check")
+
+
+# ============================================================================
+# Block bench decks
+# ============================================================================
+@pytest.mark.parametrize("name", model.BLOCKS)
+def test_deck_takes_the_given_temperature(name, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = model.deck(name, header, netlist, 15, 37.0)
+    assert text.count("option temp=") == 1
+    assert "\n.control\noption temp=37\n" in text
+    assert ".temp" not in text.split(".control")[1]
+
+
+@pytest.mark.parametrize("name", model.BLOCKS)
+def test_deck_keeps_the_corner_temperature(name, tmp_path):
+    text = model.deck(name, tmp_path / "header.spice", tmp_path / "cells.spice", 15)
+    assert "option temp" not in text
+    assert text.splitlines()[1] == f'.include "{tmp_path / "header.spice"}"'

@@ -63,7 +63,7 @@ class Figures:
 
     def text(self):
         lines = [
-            f"# Figures of the model_ramp, model_comparator and model_gain benches at {self.corner},",
+            f"# Figures of the model_ramp, model_comparator and model_gain benches, {self.corner},",
             "# written by scripts/tsense/model.py",
             f"corner          {self.corner}",
             f"gain_wide       {self.gain_wide:.9g} {self.offset_wide:.9g}",

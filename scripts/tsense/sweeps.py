@@ -42,50 +42,72 @@ def residuals(results):
     return fit.residual_pct(temperatures, interpolated), fit.residual_pct(temperatures, [result.code for result in results])
 
 
-def with_blocks(settings, centre, temperature):
+def with_blocks(settings, centre, temperatures):
     """Conversions of settings and the model's block benches, side by side in the bench's lanes.
 
     The block benches run at the corner's process and supply, with the gain
-    stage at the conversions' centring code, and at the range's trim
-    temperature, in the middle of its conversions, because the ramp and
-    comparator move by up to 0.8 LSB between 27 and 125 C at ff and the model
-    holds one set of figures. Returns the conversions' results and the
-    model's figures."""
+    stage at the conversions' centring code, once at each of temperatures,
+    each set in its own folder. Returns the conversions' results and
+    {temperature: (folder, figures)}."""
     place = channel.environment()
-    folder = pathlib.Path(place["folder"]) / "model"
-    folder.mkdir(parents=True, exist_ok=True)
+    folders = {temperature: pathlib.Path(place["folder"]) / f"model_{temperature:g}c".replace("-", "m")
+               for temperature in temperatures}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
 
     def work(item):
         if isinstance(item, channel.Setting):
             return channel.run(item, place["header"], place["netlist"], place["folder"])
-        return model.simulate(item, model.deck(item, place["header"], place["netlist"], centre, temperature), folder)
+        name, temperature = item
+        return model.simulate(name, model.deck(name, place["header"], place["netlist"], centre, temperature),
+                              folders[temperature])
 
-    done = channel.lanes(list(settings) + model.BLOCKS, work)
-    runs = dict(zip(model.BLOCKS, done[len(settings):]))
-    figures = model.collect(runs, centre, os.environ.get("SIGNOFF_CORNER", "unknown"), folder)
-    return done[:len(settings)], figures
+    blocks = [(name, temperature) for temperature in temperatures for name in model.BLOCKS]
+    done = channel.lanes(list(settings) + blocks, work)
+    runs = dict(zip(blocks, done[len(settings):]))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    sets = {}
+    for temperature, folder in folders.items():
+        found = model.collect({name: runs[(name, temperature)] for name in model.BLOCKS}, centre,
+                              f"{corner}_{temperature:g}c".replace("-", "m"), folder)
+        sets[temperature] = (folder, found)
+    return done[:len(settings)], sets
 
 
-def agreement(results, figures, fine, centre, temperature):
-    """The model's codes for the sensor differences of the transistor runs, against their codes."""
-    folder = pathlib.Path(channel.environment()["folder"]) / "model"
+def agreement(results, block_set, fine, centre, name="agreement"):
+    """The model's codes for the sensor differences of the transistor runs, against their codes.
+
+    Returns the largest difference in codes."""
+    folder, figures = block_set
     image = model.build(folder)
     rows = [(fine, centre, 0, result.difference) for result in results]
-    table = model.convert(image, folder / "model_parameters.txt", rows, folder, "agreement")
+    table = model.convert(image, folder / "model_parameters.txt", rows, folder, name)
     deltas = []
     for result, row in zip(results, table):
         label = f"{result.setting.temperature:g}c".replace("-", "m")
-        show(f"difference_{label}_mv", 1e3 * result.difference)
-        show(f"model_code_{label}", int(row[0]))
+        suffix = "" if name == "agreement" else f"_{name}"
+        show(f"model_code_{label}{suffix}", int(row[0]))
         deltas.append(int(row[0]) - result.code)
-    show("model_blocks_c", temperature)
-    show("model_ramp_step_mv", 1e3 * figures.ramp_step_v)
-    show("model_delta_lsb", max(abs(delta) for delta in deltas))
+    return max(abs(delta) for delta in deltas)
+
+
+def corner_temperature():
+    return environment_number("SIGNOFF_TEMP", str(trim.WIDE.trim_c))
 
 
 def wide():
-    results, figures = with_blocks([channel.Setting(temperature) for temperature in WIDE_TEMPERATURES],
-                                   trim.DESIGN_CENTRE, trim.WIDE.trim_c)
+    """Seven temperatures, the residual, the error after the trim at 27 C, and the model beside.
+
+    The model's block benches run at the trim temperature, in the middle of
+    the conversions, because the ramp and comparator move by up to 0.8 LSB
+    between 27 and 125 C at ff and the model holds one set of figures. At a
+    corner whose own temperature is another, a second set at that
+    temperature is compared with the conversion there, so that the figures
+    of the model bench's INL rows are compared with transistors too."""
+    corner_c = corner_temperature()
+    temperatures = [trim.WIDE.trim_c] + ([corner_c] if corner_c != trim.WIDE.trim_c and corner_c in WIDE_TEMPERATURES else [])
+    results, sets = with_blocks([channel.Setting(temperature) for temperature in WIDE_TEMPERATURES],
+                                trim.DESIGN_CENTRE, temperatures)
     _check(results)
     for result in results:
         show(f"code_{result.setting.temperature:g}c".replace("-", "m"), result.code)
@@ -103,7 +125,17 @@ def wide():
         show(f"error_{temperature:g}c".replace("-", "m"), error)
     slope = fit.line([r.setting.temperature for r in results], [r.interpolated for r in results])[0]
     show("codes_per_c", slope)
-    agreement(results, figures, False, trim.DESIGN_CENTRE, trim.WIDE.trim_c)
+    for result in results:
+        show(f"difference_{result.setting.temperature:g}c_mv".replace("-", "m"), 1e3 * result.difference)
+    delta = agreement(results, sets[trim.WIDE.trim_c], False, trim.DESIGN_CENTRE)
+    show("model_delta_trim_lsb", delta)
+    if len(temperatures) > 1:
+        at_corner = [result for result in results if result.setting.temperature == corner_c]
+        corner_delta = agreement(at_corner, sets[corner_c], False, trim.DESIGN_CENTRE, name="corner")
+        show("model_delta_corner_lsb", corner_delta)
+        delta = max(delta, corner_delta)
+    show("model_ramp_step_mv", 1e3 * sets[trim.WIDE.trim_c][1].ramp_step_v)
+    show("model_delta_lsb", delta)
 
 
 def centring():
@@ -132,7 +164,7 @@ def fine():
     centre, trials = centring()
     show("centre", centre)
     wanted = [t for t in FINE_ERROR_POINTS if not (t == trim.FINE.trim_c and centre in trials)]
-    results, figures = with_blocks([channel.Setting(t, fine=True, centre=centre) for t in wanted], centre, trim.FINE.trim_c)
+    results, sets = with_blocks([channel.Setting(t, fine=True, centre=centre) for t in wanted], centre, [trim.FINE.trim_c])
     by_temperature = {result.setting.temperature: result for result in results}
     by_temperature.setdefault(trim.FINE.trim_c, trials.get(centre))
     _check(list(by_temperature.values()))
@@ -143,7 +175,12 @@ def fine():
         show(f"code_{temperature:g}c", code)
         show("error_c", error)
         show(f"error_{temperature:g}c", error)
-    agreement([by_temperature[t] for t in FINE_ERROR_POINTS], figures, True, centre, trim.FINE.trim_c)
+    compared = [by_temperature[t] for t in FINE_ERROR_POINTS]
+    for result in compared:
+        show(f"difference_{result.setting.temperature:g}c_mv", 1e3 * result.difference)
+    delta = agreement(compared, sets[trim.FINE.trim_c], True, centre)
+    show("model_ramp_step_mv", 1e3 * sets[trim.FINE.trim_c][1].ramp_step_v)
+    show("model_delta_lsb", delta)
 
 
 def fine_span():

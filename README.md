@@ -27,10 +27,12 @@ units on the same nets merged as the schematic has them (`make extraction`).
 The gain stage, ramp, comparator and bias generator are still schematics
 with estimated wire loads. The curvature row stays on the schematic core, as
 the specification asks, and so do the head-coefficient rows, whose bench
-compares two schematic copies of the cells. All figures below were made by
-one run of `make test` through `.ci/run` in a fresh clone with an empty HOME
-(commit cbed821), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high)
-and ff (1.9 V, 125 C, res and cap low).
+compares two schematic copies of the cells. The model rows are formed on
+the real-number model, whose figures come from schematic block benches
+(section 1.1). All figures below were made by one run of `make test`
+through `.ci/run` in a fresh clone with an empty HOME (commit f3ec15b), at
+tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
+res and cap low).
 
 The drawn core is signed off on its own by `signoff run
 signoff/sensor_core.toml` (kind analog), which that run ended with SIGNOFF
@@ -71,21 +73,23 @@ it.
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic (stretch) | extracted |
 | Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.075637 | C | tt, 3sigma of 30 samples | -0.075637 | 0.057327 | met on the schematic | extracted |
 | Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.075004 | C | tt, 3sigma of 30 samples | -0.071321 | 0.075004 | met on the schematic | extracted |
-| ADC INL, wide range, on the model | at most 1 |  | LSB |  |  |  | not measured | no bench yet |
-| ADC INL, fine range, on the model | at most 1 |  | LSB |  |  |  | not measured | no bench yet |
-| Model against transistors, wide range, at every temperature | at most 1 |  | LSB |  |  |  | not measured | extracted |
-| Model against transistors, fine range, at every temperature | at most 2 |  | LSB |  |  |  | not measured | extracted |
+| ADC INL, wide range, on the model | at most 1 | 0.23404 | LSB | tt | 0.20378 | 0.23404 | met on the schematic | none |
+| ADC INL, fine range, on the model | at most 1 | 0.23404 | LSB | tt | 0.20378 | 0.23404 | met on the schematic | none |
+| Model against transistors, wide range, at every temperature | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic | extracted |
+| Model against transistors, fine range, at every temperature | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
 | Gain-stage differential loop, wide and fine gain | at least 60 | 79.231 | deg | ff temp=-40 | 79.231 | 103.17 | met on the schematic | none |
 | Gain-stage common-mode loop | at least 45 | 59.821 | deg | ff temp=-40 | 59.821 | 65.679 | met on the schematic | none |
 | Ramp current reference loop | at least 60 | 66.175 | deg | ff temp=125 | 66.175 | 74.919 | met on the schematic | none |
 | PTAT cell start-up from a supply ramp | at most 50 | 36.886 | us | ss temp=125 | 22.752 | 36.886 | met on the schematic | extracted |
 | CTAT cell start-up from a supply ramp | at most 50 | 22.884 | us | ss temp=-40 | 14.98 | 22.884 | met on the schematic | extracted |
 | Bias generator start-up from a supply ramp | at most 50 | 10.635 | us | ss temp=-40 | 10.04 | 10.635 | met on the schematic | extracted |
-| Self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured | no bench yet |
-| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured | no bench yet |
+| Self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | none |
+| Reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | no bench yet |
 | Hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | no bench yet |
 | Routed logic, violations | at most 0 |  |  |  |  |  | not measured | no bench yet |
+| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
+| Rising edges of done after en falls in the ramp of a wide conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | Slope of vptat - vctat, sensor pair alone | at least 1.2 | 1.6439 | mV/C | ff | 1.6439 | 1.6571 | met | extracted |
 | Residual of vptat - vctat from its best-fit line, -40 to 125 C, sensor pair alone | at most 0.2 | 0.17332 | % | ff | 0.084859 | 0.17332 | met | extracted |
 | Residual of the sensor pair with the resistors' tc2 at zero | at least 1 | 0.35512 | % | tt | 0.35512 | 0.35512 | missed | extracted |
@@ -104,7 +108,6 @@ it.
 | Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 44.292 | us | ss temp=-40 | 35.34 | 44.292 | met on the schematic | extracted |
 | Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.49044 | C | ff | 0.38736 | 0.49044 | missed on the schematic | extracted |
 | Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 10 | uV | ff | 1 | 10 | met on the schematic | extracted |
-| Wide code after a fine conversion, against a lone wide conversion | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
 | Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5455 | LSB | tt, sigma of 30 samples | 3.5455 | 3.5455 | met on the schematic | extracted |
 | Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5342 | LSB | tt, sigma of 30 samples | 3.5342 | 3.5342 | met on the schematic | extracted |
 | Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 33 | codes | ss | 33 | 47 | met on the schematic | extracted |
@@ -124,10 +127,13 @@ conversions of the command benches is read from each conversion's log.
 | b640b33 (drawn core; SIGNOFF FAIL on the head-coefficient calibration, design note 5.7) | 6 | 24 min 19 s | 1.68 h (6,044 s: 5,937.7 s user, 106.3 s system) | 50 decks | not kept |
 | dff7bea | 6 | 30 min 35 s | 1.97 h (7,109 s: 6,941.4 s user, 167.2 s system) | 50 decks | 6,547 s |
 | cbed821 (longest chains first, two thirds of the lanes to signoff) | 6 | 27 min 23 s | 1.93 h (6,952 s: 6,794.6 s user, 157.5 s system) | 50 decks | 6,272 s |
-| 36e98fe (unit merge in one pass, same netlist; the last run) | 6 | 24 min 9 s | 1.80 h (6,477 s: 6,357.4 s user, 119.3 s system) | 50 decks | 4,805 s |
+| 36e98fe (unit merge in one pass, same netlist) | 6 | 24 min 9 s | 1.80 h (6,477 s: 6,357.4 s user, 119.3 s system) | 50 decks | 4,805 s |
+| 730cb63 (model, logic bench, abort bench, two more faults) | 6 | 30 min 45 s | 1.96 h (7,059 s: 6,916.2 s user, 142.5 s system) | 51 decks | not kept |
+| 68ae0c1 (model's ramp bench lighter, whole-channel checks at tt earlier) | 6 | 34 min 41 s | 2.14 h (7,705 s: 7,520.5 s user, 184.2 s system) | 51 decks | not kept |
+| f3ec15b (model's block benches beside the sweeps' conversions; the last run) | 6 | 25 min 55 s | 1.94 h (6,988 s: 6,873.3 s user, 115.2 s system) | 51 decks | not kept |
 
 Every bench simulates the conversions that it reports, so the run simulates
-50 conversion decks. Since commit 7dabaf0, equal units on the same nets are
+50 conversion decks (51 with the abort bench from 730cb63 on). Since commit 7dabaf0, equal units on the same nets are
 one kit instance with mult and m (`doc/records/conversion_sim_time.rst`,
 section 8), which halved the conversions' ngspice time. The drawn core adds
 about a fifth to a conversion: the wide conversion at tt, 27 C took 59.8 s
@@ -143,9 +149,55 @@ first and signoff gets two thirds of the lanes (section 2), with the same
 figures in every row, and the run is within the 30 minutes and 2 CPU-hours
 that CI allows, by 2.6 minutes and 0.07 hours. The run of 36e98fe, whose
 simulated netlists are byte-identical, printed the same table in 24 min 9 s
-and 1.80 CPU-hours. No run on a 2-core machine was
-made; at this CPU time it would take about an hour of the 120 minutes that
-CI allows.
+and 1.80 CPU-hours.
+
+The model bench, the sweeps' model runs, the abort bench, the logic bench
+and the two new faults add about 0.14 CPU-hours. The run of 730cb63 missed
+the 30 minutes by 45 s at 1.96 CPU-hours, and the run of 68ae0c1, whose
+conversions are the same, took 2.14 CPU-hours because the same wide
+conversions took 3,403 s of ngspice time against 2,072 s (read from their
+logs), another sign of the machine's load. In the run of f3ec15b the
+sweeps run the model's block benches beside their conversions, and the run
+is within the 30 minutes and 2 CPU-hours by 4.1 minutes and 0.06 hours,
+which a slower hour of the machine can use up. No run on a 2-core machine
+was made; at this CPU time it would take about an hour of the 120 minutes
+that CI allows.
+
+### 1.1 Behavioural model and logic
+
+The behavioural model is a real-number SystemVerilog model (`model/`) of the
+gain stage, ramp and comparator around the real `tsense_ctrl`, run in
+Icarus. Its figures come from three block benches of its own
+(`benches/model_ramp.sp`, `model_comparator.sp`, `model_gain.sp`), which
+the model bench and both sweeps simulate at their corner through the
+sign-off netlist: the ramp's voltage against time from its reset, the
+comparator's trip error at held voltages of 0.05, 0.16 and 0.30 V and its
+delay, and the gain stage's two lines and settling. The model bench
+(`make model-inl`) runs the model over every code of both ranges at the
+corner's own temperature; the sweeps run it with the sensor difference
+that each of their transistor conversions sampled, with the block benches
+at the range's trim temperature (27 C wide, 37 C fine), and print the
+largest code difference. In the run of f3ec15b the INL is 0.234 LSB at worst
+(tt, model, block figures from the schematic blocks), the model agrees with the transistors within
+1 LSB in the wide range and 0 LSB in the fine range (extracted
+sensor core, schematic blocks), and four planted faults are caught: the
+wide feedback extension left switched in for the fine range
+(fine_span_typical), the PTAT ra
+segments left out of the drawn core (LVS), the ramp reset switch with its
+body on the ramp node (inl_wide, 6.5 LSB at ff) and the offset added with
+zero extension in the logic (logic_failures). The logic now aborts a
+conversion when en falls (design review R22): the logic bench around the
+model checks it with the other sequences, and the abort bench shows no
+done on transistors at tt.
+
+![INL of both ranges on the model at tt](doc/plots/model_inl.png)
+
+The plot is drawn by `make model-inl` (`scripts/plot_inl.py`, which needs
+matplotlib) from the tables that the model bench wrote in its own run at tt
+on a fresh clone of commit f3ec15b. The INL is read from transitions
+placed to a tenth of a code, so up to 0.2 LSB of each figure is that
+resolution; wide and fine read alike because the model's gain stage is
+linear and both ranges share the ramp and comparator.
 
 The rows not met and the parts not built yet are listed in `signoff/pending`,
 which CI prints. Every binding row that is built is met at tt, ss and ff,
