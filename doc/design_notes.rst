@@ -597,7 +597,9 @@ Icarus runs of the model alone.
    range's trim temperature (27 C wide, 37 C fine), in the middle of their
    conversions: the fine codes of that ff run then agree exactly, and the
    wide ones at ss within 0 LSB (sweep_wide at ss). The INL rows keep the
-   corner's own temperature.
+   corner's own temperature, and at ss and ff the wide sweep also compares
+   a model built at that temperature with its conversion there (design
+   review, section 9).
 
 6.6 Scratch block run stopped on a kit model check
    The model's ramp bench, run by hand at ss and 37 C without signoff's

@@ -30,7 +30,7 @@ the specification asks, and so do the head-coefficient rows, whose bench
 compares two schematic copies of the cells. The model rows are formed on
 the real-number model, whose figures come from schematic block benches
 (section 1.1). All figures below were made by one run of `make test`
-through `.ci/run` in a fresh clone with an empty HOME (commit f3ec15b), at
+through `.ci/run` in a fresh clone with an empty HOME (commit 7f72ae4), at
 tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
 res and cap low).
 
@@ -73,8 +73,8 @@ it.
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic (stretch) | extracted |
 | Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.075637 | C | tt, 3sigma of 30 samples | -0.075637 | 0.057327 | met on the schematic | extracted |
 | Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.075004 | C | tt, 3sigma of 30 samples | -0.071321 | 0.075004 | met on the schematic | extracted |
-| ADC INL, wide range, on the model | at most 1 | 0.23404 | LSB | tt | 0.20378 | 0.23404 | met on the schematic | none |
-| ADC INL, fine range, on the model | at most 1 | 0.23404 | LSB | tt | 0.20378 | 0.23404 | met on the schematic | none |
+| ADC INL, wide range, on the model | at most 1 | 0.46347 | LSB | ff | 0.23404 | 0.46347 | met on the schematic | none |
+| ADC INL, fine range, on the model | at most 1 | 0.46347 | LSB | ff | 0.23404 | 0.46347 | met on the schematic | none |
 | Model against transistors, wide range, at every temperature | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic | extracted |
 | Model against transistors, fine range, at every temperature | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
 | Gain-stage differential loop, wide and fine gain | at least 60 | 79.231 | deg | ff temp=-40 | 79.231 | 103.17 | met on the schematic | none |
@@ -130,7 +130,8 @@ conversions of the command benches is read from each conversion's log.
 | 36e98fe (unit merge in one pass, same netlist) | 6 | 24 min 9 s | 1.80 h (6,477 s: 6,357.4 s user, 119.3 s system) | 50 decks | 4,805 s |
 | 730cb63 (model, logic bench, abort bench, two more faults) | 6 | 30 min 45 s | 1.96 h (7,059 s: 6,916.2 s user, 142.5 s system) | 51 decks | not kept |
 | 68ae0c1 (model's ramp bench lighter, whole-channel checks at tt earlier) | 6 | 34 min 41 s | 2.14 h (7,705 s: 7,520.5 s user, 184.2 s system) | 51 decks | not kept |
-| f3ec15b (model's block benches beside the sweeps' conversions; the last run) | 6 | 25 min 55 s | 1.94 h (6,988 s: 6,873.3 s user, 115.2 s system) | 51 decks | not kept |
+| f3ec15b (model's block benches beside the sweeps' conversions) | 6 | 25 min 55 s | 1.94 h (6,988 s: 6,873.3 s user, 115.2 s system) | 51 decks | not kept |
+| 7f72ae4 (model agreement also at the corner's temperature, comparator bench on the bias generator; the last run) | 6 | 27 min 47 s | 1.97 h (7,089 s: 6,947.1 s user, 142.3 s system) | 51 decks | not kept |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks (51 with the abort bench from 730cb63 on). Since commit 7dabaf0, equal units on the same nets are
@@ -158,8 +159,10 @@ conversions are the same, took 2.14 CPU-hours because the same wide
 conversions took 3,403 s of ngspice time against 2,072 s (read from their
 logs), another sign of the machine's load. In the run of f3ec15b the
 sweeps run the model's block benches beside their conversions, and the run
-is within the 30 minutes and 2 CPU-hours by 4.1 minutes and 0.06 hours,
-which a slower hour of the machine can use up. No run on a 2-core machine
+is within the 30 minutes and 2 CPU-hours by 4.1 minutes and 0.06 hours.
+The run of 7f72ae4, which adds a second set of block benches to the wide
+sweep at ss and ff, is within them by 2.2 minutes and 0.03 hours, which a
+slower hour of the machine can use up. No run on a 2-core machine
 was made; at this CPU time it would take about an hour of the 120 minutes
 that CI allows.
 
@@ -168,27 +171,32 @@ that CI allows.
 The behavioural model is a real-number SystemVerilog model (`model/`) of the
 gain stage, ramp and comparator around the real `tsense_ctrl`, run in
 Icarus. Its figures come from three block benches of its own
-(`benches/model_ramp.sp`, `model_comparator.sp`, `model_gain.sp`), which
-the model bench and both sweeps simulate at their corner through the
-sign-off netlist: the ramp's voltage against time from its reset, the
-comparator's trip error at held voltages of 0.05, 0.16 and 0.30 V and its
-delay, and the gain stage's two lines and settling. The model bench
-(`make model-inl`) runs the model over every code of both ranges at the
-corner's own temperature; the sweeps run it with the sensor difference
-that each of their transistor conversions sampled, with the block benches
-at the range's trim temperature (27 C wide, 37 C fine), and print the
-largest code difference. In the run of f3ec15b the INL is 0.234 LSB at worst
-(tt, model, block figures from the schematic blocks), the model agrees with the transistors within
-1 LSB in the wide range and 0 LSB in the fine range (extracted
+(`benches/model_ramp.sp`, `model_comparator.sp`, `model_gain.sp`), each
+biased by the bias generator on a 100 ohm reference as in the channel,
+which the model bench and both sweeps simulate through the sign-off
+netlist: the ramp's voltage against time from its reset, the comparator's
+trip error at held voltages of 0.05, 0.16 and 0.30 V and its delay, and the
+gain stage's two lines and settling. The model bench (`make model-inl`)
+runs the model over every code of both ranges at each corner. The sweeps
+run it with the sensor difference that each of their transistor
+conversions sampled, with the block benches at the corner's process and
+supply and at the range's trim temperature (27 C wide, 37 C fine), and at
+ss and ff the wide sweep also compares a model built at the corner's own
+temperature with its conversion there (design review, section 9). The
+rows compare the model's code with the transistor code.
+
+In the run of 7f72ae4 the INL is 0.46 LSB at worst (ff, model, block
+figures from the schematic blocks), the model agrees with the transistors
+within 1 LSB in the wide range and 0 LSB in the fine range (extracted
 sensor core, schematic blocks), and four planted faults are caught: the
 wide feedback extension left switched in for the fine range
-(fine_span_typical), the PTAT ra
-segments left out of the drawn core (LVS), the ramp reset switch with its
-body on the ramp node (inl_wide, 6.5 LSB at ff) and the offset added with
-zero extension in the logic (logic_failures). The logic now aborts a
-conversion when en falls (design review R22): the logic bench around the
-model checks it with the other sequences, and the abort bench shows no
-done on transistors at tt.
+(fine_span_typical), the PTAT ra segments left out of the drawn core
+(LVS), the ramp reset switch with its body on the ramp node (inl_wide,
+6.41 LSB at ff) and the offset added with zero extension in the logic
+(logic_failures, 4 failures). The logic now aborts a conversion when en
+falls (design review R22): the logic bench around the model checks it with
+the other sequences (1,564 checks, no failure, no unknown output after
+reset), and the abort bench shows no done on transistors at tt.
 
 ![INL of both ranges on the model at tt](doc/plots/model_inl.png)
 
