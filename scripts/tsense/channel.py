@@ -69,8 +69,10 @@ class Result:
     folder: pathlib.Path
 
 
-def environment():
-    """Header, netlist and work folder that signoff hands to a command bench."""
+def environment(logic=True):
+    """Header, netlist and work folder that signoff hands to a command bench.
+
+    With logic, the conversions' logic image must be built too."""
     names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR"}
     missing = [variable for variable in names.values() if not os.environ.get(variable)]
     if missing:
@@ -79,7 +81,7 @@ def environment():
     for key in ("header", "netlist"):
         if not found[key].is_file():
             raise RunError(f"{found[key]} does not exist")
-    if not LOGIC.is_file():
+    if logic and not LOGIC.is_file():
         raise RunError(f"{LOGIC} is missing: run make rtl first")
     return found
 

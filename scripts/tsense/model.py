@@ -10,11 +10,11 @@ import subprocess
 
 import numpy as np
 
-from . import interp, ngspice, rawfile
+from . import channel, interp, ngspice, rawfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "model" / "channel_equations.sv", ROOT / "model" / "channel_model.sv",
-           ROOT / "rtl" / "tsense_ctrl.sv", ROOT / "benches" / "model_conversions.sv"]
+MODEL = [ROOT / "model" / "channel_equations.sv", ROOT / "model" / "channel_model.sv", ROOT / "rtl" / "tsense_ctrl.sv"]
+SOURCES = MODEL + [ROOT / "benches" / "model_conversions.sv"]
 BLOCKS = ["ramp", "comparator", "gain"]
 DECKS = {name: ROOT / "benches" / f"model_{name}.sp" for name in BLOCKS}
 
@@ -30,8 +30,6 @@ KICK_AFTER = 20e-9
 # above, which places each transition to a tenth of a code
 STEPS_PER_CODE = 5
 FULL_COUNT = 256
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class ModelError(RuntimeError):
@@ -294,19 +292,6 @@ def sweep_rows(fig, fine):
     return [(fine, fig.centre, 0, difference) for difference in differences]
 
 
-def environment():
-    """Header, netlist, work folder and corner that signoff hands to a command bench."""
-    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR", "corner": "SIGNOFF_CORNER"}
-    missing = [variable for variable in names.values() if not os.environ.get(variable)]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set: run this through signoff (see the Makefile)")
-    found = {key: os.environ[variable] for key, variable in names.items()}
-    for key in ("header", "netlist"):
-        if not pathlib.Path(found[key]).is_file():
-            raise ModelError(f"{found[key]} does not exist")
-    return found
-
-
 # ============================================================================
 # Model bench
 # ============================================================================
@@ -316,9 +301,12 @@ def show(name, value):
 
 def inl_bench(centre):
     """INL of both ranges on the model, with the block figures of this corner."""
-    place = environment()
-    folder = pathlib.Path(place["folder"])
-    fig = figures(place["header"], place["netlist"], folder, centre, place["corner"])
+    place = channel.environment(logic=False)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ModelError("SIGNOFF_CORNER not set: run this through signoff (see the Makefile)")
+    folder = place["folder"]
+    fig = figures(place["header"], place["netlist"], folder, centre, corner)
     image = build(folder)
     parameters = folder / "model_parameters.txt"
 

@@ -16,6 +16,11 @@ TC2_ZERO = ROOT / "benches" / "tc2_zero.inc"
 SCHEMATIC_CORE = tuple(ROOT / "circuits" / f"{cell}.spice" for cell in ("sensor_core", "ptat_cell", "ctat_cell"))
 
 
+def label(temperature):
+    """A temperature as names carry it: 27c, m40c."""
+    return f"{temperature:g}c".replace("-", "m")
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -50,7 +55,7 @@ def with_blocks(settings, centre, temperatures):
     each set in its own folder. Returns the conversions' results and
     {temperature: (folder, figures)}."""
     place = channel.environment()
-    folders = {temperature: pathlib.Path(place["folder"]) / f"model_{temperature:g}c".replace("-", "m")
+    folders = {temperature: pathlib.Path(place["folder"]) / f"model_{label(temperature)}"
                for temperature in temperatures}
     for folder in folders.values():
         folder.mkdir(parents=True, exist_ok=True)
@@ -69,24 +74,22 @@ def with_blocks(settings, centre, temperatures):
     sets = {}
     for temperature, folder in folders.items():
         found = model.collect({name: runs[(name, temperature)] for name in model.BLOCKS}, centre,
-                              f"{corner}_{temperature:g}c".replace("-", "m"), folder)
+                              f"{corner}_{label(temperature)}", folder)
         sets[temperature] = (folder, found)
     return done[:len(settings)], sets
 
 
-def agreement(results, block_set, fine, centre, name="agreement"):
+def agreement(results, block_set, image, fine, centre, name="agreement"):
     """The model's codes for the sensor differences of the transistor runs, against their codes.
 
     Returns the largest difference in codes."""
-    folder, figures = block_set
-    image = model.build(folder)
+    folder, _ = block_set
     rows = [(fine, centre, 0, result.difference) for result in results]
     table = model.convert(image, folder / "model_parameters.txt", rows, folder, name)
     deltas = []
     for result, row in zip(results, table):
-        label = f"{result.setting.temperature:g}c".replace("-", "m")
         suffix = "" if name == "agreement" else f"_{name}"
-        show(f"model_code_{label}{suffix}", int(row[0]))
+        show(f"model_code_{label(result.setting.temperature)}{suffix}", int(row[0]))
         deltas.append(int(row[0]) - result.code)
     return max(abs(delta) for delta in deltas)
 
@@ -110,8 +113,8 @@ def wide():
                                 trim.DESIGN_CENTRE, temperatures)
     _check(results)
     for result in results:
-        show(f"code_{result.setting.temperature:g}c".replace("-", "m"), result.code)
-        show(f"interp_{result.setting.temperature:g}c".replace("-", "m"), result.interpolated)
+        show(f"code_{label(result.setting.temperature)}", result.code)
+        show(f"interp_{label(result.setting.temperature)}", result.interpolated)
     interpolated, integer = residuals(results)
     show("residual_pct", interpolated)
     show("residual_int_pct", integer)
@@ -122,16 +125,17 @@ def wide():
     codes = [trim.logic_code(by_temperature[t].count, offset) for t in WIDE_ERROR_POINTS]
     for temperature, error in zip(WIDE_ERROR_POINTS, trim.errors(WIDE_ERROR_POINTS, codes, trim.WIDE, 0)):
         show("error_c", error)
-        show(f"error_{temperature:g}c".replace("-", "m"), error)
+        show(f"error_{label(temperature)}", error)
     slope = fit.line([r.setting.temperature for r in results], [r.interpolated for r in results])[0]
     show("codes_per_c", slope)
     for result in results:
-        show(f"difference_{result.setting.temperature:g}c_mv".replace("-", "m"), 1e3 * result.difference)
-    delta = agreement(results, sets[trim.WIDE.trim_c], False, trim.DESIGN_CENTRE)
+        show(f"difference_{label(result.setting.temperature)}_mv", 1e3 * result.difference)
+    image = model.build(sets[trim.WIDE.trim_c][0])
+    delta = agreement(results, sets[trim.WIDE.trim_c], image, False, trim.DESIGN_CENTRE)
     show("model_delta_trim_lsb", delta)
     if len(temperatures) > 1:
         at_corner = [result for result in results if result.setting.temperature == corner_c]
-        corner_delta = agreement(at_corner, sets[corner_c], False, trim.DESIGN_CENTRE, name="corner")
+        corner_delta = agreement(at_corner, sets[corner_c], image, False, trim.DESIGN_CENTRE, name="corner")
         show("model_delta_corner_lsb", corner_delta)
         delta = max(delta, corner_delta)
     show("model_ramp_step_mv", 1e3 * sets[trim.WIDE.trim_c][1].ramp_step_v)
@@ -178,7 +182,7 @@ def fine():
     compared = [by_temperature[t] for t in FINE_ERROR_POINTS]
     for result in compared:
         show(f"difference_{result.setting.temperature:g}c_mv", 1e3 * result.difference)
-    delta = agreement(compared, sets[trim.FINE.trim_c], True, centre)
+    delta = agreement(compared, sets[trim.FINE.trim_c], model.build(sets[trim.FINE.trim_c][0]), True, centre)
     show("model_ramp_step_mv", 1e3 * sets[trim.FINE.trim_c][1].ramp_step_v)
     show("model_delta_lsb", delta)
 
