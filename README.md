@@ -30,7 +30,7 @@ the specification asks, and so do the head-coefficient rows, whose bench
 compares two schematic copies of the cells. The model rows are formed on
 the real-number model, whose figures come from schematic block benches
 (section 1.1). All figures below were made by one run of `make test`
-through `.ci/run` in a fresh clone with an empty HOME (commit 7f72ae4), at
+through `.ci/run` in a fresh clone with an empty HOME (commit 772f258), at
 tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
 res and cap low).
 
@@ -131,7 +131,8 @@ conversions of the command benches is read from each conversion's log.
 | 730cb63 (model, logic bench, abort bench, two more faults) | 6 | 30 min 45 s | 1.96 h (7,059 s: 6,916.2 s user, 142.5 s system) | 51 decks | not kept |
 | 68ae0c1 (model's ramp bench lighter, whole-channel checks at tt earlier) | 6 | 34 min 41 s | 2.14 h (7,705 s: 7,520.5 s user, 184.2 s system) | 51 decks | not kept |
 | f3ec15b (model's block benches beside the sweeps' conversions) | 6 | 25 min 55 s | 1.94 h (6,988 s: 6,873.3 s user, 115.2 s system) | 51 decks | not kept |
-| 7f72ae4 (model agreement also at the corner's temperature, comparator bench on the bias generator; the last run) | 6 | 27 min 47 s | 1.97 h (7,089 s: 6,947.1 s user, 142.3 s system) | 51 decks | not kept |
+| 7f72ae4 (model agreement also at the corner's temperature, comparator bench on the bias generator) | 6 | 27 min 47 s | 1.97 h (7,089 s: 6,947.1 s user, 142.3 s system) | 51 decks | not kept |
+| 772f258 (model scripts tidied, same figures; the last run) | 6 | 24 min 33 s | 1.76 h (6,347 s: 6,226.8 s user, 119.8 s system) | 51 decks | not kept |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks (51 with the abort bench from 730cb63 on). Since commit 7dabaf0, equal units on the same nets are
@@ -161,8 +162,9 @@ logs), another sign of the machine's load. In the run of f3ec15b the
 sweeps run the model's block benches beside their conversions, and the run
 is within the 30 minutes and 2 CPU-hours by 4.1 minutes and 0.06 hours.
 The run of 7f72ae4, which adds a second set of block benches to the wide
-sweep at ss and ff, is within them by 2.2 minutes and 0.03 hours, which a
-slower hour of the machine can use up. No run on a 2-core machine
+sweep at ss and ff, is within them by 2.2 minutes and 0.03 hours, and the
+run of 772f258, with the same circuits and benches, by 5.4 minutes and 0.24
+hours; a slower hour of the machine can use up the difference. No run on a 2-core machine
 was made; at this CPU time it would take about an hour of the 120 minutes
 that CI allows.
 
@@ -185,7 +187,7 @@ ss and ff the wide sweep also compares a model built at the corner's own
 temperature with its conversion there (design review, section 9). The
 rows compare the model's code with the transistor code.
 
-In the run of 7f72ae4 the INL is 0.46 LSB at worst (ff, model, block
+In the runs of 7f72ae4 and 772f258 the INL is 0.46 LSB at worst (ff, model, block
 figures from the schematic blocks), the model agrees with the transistors
 within 1 LSB in the wide range and 0 LSB in the fine range (extracted
 sensor core, schematic blocks), and four planted faults are caught: the
