@@ -37,7 +37,7 @@ export CABSLOPETHERM_SLOTS := $(CURDIR)/build/slots
 RANGES  := wide fine
 CORNERS := tt ss ff
 
-.PHONY: all rtl top layout layout-plot extraction channel sweep trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
+.PHONY: all rtl top layout layout-plot extraction channel sweep curvature-dense trim plots test pytest signoff core-lvs core-pex model-inl clean check-range check-corner check-temp
 
 all: rtl top extraction
 
@@ -103,6 +103,13 @@ sweep: check-range check-corner all
 	set -o pipefail; CABSLOPETHERM_POOL=$$(( $(CORES) - 1 )) \
 	  signoff sim $(CONFIG) sweep_$(RANGE) --corner $(CORNER) 2>&1 \
 	  | tee $(RECORDS)/sweep_$(RANGE)_$(CORNER).txt
+
+# The curvature row's conversions at 24 temperatures, at tt, recorded
+curvature-dense: all
+	mkdir -p $(RECORDS)
+	set -o pipefail; CABSLOPETHERM_POOL=$$(( $(CORES) - 1 )) \
+	  signoff sim $(CONFIG) curvature_dense --corner tt 2>&1 \
+	  | tee $(RECORDS)/curvature_dense_tt.txt
 
 trim: check-range check-corner all
 	CABSLOPETHERM_RANGE=$(RANGE) CABSLOPETHERM_POOL=$$(( $(CORES) - 1 )) \

@@ -13,7 +13,7 @@ from tsense import channel, model, sweeps, trim  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["wide", "fine", "fine_span", "curvature", "channel", "trim", "range_change", "model"])
+    parser.add_argument("what", choices=["wide", "fine", "fine_span", "curvature", "curvature_dense", "channel", "trim", "range_change", "model"])
     parser.add_argument("--range", choices=["wide", "fine"], default="wide")
     parser.add_argument("--centre", type=int, default=trim.DESIGN_CENTRE)
     parser.add_argument("--offset", type=int, default=0)
@@ -27,6 +27,8 @@ def main():
             sweeps.fine_span()
         elif arguments.what == "curvature":
             sweeps.curvature()
+        elif arguments.what == "curvature_dense":
+            sweeps.curvature(sweeps.DENSE_TEMPERATURES)
         elif arguments.what == "trim":
             sweeps.trim_point(arguments.range)
         elif arguments.what == "model":

@@ -85,12 +85,28 @@ def test_ngspice_keeps_the_first_definition(tmp_path):
 
 def test_both_sets_simulate_the_schematic_core(tmp_path, place):
     flat, drawn = sweeps.curvature_settings()
-    assert len(flat) == len(drawn) == len(sweeps.WIDE_TEMPERATURES)
+    assert len(flat) == len(drawn) == len(sweeps.CURVATURE_TEMPERATURES)
     for setting in flat + drawn:
         chosen = used(write_deck(setting, place, tmp_path))
         for cell in ("sensor_core", "ptat_cell", "ctat_cell"):
             assert chosen[cell] == schematic(cell), f"{setting.name}: {cell} is not the schematic"
         assert chosen["ramp"] == schematic("ramp")
+
+
+@pytest.mark.parametrize("temperatures, count, widest", [(sweeps.CURVATURE_TEMPERATURES, 7, 27.5),
+                                                         (sweeps.DENSE_TEMPERATURES, 24, 7.25)])
+def test_curvature_temperatures_spread_evenly(temperatures, count, widest):
+    assert len(temperatures) == count
+    assert temperatures[0] == -40.0 and temperatures[-1] == 125.0
+    steps = [b - a for a, b in zip(temperatures, temperatures[1:])]
+    assert max(steps) <= widest
+    assert max(steps) - min(steps) <= 0.1 + 1e-9
+
+
+def test_dense_settings_cover_every_temperature():
+    flat, drawn = sweeps.curvature_settings(sweeps.DENSE_TEMPERATURES)
+    assert [setting.temperature for setting in flat] == [setting.temperature for setting in drawn] == sweeps.DENSE_TEMPERATURES
+    assert len({setting.name for setting in flat + drawn}) == 2 * len(sweeps.DENSE_TEMPERATURES)
 
 
 def test_only_the_tc2zero_set_zeroes_the_coefficient(tmp_path, place):

@@ -117,3 +117,27 @@ with 32 segments misses its 0.2% target at ff, and 35 segments leaves it
 0.002% of margin, so 36 segments and a 37 um trim piece were taken. The
 vptat - vctat at 37 C moves from 187.62 to 187.94 mV at tt and the slope
 from 1.6443 to 1.6492 mV/C.
+
+4. Temperatures spread evenly
+=============================
+
+The chain adds an error of its own that changes from code to code, so the
+ratio read at seven chosen temperatures depends on where they fall on it.
+The curvature bench now converts at seven temperatures evenly spread from
+-40 to 125 C (27.5 C apart), and ``make curvature-dense`` converts at 24
+(about 7.2 C apart) and records its output in
+``doc/records/curvature_dense_tt.txt``. Both were run on the circuit of
+section 3 (schematic, tt, ``signoff sim``):
+
+====================================  ===========  ===========  =======
+Temperatures                          As drawn %   tc2 zero %   Ratio
+====================================  ===========  ===========  =======
+the sweep's seven, CI of 772f258                              3.46
+seven, evenly spread                  0.1037       0.2189       2.11
+24, evenly spread                     0.1239       0.2803       2.26
+====================================  ===========  ===========  =======
+
+The row is missed. With a quadratic removed as well as the line, the 24
+codes as drawn still leave 0.105% of span, and their deviations change
+sign from one temperature to the next by up to 0.1 LSB, so the pair's own
+curvature is no longer what sets the residual as drawn.

@@ -8,6 +8,11 @@ import pathlib
 from . import channel, fit, model, trim
 
 WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
+
+# The chain adds a code-to-code error of its own, so the curvature row reads
+# temperatures evenly spread over the range, not chosen points on it.
+CURVATURE_TEMPERATURES = [-40.0 + 165.0 * step / 6 for step in range(7)]
+DENSE_TEMPERATURES = [round(-40.0 + 165.0 * step / 23, 1) for step in range(24)]
 WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
 FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
 TRIAL_STEP = 8
@@ -194,7 +199,7 @@ def fine_span():
     show("span_codes", results[1].code - results[0].code)
 
 
-def curvature_settings():
+def curvature_settings(temperatures=CURVATURE_TEMPERATURES):
     """(tc2 at zero, as drawn) conversions of the curvature row, both on the schematic core.
 
     The row is judged on the schematic, so the core's schematic goes ahead of
@@ -202,16 +207,19 @@ def curvature_settings():
     for path in (TC2_ZERO, *SCHEMATIC_CORE):
         if not path.is_file():
             raise channel.RunError(f"{path} is missing")
-    flat = [channel.Setting(t, tag="tc2zero", extra=f'.include "{TC2_ZERO}"', ahead=SCHEMATIC_CORE) for t in WIDE_TEMPERATURES]
-    drawn = [channel.Setting(t, ahead=SCHEMATIC_CORE) for t in WIDE_TEMPERATURES]
+    flat = [channel.Setting(t, tag="tc2zero", extra=f'.include "{TC2_ZERO}"', ahead=SCHEMATIC_CORE) for t in temperatures]
+    drawn = [channel.Setting(t, ahead=SCHEMATIC_CORE) for t in temperatures]
     return flat, drawn
 
 
-def curvature():
+def curvature(temperatures=CURVATURE_TEMPERATURES):
     """Residual of the channel as drawn and with the resistors' tc2 at zero, at one corner."""
-    flat, drawn = curvature_settings()
+    flat, drawn = curvature_settings(temperatures)
     results = channel.run_all(flat + drawn)
     _check(results)
+    for tag, part in (("tc2zero_", results[: len(flat)]), ("", results[len(flat):])):
+        for result in part:
+            show(f"interp_{tag}{label(result.setting.temperature)}", result.interpolated)
     without = residuals(results[: len(flat)])
     as_drawn = residuals(results[len(flat):])
     show("residual_pct", as_drawn[0])
