@@ -31,10 +31,10 @@ xlg    ibg    ibg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 *------------------------------------------------------------------------------
 * The ramp is released on a rising clock edge at 68 us, as at cycle 18 of a
 * conversion, and the latch clock marks every falling edge after it.
-vp1    p1s    0  pulse(0 {vdd} 0 5n 5n 995n 4u)
-vp1b   p1bs   0  pulse({vdd} 0 0 5n 5n 995n 4u)
-vp2    p2s    0  pulse(0 {vdd} 2u 5n 5n 995n 4u)
-vp2b   p2bs   0  pulse({vdd} 0 2u 5n 5n 995n 4u)
+vp1    p1s    0  pulse(0 {vdd} 0.5u 5n 5n 995n 4u)
+vp1b   p1bs   0  pulse({vdd} 0 0.5u 5n 5n 995n 4u)
+vp2    p2s    0  pulse(0 {vdd} 2.5u 5n 5n 995n 4u)
+vp2b   p2bs   0  pulse({vdd} 0 2.5u 5n 5n 995n 4u)
 vrr    rrs    0  pwl(0 {vdd} 68u {vdd} 68.005u 0)
 vrrb   rrbs   0  pwl(0 0 68u 0 68.005u {vdd})
 vclk   clks   0  pulse(0 {vdd} 0 5n 5n 495n 1u)

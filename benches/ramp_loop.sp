@@ -18,10 +18,10 @@ xdv3   vstart 0     0 sky130_fd_pr__res_high_po_0p35 l=196
 *------------------------------------------------------------------------------
 * clocks through 1 kohm, 5 ns edges, ramp held in reset
 *------------------------------------------------------------------------------
-vp1    p1s    0  pulse(0 {vdd} 0 5n 5n 995n 4u)
-vp1b   p1bs   0  pulse({vdd} 0 0 5n 5n 995n 4u)
-vp2    p2s    0  pulse(0 {vdd} 2u 5n 5n 995n 4u)
-vp2b   p2bs   0  pulse({vdd} 0 2u 5n 5n 995n 4u)
+vp1    p1s    0  pulse(0 {vdd} 0.5u 5n 5n 995n 4u)
+vp1b   p1bs   0  pulse({vdd} 0 0.5u 5n 5n 995n 4u)
+vp2    p2s    0  pulse(0 {vdd} 2.5u 5n 5n 995n 4u)
+vp2b   p2bs   0  pulse({vdd} 0 2.5u 5n 5n 995n 4u)
 rp1    p1s    p1   1k
 rp1b   p1bs   p1b  1k
 rp2    p2s    p2   1k

@@ -29,10 +29,10 @@ xdv3   vstart 0     0 sky130_fd_pr__res_high_po_0p35 l=196
 * clocks and controls through kit buffers on the rising supply
 *------------------------------------------------------------------------------
 vdd4   vdd4   vsup 0
-vp1    p1s    0  pulse(0 {vdd} 0 5n 5n 995n 4u)
-vp1b   p1bs   0  pulse({vdd} 0 0 5n 5n 995n 4u)
-vp2    p2s    0  pulse(0 {vdd} 2u 5n 5n 995n 4u)
-vp2b   p2bs   0  pulse({vdd} 0 2u 5n 5n 995n 4u)
+vp1    p1s    0  pulse(0 {vdd} 0.5u 5n 5n 995n 4u)
+vp1b   p1bs   0  pulse({vdd} 0 0.5u 5n 5n 995n 4u)
+vp2    p2s    0  pulse(0 {vdd} 2.5u 5n 5n 995n 4u)
+vp2b   p2bs   0  pulse({vdd} 0 2.5u 5n 5n 995n 4u)
 vrr    rrs    0  pwl(0 {vdd} 68u {vdd} 68.005u 0 324u 0 324.005u {vdd})
 vrrb   rrbs   0  pwl(0 0 68u 0 68.005u {vdd} 324u {vdd} 324.005u 0)
 vclk   clks   0  pulse(0 {vdd} 0 5n 5n 495n 1u)

@@ -15,15 +15,20 @@ startup: start-up of the sensor cells, the bias generator, the gain-stage bias a
 * logic outputs while idle, shared by both cases
 *------------------------------------------------------------------------------
 * The logic holds rst and rrst high and every other switch low while idle,
-* and starts p2 and cm2 on the second clock after en, p1 and cm1 two clocks
-* later, one clock in four each. Both cases see en cross half the supply at
-* 5 us, so one set of sources serves both.
+* and starts cm2 on the second clock after en and cm1 two clocks later, one
+* clock in four each. p2 and p1 follow each half a clock later, from the
+* falling edge. Both cases see en cross half the supply at 5 us, so one set
+* of sources serves both.
 * The comparator latch is held in reset. Its preamplifier, which loads vop,
 * von, vramp and vstart, does not see the latch clock, and clocking the latch
 * nearly triples the run time.
-Vqp2   qp2_s 0 PULSE(0 {vdd} 6.5u 1n 1n 999n 4u)
+Vqcm2  qcm2_s 0 PULSE(0 {vdd} 6.5u 1n 1n 999n 4u)
+Rqcm2  qcm2_s qcm2 1k
+Vqcm1  qcm1_s 0 PULSE(0 {vdd} 8.5u 1n 1n 999n 4u)
+Rqcm1  qcm1_s qcm1 1k
+Vqp2   qp2_s 0 PULSE(0 {vdd} 7u 1n 1n 999n 4u)
 Rqp2   qp2_s qp2 1k
-Vqp1   qp1_s 0 PULSE(0 {vdd} 8.5u 1n 1n 999n 4u)
+Vqp1   qp1_s 0 PULSE(0 {vdd} 9u 1n 1n 999n 4u)
 Rqp1   qp1_s qp1 1k
 Vqhi   qhi_s 0 {vdd}
 Rqhi   qhi_s qhi 1k
@@ -75,10 +80,10 @@ Xbp1a   qp1 0 0 vdda vdda p1a    sky130_fd_sc_hd__buf_1
 Xip1a   qp1 0 0 vdda vdda p1ba   sky130_fd_sc_hd__inv_1
 Xbp2a   qp2 0 0 vdda vdda p2a    sky130_fd_sc_hd__buf_1
 Xip2a   qp2 0 0 vdda vdda p2ba   sky130_fd_sc_hd__inv_1
-Xbcm1a  qp1 0 0 vdda vdda cm1a   sky130_fd_sc_hd__buf_1
-Xicm1a  qp1 0 0 vdda vdda cm1ba  sky130_fd_sc_hd__inv_1
-Xbcm2a  qp2 0 0 vdda vdda cm2a   sky130_fd_sc_hd__buf_1
-Xicm2a  qp2 0 0 vdda vdda cm2ba  sky130_fd_sc_hd__inv_1
+Xbcm1a  qcm1 0 0 vdda vdda cm1a   sky130_fd_sc_hd__buf_1
+Xicm1a  qcm1 0 0 vdda vdda cm1ba  sky130_fd_sc_hd__inv_1
+Xbcm2a  qcm2 0 0 vdda vdda cm2a   sky130_fd_sc_hd__buf_1
+Xicm2a  qcm2 0 0 vdda vdda cm2ba  sky130_fd_sc_hd__inv_1
 Xilata  qhi 0 0 vdda vdda lata   sky130_fd_sc_hd__inv_1
 
 * wire loads
@@ -135,10 +140,10 @@ Xbp1b   qp1 0 0 vddb vddb p1b    sky130_fd_sc_hd__buf_1
 Xip1b   qp1 0 0 vddb vddb p1bb   sky130_fd_sc_hd__inv_1
 Xbp2b   qp2 0 0 vddb vddb p2b    sky130_fd_sc_hd__buf_1
 Xip2b   qp2 0 0 vddb vddb p2bb   sky130_fd_sc_hd__inv_1
-Xbcm1b  qp1 0 0 vddb vddb cm1b   sky130_fd_sc_hd__buf_1
-Xicm1b  qp1 0 0 vddb vddb cm1bb  sky130_fd_sc_hd__inv_1
-Xbcm2b  qp2 0 0 vddb vddb cm2b   sky130_fd_sc_hd__buf_1
-Xicm2b  qp2 0 0 vddb vddb cm2bb  sky130_fd_sc_hd__inv_1
+Xbcm1b  qcm1 0 0 vddb vddb cm1b   sky130_fd_sc_hd__buf_1
+Xicm1b  qcm1 0 0 vddb vddb cm1bb  sky130_fd_sc_hd__inv_1
+Xbcm2b  qcm2 0 0 vddb vddb cm2b   sky130_fd_sc_hd__buf_1
+Xicm2b  qcm2 0 0 vddb vddb cm2bb  sky130_fd_sc_hd__inv_1
 Xilatb  qhi 0 0 vddb vddb latb   sky130_fd_sc_hd__inv_1
 
 Cwopb   vopb   0 20f

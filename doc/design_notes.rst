@@ -288,6 +288,22 @@ comparator_trip benches and in scratch decks of the same blocks.
    -40 C), g pulled to vss with x (44.7 us at ff, -40 C), and g precharged
    by an NMOS follower with x at vref (47.4 us) or at vss (45.6 us).
 
+3.13 Ramp steps alternating from clock to clock
+   The switched capacitor draws a packet from x every second clock, and
+   through the Miller capacitor each packet pulls g and raises the ramp
+   current for about a clock. With p1 and p2 starting at the rising edge,
+   half a clock before a decision, the ramp steps between decisions
+   alternated by 30% (1.438 and 1.070 mV at tt, 27 C), a code-to-code error
+   of +-0.074 LSB. Read at 24 temperatures through the chain, it took the
+   curvature gain to 2.26. p1 and p2 now start at the falling edge, where
+   the comparator decides, so each packet's excess current falls evenly on
+   the two steps after it: 2.1% alternation at tt, 27 C, and at ff, -40 C
+   10.9% where the interpolation samples and 18.2% at the decision (ramp
+   block alone), with a curvature gain of 3.18 at 24 temperatures. A packet in the first half of every clock with twenty
+   mirror units made every step alike, but cost 22% more simulation time
+   a conversion and took the ramp start-up to 51.5 us at ss, -40 C, so it
+   was not taken (doc/records/curvature_gain.rst, sections 5 and 6).
+
 4. Channel and benches
 ======================
 

@@ -831,3 +831,74 @@ and what was done follow.
      - None needed by the specification. The README says what the rows
        cover.
      - README, section 1.1.
+
+10. Review of the ramp reference phases
+=======================================
+
+The ramp's steps alternated from clock to clock with the phases of its
+switched-capacitor reference (design note 3.13). Two forms of the fix were
+reviewed, each by a reviewer with no part in it who read the
+specification, the plan and the change. The first, a packet in the first
+half of every clock with twenty mirror units, took the ramp start-up to
+51.4 us at ss, -40 C and cost about a fifth more simulation time per
+conversion, so it was not built (curvature-gain record, section 5). The
+second moves p1 and p2 to the falling edge. Its findings and what was done
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P0
+     - Read at 24 temperatures, the curvature gain was 2.26 (2.11 at seven
+       evenly spread), because the ramp step alternated by 30% between
+       clocks, +-0.074 LSB, about the residual as drawn.
+     - major
+     - p1 and p2 on the falling edge; 3.18 at 24 temperatures.
+     - curvature bench at seven evenly spread temperatures;
+       make curvature-dense.
+   * - P1
+     - A conversion takes 7% more transient iterations, and the conversion
+       time listed as pending is not brought up to date.
+     - moderate
+     - The pending row and the README's cost section give the figure of
+       this change's CI run.
+     - CI run of this change; signoff/pending.
+   * - P2
+     - The change was simulated at tt only; the logic's falling-edge
+       register now moves at every phase edge, where Icarus once reversed
+       time (design note 4.7).
+     - moderate
+     - None beyond the runs. The sweeps, the curvature bench and the
+       conversion deck of the CI run convert at tt, ss and ff with the
+       changed logic.
+     - CI run of this change.
+   * - P3
+     - p1 was decoded from the pattern at the falling edge, so it fired
+       once at the first falling edge after en rose, and at reset release
+       it depended on the order of events.
+     - minor
+     - p1 and p2 are decoded at the rising edge as before and moved to the
+       falling edge, as smp is.
+     - Logic testbench: en rising between edges, no phase before the
+       pattern.
+   * - P4
+     - The testbench check took its expected phases from the logic's own
+       pattern register.
+     - minor
+     - Expected phases come from the conversion's cycle count (p1 after
+       the falling edge of cycles 0, 4, 8, p2 of 2, 6, 10); the abort
+       checks read one delta after the edge.
+     - Logic testbench.
+   * - P5
+     - The alternation figures were read 50 ns ahead of each edge; at the
+       decision itself they are larger (18.2% at ff, -40 C).
+     - minor
+     - Both are given in the curvature-gain record, section 6.
+     - Scratch ramp transients, recorded.
+

@@ -165,6 +165,8 @@ module tsense_ctrl (
     logic [8:0] next_cycle;
     logic       next_busy;
     logic       refresh;
+    logic       p1_early;
+    logic       p2_early;
 
     assign next_busy  = busy ? !(finish || abort) : go;
     assign next_cycle = busy && next_busy ? cycle + 9'd1 : 9'd0;
@@ -177,8 +179,8 @@ module tsense_ctrl (
             phase_smpe <= 1'b0;
             phase_amp  <= 1'b0;
             phase_rrst <= 1'b1;
-            phase_p1   <= 1'b0;
-            phase_p2   <= 1'b0;
+            p1_early   <= 1'b0;
+            p2_early   <= 1'b0;
             phase_cm1  <= 1'b0;
             phase_cm2  <= 1'b0;
             phase_pre  <= 1'b1;
@@ -188,11 +190,27 @@ module tsense_ctrl (
             phase_smpe <= next_busy && next_cycle >= 9'(SAMPLE_FIRST) && next_cycle <= 9'(SAMPLE_LAST);
             phase_amp  <= next_busy && next_cycle >= 9'(AMP_FIRST);
             phase_rrst <= !(next_busy && next_cycle >= 9'(RAMP_FIRST));
-            phase_p1   <= en && pattern == 2'd3;
-            phase_p2   <= en && pattern == 2'd1;
+            p1_early   <= en && pattern == 2'd3;
+            p2_early   <= en && pattern == 2'd1;
             phase_cm1  <= en && pattern == 2'd3 && refresh;
             phase_cm2  <= en && pattern == 2'd1 && refresh;
             phase_pre  <= !(next_busy && next_cycle >= 9'(SAMPLE_FIRST));
+        end
+    end
+
+    // Ramp reference phases, half a cycle late
+    // Each packet of the switched capacitor pulls the reference node, and the
+    // ramp current with it, for about a cycle. Moved to the falling edge,
+    // where the comparator decides, a packet every other cycle falls evenly
+    // on the two ramp steps after it. From the rising edge the steps
+    // alternated by 30%.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase_p1 <= 1'b0;
+            phase_p2 <= 1'b0;
+        end else begin
+            phase_p1 <= p1_early;
+            phase_p2 <= p2_early;
         end
     end
 

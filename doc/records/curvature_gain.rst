@@ -141,3 +141,73 @@ The row is missed. With a quadratic removed as well as the line, the 24
 codes as drawn still leave 0.105% of span, and their deviations change
 sign from one temperature to the next by up to 0.1 LSB, so the pair's own
 curvature is no longer what sets the residual as drawn.
+
+5. A packet every clock, not taken
+==================================
+
+The ramp's switched-capacitor reference draws a packet from its reference
+node every second clock, and each packet raises the ramp current for about
+a clock (design notes, 3.13). The ramp block alone (ramp_tran deck, tt,
+scratch) gave steps between decisions that alternated by 37, 29 and 23% at
+-40, 27 and 125 C. In a first attempt p1 and p2 took the first half of
+alternate clocks, so every clock drew one packet, and the reference mirror
+had twenty units in place of ten, which kept the slope:
+
+=================================  =====================================
+Figure                             Result
+=================================  =====================================
+Step alternation, -40/27/125 C     below 0.002% (ramp block, tt)
+Mean step at -40/27/125 C          1.2514, 1.2512, 1.2513 mV (1.2545 mV before, at 27 C)
+Curvature, 24 temperatures         3.06 (0.0918% as drawn, 0.2808% with tc2 zero)
+Ramp start-up, ss, -40 C           51.5 us against 50 (44.3 us before)
+One wide conversion at tt          22% more transient iterations, 27% more time points
+=================================  =====================================
+
+The conversion figure comes from the same deck run side by side with the
+present logic, and the start-up from the startup bench through ``signoff
+sim`` at ss. A smaller Miller capacitor (4 pF) brought the start-up back
+to 44.5 us, but the conversion cost would add about a fifth to the listed
+conversion time and take CI past 2 CPU-hours, so the attempt was not
+taken.
+
+6. The packet at the decision
+=============================
+
+Registered on the falling edge, where the comparator decides, p1 and p2
+start each packet at a decision, and its excess current falls evenly on
+the two steps after it. The ramp block alone (ramp_tran deck with its
+phase sources moved by half a clock, scratch) gave the alternations below,
+read 50 ns ahead of each falling edge, where the interpolation samples the
+preamplifier, and at the edge itself, where the latch decides (ahead /
+at the edge):
+
+==========  ===============  ===============  ===============
+Corner      -40 C            27 C             125 C
+==========  ===============  ===============  ===============
+tt          4.8 / 11.1%      2.1%             0.1 / 4.0%
+ss          0.8 / 6.0%                        -1.5 / 1.7%
+ff          10.9 / 18.2%                      3.2 / 7.8%
+==========  ===============  ===============  ===============
+
+With the packet at the rising edge the same waves give 37.1 / 35.6% at tt,
+-40 C. The worst, 18.2% at ff, -40 C, is about +-0.045 LSB at the
+decisions.
+
+The curvature bench at 24 temperatures (``signoff sim`` of curvature_dense,
+the bench that ``make curvature-dense`` runs, schematic, tt) read:
+
+====================================  ===========  ===========  =======
+Temperatures                          As drawn %   tc2 zero %   Ratio
+====================================  ===========  ===========  =======
+24, evenly spread                     0.0911       0.2897       3.18
+====================================  ===========  ===========  =======
+
+These conversions were run with p1 and p2 decoded from the pattern at the
+falling edge, which also gave one early p1 after en rose. They are now
+decoded at the rising edge as before and moved to the falling edge, which
+is the same from the first rising edge after en on. The same wide
+conversion at tt, 24.6 C, run side by side with the previous logic, took
+7% more transient iterations (107,230 against 100,213) and 8%
+more time points. The extra points fall between en and the ramp, where the
+p1 and p2 edges no longer coincide with those of the CMFB refresh. The
+change is taken.

@@ -243,8 +243,16 @@ module tb_tsense_ctrl;
         repeat (6) @(negedge clk);
         expect_equal("en low while pending: no conversion", busy, 0);
         expect_equal("en low while pending: done stays low", done, 0);
-        en = 1'b1;
-        repeat (8) @(negedge clk);
+        // en rises between edges: the reference phases wait for the pattern
+        @(posedge clk);
+        #100 en = 1'b1;
+        repeat (2) begin
+            @(negedge clk);
+            #250 expect_equal("en back: no ramp reference phase before the pattern", {phase_p1, phase_p2}, 0);
+        end
+        @(negedge clk);
+        #250 expect_equal("en back: p2 first, at the third falling edge", {phase_p1, phase_p2}, 1);
+        repeat (5) @(negedge clk);
         expect_equal("en back: still idle", busy, 0);
 
         // en falling in mid-conversion: aborted, no done
@@ -257,6 +265,7 @@ module tb_tsense_ctrl;
         expect_equal("abort: in the ramp as en falls", phase_rrst, 0);
         en = 1'b0;
         @(negedge clk);
+        #1;
         expect_equal("abort: busy cleared", busy, 0);
         expect_equal("abort: done low", done, 0);
         expect_equal("abort: phases at reset",
@@ -329,6 +338,28 @@ module tb_tsense_ctrl;
         end
     end
 
+    // Ramp reference phases: never together, and moved at falling edges only
+    logic p1_sample = 1'b0;
+    bit   en_at_rise = 1'b0;
+
+    always @(posedge clk) begin
+        logic p1_before, p2_before;
+        en_at_rise = en;
+        p1_before = phase_p1;
+        p2_before = phase_p2;
+        #250;
+        checks++;
+        if (rst_n && (phase_p1 !== p1_before || phase_p2 !== p2_before)) begin
+            failures++;
+            $display("FAIL ramp reference phase moved at a rising edge at %0t: p1 %b p2 %b", $time, phase_p1, phase_p2);
+        end
+        if (phase_p1 && phase_p2) begin
+            failures++;
+            $display("FAIL p1 and p2 together at %0t", $time);
+        end
+        p1_sample = phase_p1;
+    end
+
     // Phase order in every conversion
     int cycle = -1;
     always @(posedge clk) begin
@@ -371,6 +402,11 @@ module tb_tsense_ctrl;
                 failures++;
                 $display("FAIL plate precharge at cycle %0d", cycle);
             end
+            #250;
+            if (en_at_rise && rst_n && (phase_p1 !== (cycle % 4 == 0) || phase_p2 !== (cycle % 4 == 2))) begin
+                failures++;
+                $display("FAIL ramp reference phases after the falling edge of cycle %0d: p1 %b p2 %b", cycle, phase_p1, phase_p2);
+            end
             if ((phase_cm1 || phase_cm2) && cycle > 8) begin
                 failures++;
                 $display("FAIL CMFB refresh at cycle %0d", cycle);
@@ -379,7 +415,7 @@ module tb_tsense_ctrl;
             // of every conversion
             if (cycle <= 8) begin
                 cm1_cycles[cycle] = phase_cm1;
-                p1_cycles[cycle]  = phase_p1;
+                p1_cycles[cycle]  = p1_sample;
             end
             if (cycle == 9) begin
                 if (!have_first) begin
