@@ -113,7 +113,7 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-commit cbed821 (signoff run, fresh clone, worst of tt, ss and ff), the run
+commit f4f757f (signoff run, fresh clone, worst of tt, ss and ff), the run
 that the README's results table also comes from. Every figure but the
 curvature gain comes through the extracted sensor core, with the other
 blocks as schematics; the curvature gain is formed on the schematic core.
@@ -124,18 +124,20 @@ Figure                                               Limit       Extracted core
 Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    1.07 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.118 C
 Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    0.075 C
-Sensor-pair residual from the code                   0.8 %       0.13 %
-Curvature gain (tt, schematic core)                  2.5         3.46
+Sensor-pair residual from the code                   0.8 %       0.11 %
+Curvature gain (tt, schematic core)                  2.5         3.14
 Conversion time (ff, code 222)                       300 us      244.5 us
 Average supply power (tt)                            0.7 mW      0.185 mW
 ===================================================  ==========  ==============
 
-Before trim the wide codes at the corner temperature were 112 (tt, 27 C), 33
+Before trim the wide codes at the corner temperature were 112 (tt, 27 C), 34
 (ss, -40 C) and 222 (ff, 125 C). The conversion time from the start pulse
 falls with the code, after the wait of 0 to 3 clocks for the refresh
-pattern. The curvature gain is read from the interpolated code; its attempts
-are recorded in ``doc/records/curvature_gain.rst``. The ADC INL rows wait
-for the behavioural model. A fine trim at 1.8 V read at 1.7 and 1.9 V moves
+pattern. The curvature gain is read from the interpolated code at seven
+temperatures evenly spread from -40 to 125 C, and at 24 it is 3.18
+(``make curvature-dense``); its attempts are recorded in
+``doc/records/curvature_gain.rst``. The ADC INL on the model is at most
+0.49 LSB (ff) in either range. A fine trim at 1.8 V read at 1.7 and 1.9 V moves
 by at most 0.086 C at 37 C (``doc/records/supply_trim.rst``, outside CI).
 
 6. Main risks

@@ -607,3 +607,25 @@ took 85.6 to 97.8 s of user time against 82.2 and 81.8 s alone just before
 and after, so running ngspice on six cores adds about a tenth. The same deck
 alone took 65.0 s and 82.2 s twenty minutes apart, so the speed of the
 machine moves the CPU time of a CI run more than the number of lanes does.
+
+9. Ramp reference phases on the falling edge
+============================================
+
+The ramp reference's phases moved to the falling clock edge (design note
+3.13). The sweep_wide deck at tt, 27 C of the CI run of commit f4f757f was
+run twice side by side on that run's machine, once with the logic of that
+commit and once with the logic of the commit before it, plain ngspice with
+signoff's start-up settings:
+
+=================  ===========  ===========  =====================
+Logic              Elapsed      User         Transient iterations
+=================  ===========  ===========  =====================
+before             110.3 s      108.9 s      101,995
+falling edge       117.9 s      116.4 s      109,383
+=================  ===========  ===========  =====================
+
+The change adds 7% of iterations and 8% of time points, most of them
+between en and the ramp, where the p1 and p2 edges no longer coincide with
+those of the CMFB refresh. The same deck took 59.8 s on the machine of the
+run of commit dff7bea (README, section 1), so that machine was about 1.8 times
+faster. That CI run took 2.95 CPU-hours and 39 min 34 s.

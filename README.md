@@ -30,7 +30,7 @@ the specification asks, and so do the head-coefficient rows, whose bench
 compares two schematic copies of the cells. The model rows are formed on
 the real-number model, whose figures come from schematic block benches
 (section 1.1). All figures below were made by one run of `make test`
-through `.ci/run` in a fresh clone with an empty HOME (commit 772f258), at
+through `.ci/run` in a fresh clone with an empty HOME (commit f4f757f), at
 tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
 res and cap low).
 
@@ -62,27 +62,27 @@ it.
 |---|---|---|---|---|---|---|---|---|
 | Fine range, code rise from 30 to 45 C at the design centring code | at least 150, at most 254 | 177 | codes | tt | 177 | 177 | met on the schematic | extracted |
 | Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 225 | codes | tt | 48 | 225 | met on the schematic | extracted |
-| One whole conversion, start to done | at most 300 | 244.5 | us | ff | 55.502 | 244.5 | met on the schematic | extracted |
-| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 33 | codes | ss | 33 | 222 | met on the schematic | extracted |
-| Average supply power over a conversion | at most 0.7 | 0.18528 | mW | tt | 0.18528 | 0.18528 | met on the schematic | extracted |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.1275 | % | ss | 0.052708 | 0.1275 | met on the schematic | extracted |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.4552 |  | tt | 3.4552 | 3.4552 | met on the schematic | schematic |
-| Wide range error after trim at 27 C | at least -5, at most 5 | 1.0676 | C | ss | -0.9752 | 1.0676 | met on the schematic | extracted |
-| Wide range error after trim, stretch | at least -3, at most 3 | 1.0676 | C | ss | -0.9752 | 1.0676 | met on the schematic (stretch) | extracted |
+| One whole conversion, start to done | at most 300 | 244.5 | us | ff | 56.502 | 244.5 | met on the schematic | extracted |
+| Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 222 | codes | ff | 34 | 222 | met on the schematic | extracted |
+| Average supply power over a conversion | at most 0.7 | 0.18521 | mW | tt | 0.18521 | 0.18521 | met on the schematic | extracted |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.10711 | % | ff | 0.063308 | 0.10711 | met on the schematic | extracted |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.1382 |  | tt | 3.1382 | 3.1382 | met on the schematic | schematic |
+| Wide range error after trim at 27 C | at least -5, at most 5 | 1.0676 | C | ss | -0.7988 | 1.0676 | met on the schematic | extracted |
+| Wide range error after trim, stretch | at least -3, at most 3 | 1.0676 | C | ss | -0.7988 | 1.0676 | met on the schematic (stretch) | extracted |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic | extracted |
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic (stretch) | extracted |
 | Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.075637 | C | tt, 3sigma of 30 samples | -0.075637 | 0.057327 | met on the schematic | extracted |
 | Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.075004 | C | tt, 3sigma of 30 samples | -0.071321 | 0.075004 | met on the schematic | extracted |
-| ADC INL, wide range, on the model | at most 1 | 0.46347 | LSB | ff | 0.23404 | 0.46347 | met on the schematic | none |
-| ADC INL, fine range, on the model | at most 1 | 0.46347 | LSB | ff | 0.23404 | 0.46347 | met on the schematic | none |
-| Model against transistors, wide range, at every temperature | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic | extracted |
+| ADC INL, wide range, on the model | at most 1 | 0.4898 | LSB | ff | 0.18991 | 0.4898 | met on the schematic | none |
+| ADC INL, fine range, on the model | at most 1 | 0.4898 | LSB | ff | 0.18991 | 0.4898 | met on the schematic | none |
+| Model against transistors, wide range, at every temperature | at most 1 | 1 | LSB | ff | 0 | 1 | met on the schematic | extracted |
 | Model against transistors, fine range, at every temperature | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
 | Gain-stage differential loop, wide and fine gain | at least 60 | 79.231 | deg | ff temp=-40 | 79.231 | 103.17 | met on the schematic | none |
 | Gain-stage common-mode loop | at least 45 | 59.821 | deg | ff temp=-40 | 59.821 | 65.679 | met on the schematic | none |
-| Ramp current reference loop | at least 60 | 66.175 | deg | ff temp=125 | 66.175 | 74.919 | met on the schematic | none |
-| PTAT cell start-up from a supply ramp | at most 50 | 36.886 | us | ss temp=125 | 22.752 | 36.886 | met on the schematic | extracted |
-| CTAT cell start-up from a supply ramp | at most 50 | 22.884 | us | ss temp=-40 | 14.98 | 22.884 | met on the schematic | extracted |
-| Bias generator start-up from a supply ramp | at most 50 | 10.635 | us | ss temp=-40 | 10.04 | 10.635 | met on the schematic | extracted |
+| Ramp current reference loop | at least 60 | 66.135 | deg | ff temp=125 | 66.135 | 74.919 | met on the schematic | none |
+| PTAT cell start-up from a supply ramp | at most 50 | 36.714 | us | ss temp=125 | 22.786 | 36.714 | met on the schematic | extracted |
+| CTAT cell start-up from a supply ramp | at most 50 | 22.885 | us | ss temp=-40 | 14.985 | 22.885 | met on the schematic | extracted |
+| Bias generator start-up from a supply ramp | at most 50 | 10.631 | us | ss temp=-40 | 10.058 | 10.631 | met on the schematic | extracted |
 | Self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | no bench yet |
@@ -98,19 +98,19 @@ it.
 | Shift of vptat - vctat at 1.7 and 1.9 V from 1.8 V, -40, 37 and 125 C, referred to C, sensor pair alone | at most 0.1 | 0.083338 | C | ff | 0.056721 | 0.083338 | met | extracted |
 | Gain stage settling error at the end of amplify | at most 0.05 | 8.0621e-05 | % | ss | 4.6416e-05 | 8.0621e-05 | met on the schematic | none |
 | Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0004 | mV | ff | 1e-05 | 0.0004 | met on the schematic | none |
-| Ramp-node leakage as a share of the ramp current, either sign | at most 0.05 | 0.015775 | % | ff | 0.0024154 | 0.015775 | met on the schematic | none |
-| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.1287 | mV | ss | 0.099098 | 0.1287 | met on the schematic | none |
+| Ramp-node leakage as a share of the ramp current, either sign | at most 0.05 | 0.016456 | % | ff | 0.0024153 | 0.016456 | met on the schematic | none |
+| Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.12781 | mV | ss | 0.098784 | 0.12781 | met on the schematic | none |
 | Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | 0.022056 | 0.081956 | met on the schematic | none |
 | Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | -4.0096 | 3.901 | missed on the schematic | none |
 | Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | -4.8607 | 4.9173 | missed on the schematic | none |
 | Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | 33.413 | 33.413 | missed on the schematic | none |
-| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 41.136 | us | ss temp=-40 | 28.089 | 41.136 | met on the schematic | extracted |
-| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 44.292 | us | ss temp=-40 | 35.34 | 44.292 | met on the schematic | extracted |
+| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 41.121 | us | ss temp=-40 | 28.119 | 41.121 | met on the schematic | extracted |
+| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 44.37 | us | ss temp=-40 | 35.304 | 44.37 | met on the schematic | extracted |
 | Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.49044 | C | ff | 0.38736 | 0.49044 | missed on the schematic | extracted |
-| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 10 | uV | ff | 1 | 10 | met on the schematic | extracted |
+| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 9.9 | uV | ff | 1.1 | 9.9 | met on the schematic | extracted |
 | Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5455 | LSB | tt, sigma of 30 samples | 3.5455 | 3.5455 | met on the schematic | extracted |
 | Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5342 | LSB | tt, sigma of 30 samples | 3.5342 | 3.5342 | met on the schematic | extracted |
-| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 33 | codes | ss | 33 | 47 | met on the schematic | extracted |
+| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic | extracted |
 | Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic | extracted |
 | Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 11 | codes | tt sample 29 | 11 | 19 | met on the schematic | extracted |
 | Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.761 | codes | tt sample 8 | 21.761 | 37.462 | met on the schematic | extracted |
@@ -132,7 +132,8 @@ conversions of the command benches is read from each conversion's log.
 | 68ae0c1 (model's ramp bench lighter, whole-channel checks at tt earlier) | 6 | 34 min 41 s | 2.14 h (7,705 s: 7,520.5 s user, 184.2 s system) | 51 decks | not kept |
 | f3ec15b (model's block benches beside the sweeps' conversions) | 6 | 25 min 55 s | 1.94 h (6,988 s: 6,873.3 s user, 115.2 s system) | 51 decks | not kept |
 | 7f72ae4 (model agreement also at the corner's temperature, comparator bench on the bias generator) | 6 | 27 min 47 s | 1.97 h (7,089 s: 6,947.1 s user, 142.3 s system) | 51 decks | not kept |
-| 772f258 (model scripts tidied, same figures; the last run) | 6 | 24 min 33 s | 1.76 h (6,347 s: 6,226.8 s user, 119.8 s system) | 51 decks | not kept |
+| 772f258 (model scripts tidied, same figures) | 6 | 24 min 33 s | 1.76 h (6,347 s: 6,226.8 s user, 119.8 s system) | 51 decks | not kept |
+| f4f757f (ramp reference phases on the falling edge, curvature at evenly spread temperatures; another machine) | 6 | 39 min 34 s | 2.95 h (10,628 s: 10,519.4 s user, 108.5 s system) | 51 decks | 6,699 s (the 50 of the command benches) |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks (51 with the abort bench from 730cb63 on). Since commit 7dabaf0, equal units on the same nets are
@@ -164,9 +165,18 @@ is within the 30 minutes and 2 CPU-hours by 4.1 minutes and 0.06 hours.
 The run of 7f72ae4, which adds a second set of block benches to the wide
 sweep at ss and ff, is within them by 2.2 minutes and 0.03 hours, and the
 run of 772f258, with the same circuits and benches, by 5.4 minutes and 0.24
-hours; a slower hour of the machine can use up the difference. No run on a 2-core machine
-was made; at this CPU time it would take about an hour of the 120 minutes
-that CI allows.
+hours; a slower hour of the machine can use up the difference.
+
+The run of f4f757f was made on a slower machine and misses both the 30
+minutes and the 2 CPU-hours. Its sweep_wide deck at tt, 27 C took 110.3 s
+with the logic of the commit before it and 117.9 s with its own, two plain
+ngspice runs side by side on that machine, against 59.8 s for the same
+deck on the machine of the earlier runs (`signoff/pending`,
+conversion_sim_time). The ramp reference's phases on the falling edge add
+7% to the transient iterations of a conversion (101,995 against 109,383
+for that deck), and the machine accounts for the rest. No run on a 2-core
+machine was made; at 2.95 CPU-hours it would take about 90 of the 120
+minutes that CI allows.
 
 ### 1.1 Behavioural model and logic
 
@@ -187,7 +197,7 @@ ss and ff the wide sweep also compares a model built at the corner's own
 temperature with its conversion there (design review, section 9). The
 rows compare the model's code with the transistor code.
 
-In the runs of 7f72ae4 and 772f258 the INL is 0.46 LSB at worst (ff, model, block
+In the run of f4f757f the INL is 0.49 LSB at worst (ff, model, block
 figures from the schematic blocks), the model agrees with the transistors
 within 1 LSB in the wide range and 0 LSB in the fine range (extracted
 sensor core, schematic blocks), and four planted faults are caught: the
@@ -221,7 +231,12 @@ now read as the time after which it stays in its band, on a 0.02 us grid,
 and its node is held at vss until its current flows (44.3 us at worst,
 against 50.0 us read on the coarse grid before); the ramp leakage row bounds
 the magnitude (design review R21, R23 and R24). The curvature row is formed
-on the schematic core ahead of the sign-off netlist. Block figures at the
+on the schematic core ahead of the sign-off netlist, from seven
+temperatures evenly spread from -40 to 125 C; `make curvature-dense` reads
+24 and gave 3.18 at tt (schematic, `doc/records/curvature_gain.rst`,
+section 6). The ramp reference draws its packets at the falling clock
+edge, where the comparator decides, so that consecutive ramp steps no
+longer alternate (design note 3.13). Block figures at the
 crossings of the corners, a fine trim read at 1.7 and 1.9 V, and a
 whole-channel mismatch run are kept in `doc/records/` (crossings, supply
 trim and channel mismatch records, schematic, outside CI); the pair misses
@@ -280,6 +295,7 @@ sensor core extracted from its layout, the other blocks as schematics.
 |---|---|
 | `make channel RANGE=fine TEMP=37 [CORNER=tt] [CENTRE=15]` | one whole conversion on transistors, prints code, count, interpolated code, time and power (1.5 to 2 minutes of one core, with the hour of the machine) |
 | `make sweep RANGE=wide CORNER=ss` | seven temperatures (wide) or the centring search and 30, 37, 45 C (fine), residual and error after trim, recorded in `doc/records/` |
+| `make curvature-dense` | the curvature row's conversions at 24 temperatures at tt, about 48 conversions, recorded in `doc/records/curvature_dense_tt.txt` |
 | `make trim RANGE=fine [CORNER=tt]` | the one-point trim: centring code and offset at 37 C (fine) or offset at 27 C (wide) |
 | `make plots` | redraws `doc/plots/wide_sweep.png` from the sweep record (needs matplotlib) |
 | `make layout` | draws the sensor core into `build/layout/sensor_core.gds` from the sizes in `scripts/gen_sensor.py` |
