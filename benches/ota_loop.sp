@@ -14,8 +14,8 @@ ota_loop  gain-stage differential and common-mode loop gain at the amplify phase
 * The transient copies run one sample-and-amplify cycle to cycle 17.
 * Their summing-node, plate, CMFB and output voltages then set the DC
 * sources of the AC copies, whose loops are closed at DC by huge
-* inductors and opened for the AC run by series injection at the OTA
-* inputs (differential loop) and at the CMFB gate (common-mode loop).
+* inductors and broken at the OTA inputs (differential loop) and at the
+* CMFB gate (common-mode loop).
 * The inductors stay small during the transient, which they would
 * otherwise stall, and are raised before the AC runs. A noiseless 10 kohm
 * resistor in series with each damps the ring of the small inductor with
@@ -107,6 +107,9 @@ clnaw  vonaw 0 50f
 vjpaw  gpaw  spaw  dc 0 ac 0
 vjnaw  gnaw  snaw  dc 0 ac 0
 vjcaw  cgaw  cmcaw dc 0 ac 0
+ijpaw  0     spaw  dc 0 ac 0
+ijnaw  0     snaw  dc 0 ac 0
+ijcaw  0     cmcaw dc 0 ac 0
 * DC closure
 vhpaw  hpaw  vopaw 0
 rdpaw  hpaw  dpaw  10k noisy=0
@@ -134,6 +137,9 @@ clnaf  vonaf 0 50f
 vjpaf  gpaf  spaf  dc 0 ac 0
 vjnaf  gnaf  snaf  dc 0 ac 0
 vjcaf  cgaf  cmcaf dc 0 ac 0
+ijpaf  0     spaf  dc 0 ac 0
+ijnaf  0     snaf  dc 0 ac 0
+ijcaf  0     cmcaf dc 0 ac 0
 vhpaf  hpaf  vopaf 0
 rdpaf  hpaf  dpaf  10k noisy=0
 lhpaf  dpaf  spaf {lbig}
@@ -156,6 +162,7 @@ set num_threads=1
 save v(voptw) v(vontw) v(xtw.sp) v(xtw.sn) v(xtw.cmc) v(xtw.lp) v(voptf) v(vontf) v(xtf.sp) v(xtf.sn) v(xtf.cmc) v(xtf.lp)
 save v(vopaw) v(vonaw) v(spaw) v(snaw) v(gpaw) v(gnaw) v(cmcaw) v(cgaw)
 save v(vopaf) v(vonaf) v(spaf) v(snaf) v(gpaf) v(gnaf) v(cmcaf) v(cgaf)
+save i(vjpaw) i(vjnaw) i(vjcaw) i(vjpaf) i(vjnaf) i(vjcaf)
 let t17 = t0 + 18u - 20n
 tran 20n $&t17 0 200n
 
@@ -218,20 +225,50 @@ let op_err_mv = 1000 * max(errw, errf)
 let cmc_err_mv = 1000 * max(abs(v(cmcaw) - $cmw), abs(v(cmcaf) - $cmf))
 print op_err_mv cmc_err_mv
 
-* differential loop
+* Loop gain by double injection
+* Both sides of each break are capacitive and of the same order (the CMFB
+* gate against the CMFB capacitors, the OTA inputs against the summing
+* nodes), so a series voltage alone overstates the margin. A series voltage
+* gives Tv = -vy/vx, a shunt current at the same point Ti = -iy/ix, and the
+* loop gain is (Tv Ti - 1)/(Tv + Ti + 2). ix flows through the break's
+* source into the OTA side and iy from the network into the break, so a
+* unit injection gives iy = ix - 1.
+
+* differential loop, voltage
 alter vjpaw ac = 0.5
 alter vjnaw ac = -0.5
 alter vjpaf ac = 0.5
 alter vjnaf ac = -0.5
 ac dec 20 0.1 1g
-let tw = -(v(spaw) - v(snaw)) / (v(gpaw) - v(gnaw))
-let tf = -(v(spaf) - v(snaf)) / (v(gpaf) - v(gnaf))
+let tvw = -(v(spaw) - v(snaw)) / (v(gpaw) - v(gnaw))
+let tvf = -(v(spaf) - v(snaf)) / (v(gpaf) - v(gnaf))
+let aw = db((v(vopaw) - v(vonaw)) / (v(gpaw) - v(gnaw)))
+let af = db((v(vopaf) - v(vonaf)) / (v(gpaf) - v(gnaf)))
+let dc_gain_wide_db = aw[0]
+let dc_gain_fine_db = af[0]
+let dc_gain_db  = min(dc_gain_wide_db, dc_gain_fine_db)
+set dplot = $curplot
+
+* differential loop, current
+alter vjpaw ac = 0
+alter vjnaw ac = 0
+alter vjpaf ac = 0
+alter vjnaf ac = 0
+alter ijpaw ac = 0.5
+alter ijnaw ac = -0.5
+alter ijpaf ac = 0.5
+alter ijnaf ac = -0.5
+ac dec 20 0.1 1g
+let ixw = i(vjnaw) - i(vjpaw)
+let ixf = i(vjnaf) - i(vjpaf)
+let tiw = (1 - ixw) / ixw
+let tif = (1 - ixf) / ixf
+let tw = ({$dplot}.tvw * tiw - 1) / ({$dplot}.tvw + tiw + 2)
+let tf = ({$dplot}.tvf * tif - 1) / ({$dplot}.tvf + tif + 2)
 let twdb = db(tw)
 let tfdb = db(tf)
 let twph = 180 / pi * cph(tw)
 let tfph = 180 / pi * cph(tf)
-let aw = db((v(vopaw) - v(vonaw)) / (v(gpaw) - v(gnaw)))
-let af = db((v(vopaf) - v(vonaf)) / (v(gpaf) - v(gnaf)))
 meas ac fuw  when twdb=0 fall=1
 meas ac phw  find twph at=fuw
 meas ac fuf  when tfdb=0 fall=1
@@ -239,24 +276,38 @@ meas ac phf  find tfph at=fuf
 let pm_wide_deg = 180 + phw
 let pm_fine_deg = 180 + phf
 let pm_deg      = min(pm_wide_deg, pm_fine_deg)
-let dc_gain_wide_db = aw[0]
-let dc_gain_fine_db = af[0]
-let dc_gain_db  = min(dc_gain_wide_db, dc_gain_fine_db)
 let ugf_wide_mhz = fuw / 1e6
 let ugf_fine_mhz = fuf / 1e6
+let dc_gain_wide_db = {$dplot}.dc_gain_wide_db
+let dc_gain_fine_db = {$dplot}.dc_gain_fine_db
+let dc_gain_db = {$dplot}.dc_gain_db
 print pm_wide_deg pm_fine_deg pm_deg ugf_wide_mhz ugf_fine_mhz
 print dc_gain_wide_db dc_gain_fine_db dc_gain_db
 
-* common-mode loop
-alter vjpaw ac = 0
-alter vjnaw ac = 0
-alter vjpaf ac = 0
-alter vjnaf ac = 0
+* common-mode loop, voltage
+alter ijpaw ac = 0
+alter ijnaw ac = 0
+alter ijpaf ac = 0
+alter ijnaf ac = 0
 alter vjcaw ac = 1
 alter vjcaf ac = 1
 ac dec 20 0.1 1g
-let cw = -v(cmcaw) / v(cgaw)
-let cf = -v(cmcaf) / v(cgaf)
+let tvw = -v(cmcaw) / v(cgaw)
+let tvf = -v(cmcaf) / v(cgaf)
+set cplot = $curplot
+
+* common-mode loop, current
+alter vjcaw ac = 0
+alter vjcaf ac = 0
+alter ijcaw ac = 1
+alter ijcaf ac = 1
+ac dec 20 0.1 1g
+let ixw = -i(vjcaw)
+let ixf = -i(vjcaf)
+let tiw = (1 - ixw) / ixw
+let tif = (1 - ixf) / ixf
+let cw = ({$cplot}.tvw * tiw - 1) / ({$cplot}.tvw + tiw + 2)
+let cf = ({$cplot}.tvf * tif - 1) / ({$cplot}.tvf + tif + 2)
 let cwdb = db(cw)
 let cfdb = db(cf)
 let cwph = 180 / pi * cph(cw)
@@ -268,8 +319,10 @@ meas ac pcf  find cfph at=fcf
 let cmfb_pm_wide_deg = 180 + pcw
 let cmfb_pm_fine_deg = 180 + pcf
 let cmfb_pm_deg = min(cmfb_pm_wide_deg, cmfb_pm_fine_deg)
+let cmfb_ugf_wide_mhz = fcw / 1e6
+let cmfb_ugf_fine_mhz = fcf / 1e6
 
-print cmfb_pm_wide_deg cmfb_pm_fine_deg cmfb_pm_deg
+print cmfb_pm_wide_deg cmfb_pm_fine_deg cmfb_pm_deg cmfb_ugf_wide_mhz cmfb_ugf_fine_mhz
 echo transient op $opw $onw $opf $onf $cmw $cmf
 .endc
 .end
