@@ -331,8 +331,10 @@ xclo1    von   vop   sky130_fd_pr__cap_mim_m3_1 w=16    l=16
 * CMFB main capacitors
 xcmp     vop   cmc   sky130_fd_pr__cap_mim_m3_1 w=22    l=22    $ 1 pF, large against the CMFB gate load
 xcmn     von   cmc   sky130_fd_pr__cap_mim_m3_1 w=22    l=22
-xcmg0    cmc   vss   sky130_fd_pr__cap_mim_m3_1 w=22    l=22    $ divides the CM loop gain for margin against the fold-node pole
+xcmg0    cmc   vss   sky130_fd_pr__cap_mim_m3_1 w=22    l=22    $ 4 pF in all, divides the CM loop gain for margin against the fold-node pole
 xcmg1    cmc   vss   sky130_fd_pr__cap_mim_m3_1 w=22    l=22
+xcmg2    cmc   vss   sky130_fd_pr__cap_mim_m3_1 w=22    l=22
+xcmg3    cmc   vss   sky130_fd_pr__cap_mim_m3_1 w=22    l=22
 
 * CMFB refresh
 * Refresh capacitors are charged to vcm minus the sink bias and then shared

@@ -147,8 +147,8 @@ and in the whole-channel conversion.
 
 2.4 CMFB phase margin of 49 degrees
    The CMFB gate capacitance was comparable to the main CMFB capacitors and the
-   larger cascodes added a pole at the fold node. The CMFB capacitors are 1 pF
-   with 2 pF from the control node to vss.
+   larger cascodes added a pole at the fold node. The CMFB capacitors are 1 pF,
+   with capacitance from the control node to vss (note 2.12).
 
 2.5 Loop bench transient stalled
    The very large inductors that hold the operating point in the AC copies
@@ -198,6 +198,19 @@ and in the whole-channel conversion.
    error, and the start-up reads 44.8 us (scratch copy, ss, -40 C). In the same copy
    ota_loop gave at least 59.8 degrees of common-mode margin and gain_tran
    a settling error of at most 6.5e-5% at tt, ss and ff.
+
+2.12 CMFB margin read by a series injection alone
+   The loop bench opened the common-mode loop with one voltage source at the
+   CMFB gate. That ratio is the loop gain only when the gate's impedance is
+   far above that of the node that drives it, and here both are capacitive
+   and of the same order, so it read 59.8 degrees at ff, -40 C. Read by
+   double injection, a series voltage and a shunt current at the same
+   break, the fine gain gave 43.2 degrees there and 44.7 at ff, 125 C,
+   against 45. The differential loop read 72.0 degrees against 79.2 before.
+   The control node now has 4 pF to vss in place of 2 pF, which lowers the
+   loop's crossover against the fold-node pole: 51.4 degrees at ff, -40 C.
+   3 pF gave 47.6 degrees. The gain-stage start-up at ss, -40 C moves from
+   41.1 to 45.1 us, and the noise estimate does not move.
 
 3. Ramp and comparator
 ======================

@@ -902,3 +902,25 @@ follow.
      - Both are given in the curvature-gain record, section 6.
      - Scratch ramp transients, recorded.
 
+11. Gain-stage loop margins
+===========================
+
+The row below was found in a reading of the loop bench after the CI run
+of commit 772f258. No change to the architecture followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A series voltage at the CMFB gate alone read 59.8 degrees at ff,
+       -40 C; double injection gives 43.2 with the fine gain, against 45.
+     - moderate
+     - 4 pF from the CMFB node to vss in place of 2 pF: 51.4 degrees.
+     - ota_loop, double injection, every corner at -40 and 125 C.
+
