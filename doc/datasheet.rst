@@ -83,12 +83,12 @@ The temperature is read from a trimmed code as origin + code x slope. The
 constants below are product constants (``scripts/tsense/trim.py``), set from
 the typical schematic runs named beside them.
 
-=======  ==============  ===========  ========  ===================================
+=======  ==============  ===========  ========  ==================================================
 Range    Slope           Origin       Trim at   Run
-=======  ==============  ===========  ========  ===================================
-wide     0.8427 C/code   -77.15 C     27 C      sweep_wide, tt, integer codes
-fine     0.07614 C/code  27.254 C     37 C      fine_span, tt (code 128 at 37 C)
-=======  ==============  ===========  ========  ===================================
+=======  ==============  ===========  ========  ==================================================
+wide     0.9332 C/code   -77.37 C     27 C      sweep_wide, tt, integer codes (commit 025b979)
+fine     0.08475 C/code  26.153 C     37 C      fine_span, tt, code 128 at 37 C (commit 71f3279)
+=======  ==============  ===========  ========  ==================================================
 
 .. figure:: plots/wide_sweep.png
 
@@ -163,7 +163,10 @@ Sensor offset                  The untrimmed sensor pair and gain stage spread b
                                the fine range with at least 21.8 codes of room.
 Comparator offset and drift    33.4 LSB of offset at one sigma, and up to 4.9 LSB of
                                drift from 27 to 125 C at three sigma
-                               (comparator_offset, 30 samples, tt).
+                               (comparator_offset, 30 samples, tt). The wide
+                               range has no analog trim, so an offset beyond
+                               the 33 codes of room leaves such a die under
+                               range at -40 C or over range at 125 C.
 Noise                          0.39 to 0.49 C at three sigma in the fine range, an
                                estimate from .noise and the sampled kT/C (noise),
                                set mostly by the sensor pair's own noise.

@@ -924,3 +924,27 @@ of commit 772f258. No change to the architecture followed.
      - 4 pF from the CMFB node to vss in place of 2 pF: 51.4 degrees.
      - ota_loop, double injection, every corner at -40 and 125 C.
 
+12. Datasheet against the product files
+=======================================
+
+The row below was found in a reading of the datasheet against
+``scripts/tsense/trim.py`` and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The datasheet gave the first cut's transfer constants, so a reading
+       missed by up to 10 C, and its room rows left out the comparator's
+       pending offset.
+     - major
+     - The constants of trim.py with their runs; the room rows' words
+       narrowed, and the risk named.
+     - Datasheet, sections 3 and 6.
+

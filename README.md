@@ -110,8 +110,8 @@ it.
 | Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 9.9 | uV | ff | 1.1 | 9.9 | met on the schematic | extracted |
 | Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5455 | LSB | tt, sigma of 30 samples | 3.5455 | 3.5455 | met on the schematic | extracted |
 | Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5342 | LSB | tt, sigma of 30 samples | 3.5342 | 3.5342 | met on the schematic | extracted |
-| Untrimmed wide code at -40 C, with room for the 3-sigma spread of a die | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic | extracted |
-| Untrimmed wide code at 125 C, with room for the 3-sigma spread of a die | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic | extracted |
+| Untrimmed wide code at -40 C, with room for the 3-sigma spread of the sensor pair and gain stage, with the comparator at its 4 LSB target | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic | extracted |
+| Untrimmed wide code at 125 C, with room for the 3-sigma spread of the sensor pair and gain stage, with the comparator at its 4 LSB target | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic | extracted |
 | Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 11 | codes | tt sample 29 | 11 | 19 | met on the schematic | extracted |
 | Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.761 | codes | tt sample 8 | 21.761 | 37.462 | met on the schematic | extracted |
 
