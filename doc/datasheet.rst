@@ -113,7 +113,7 @@ The wide trim converts once at 27 C and sets the offset alone.
 ==============
 
 The table below gives the main rows of the specification from the CI run of
-commit f4f757f (signoff run, fresh clone, worst of tt, ss and ff), the run
+commit 2af4883 (signoff run, fresh clone, worst of tt, ss and ff), the run
 that the README's results table also comes from. Every figure but the
 curvature gain comes through the extracted sensor core, with the other
 blocks as schematics; the curvature gain is formed on the schematic core.
@@ -124,8 +124,8 @@ Figure                                               Limit       Extracted core
 Wide error after trim at 27 C, -40/27/125 C          +/-5.0 C    1.07 C
 Fine error after trim at 37 C, 30/37/45 C            +/-0.5 C    -0.118 C
 Fine 3-sigma mismatch error after trim, 45 C (tt)    +/-0.8 C    0.075 C
-Sensor-pair residual from the code                   0.8 %       0.11 %
-Curvature gain (tt, schematic core)                  2.5         3.14
+Sensor-pair residual from the code                   0.8 %       0.10 %
+Curvature gain (tt, schematic core)                  2.5         3.05
 Conversion time (ff, code 222)                       300 us      244.5 us
 Average supply power (tt)                            0.7 mW      0.185 mW
 ===================================================  ==========  ==============

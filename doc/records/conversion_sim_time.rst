@@ -626,6 +626,9 @@ falling edge       117.9 s      116.4 s      109,383
 
 The change adds 7% of iterations and 8% of time points, most of them
 between en and the ramp, where the p1 and p2 edges no longer coincide with
-those of the CMFB refresh. The same deck took 59.8 s on the machine of the
-run of commit dff7bea (README, section 1), so that machine was about 1.8 times
-faster. That CI run took 2.95 CPU-hours and 39 min 34 s.
+those of the CMFB refresh. After the CI run of commit 2af4883 the pair
+took 96.1 s (before) and 98.7 s (falling edge) on the same machine. That
+CI run took 2.09 CPU-hours and the run of f4f757f, with nearly the same
+conversions, 2.95, so the machine's speed moved by two fifths within the
+morning. The same deck took 59.8 s in the run of commit dff7bea (README,
+section 1).

@@ -30,7 +30,7 @@ the specification asks, and so do the head-coefficient rows, whose bench
 compares two schematic copies of the cells. The model rows are formed on
 the real-number model, whose figures come from schematic block benches
 (section 1.1). All figures below were made by one run of `make test`
-through `.ci/run` in a fresh clone with an empty HOME (commit f4f757f), at
+through `.ci/run` in a fresh clone with an empty HOME (commit 2af4883), at
 tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
 res and cap low).
 
@@ -64,25 +64,25 @@ it.
 | Fine range, codes at 30 and 45 C are not clipped | at least 1, at most 254 | 225 | codes | tt | 48 | 225 | met on the schematic | extracted |
 | One whole conversion, start to done | at most 300 | 244.5 | us | ff | 56.502 | 244.5 | met on the schematic | extracted |
 | Wide range, untrimmed code at the corner temperature is not clipped | at least 1, at most 254 | 222 | codes | ff | 34 | 222 | met on the schematic | extracted |
-| Average supply power over a conversion | at most 0.7 | 0.18521 | mW | tt | 0.18521 | 0.18521 | met on the schematic | extracted |
-| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.10711 | % | ff | 0.063308 | 0.10711 | met on the schematic | extracted |
-| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.1382 |  | tt | 3.1382 | 3.1382 | met on the schematic | schematic |
+| Average supply power over a conversion | at most 0.7 | 0.18522 | mW | tt | 0.18522 | 0.18522 | met on the schematic | extracted |
+| Sensor-pair residual from the best-fit line, -40 to 125 C, from the code | at most 0.8 | 0.10387 | % | ss | 0.061666 | 0.10387 | met on the schematic | extracted |
+| Residual with the resistors' quadratic coefficient zero, over the residual as designed | at least 2.5 | 3.0526 |  | tt | 3.0526 | 3.0526 | met on the schematic | schematic |
 | Wide range error after trim at 27 C | at least -5, at most 5 | 1.0676 | C | ss | -0.7988 | 1.0676 | met on the schematic | extracted |
 | Wide range error after trim, stretch | at least -3, at most 3 | 1.0676 | C | ss | -0.7988 | 1.0676 | met on the schematic (stretch) | extracted |
 | Fine range error after trim at 37 C | at least -0.5, at most 0.5 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic | extracted |
 | Fine range error after trim, stretch | at least -0.25, at most 0.25 | -0.118 | C | ss | -0.118 | 0.05225 | met on the schematic (stretch) | extracted |
-| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.075637 | C | tt, 3sigma of 30 samples | -0.075637 | 0.057327 | met on the schematic | extracted |
-| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.075004 | C | tt, 3sigma of 30 samples | -0.071321 | 0.075004 | met on the schematic | extracted |
+| Fine range, 3-sigma error after trim at 30 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | -0.075542 | C | tt, 3sigma of 30 samples | -0.075542 | 0.057 | met on the schematic | extracted |
+| Fine range, 3-sigma error after trim at 45 C, mismatch of sensor pair and gain stage | at least -0.8, at most 0.8 | 0.075186 | C | tt, 3sigma of 30 samples | -0.070986 | 0.075186 | met on the schematic | extracted |
 | ADC INL, wide range, on the model | at most 1 | 0.4898 | LSB | ff | 0.18991 | 0.4898 | met on the schematic | none |
 | ADC INL, fine range, on the model | at most 1 | 0.4898 | LSB | ff | 0.18991 | 0.4898 | met on the schematic | none |
 | Model against transistors, wide range, at every temperature | at most 1 | 1 | LSB | ff | 0 | 1 | met on the schematic | extracted |
 | Model against transistors, fine range, at every temperature | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic | extracted |
-| Gain-stage differential loop, wide and fine gain | at least 60 | 79.231 | deg | ff temp=-40 | 79.231 | 103.17 | met on the schematic | none |
-| Gain-stage common-mode loop | at least 45 | 59.821 | deg | ff temp=-40 | 59.821 | 65.679 | met on the schematic | none |
+| Gain-stage differential loop, wide and fine gain | at least 60 | 71.884 | deg | ff temp=125 | 71.884 | 92.704 | met on the schematic | none |
+| Gain-stage common-mode loop | at least 45 | 51.358 | deg | ff temp=-40 | 51.358 | 63.373 | met on the schematic | none |
 | Ramp current reference loop | at least 60 | 66.135 | deg | ff temp=125 | 66.135 | 74.919 | met on the schematic | none |
-| PTAT cell start-up from a supply ramp | at most 50 | 36.714 | us | ss temp=125 | 22.786 | 36.714 | met on the schematic | extracted |
-| CTAT cell start-up from a supply ramp | at most 50 | 22.885 | us | ss temp=-40 | 14.985 | 22.885 | met on the schematic | extracted |
-| Bias generator start-up from a supply ramp | at most 50 | 10.631 | us | ss temp=-40 | 10.058 | 10.631 | met on the schematic | extracted |
+| PTAT cell start-up from a supply ramp | at most 50 | 36.871 | us | ss temp=125 | 23.052 | 36.871 | met on the schematic | extracted |
+| CTAT cell start-up from a supply ramp | at most 50 | 22.787 | us | ss temp=-40 | 14.871 | 22.787 | met on the schematic | extracted |
+| Bias generator start-up from a supply ramp | at most 50 | 10.622 | us | ss temp=-40 | 10.058 | 10.622 | met on the schematic | extracted |
 | Self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | none |
 | Setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | no bench yet |
@@ -96,24 +96,24 @@ it.
 | Residual of the sensor pair with the kit's draft head coefficients, bench-only segment model | at most 0.4 | 3.1382 | % | ff | 2.911 | 3.1382 | missed | schematic |
 | Bench-only segment model against the kit's cells, largest difference of vptat - vctat | at most 0.01 | 1.3738e-07 | mV | ss | 1.0003e-07 | 1.3738e-07 | met | schematic |
 | Shift of vptat - vctat at 1.7 and 1.9 V from 1.8 V, -40, 37 and 125 C, referred to C, sensor pair alone | at most 0.1 | 0.083338 | C | ff | 0.056721 | 0.083338 | met | extracted |
-| Gain stage settling error at the end of amplify | at most 0.05 | 8.0621e-05 | % | ss | 4.6416e-05 | 8.0621e-05 | met on the schematic | none |
-| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0004 | mV | ff | 1e-05 | 0.0004 | met on the schematic | none |
+| Gain stage settling error at the end of amplify | at most 0.05 | 6.4536e-05 | % | ss | 4.6642e-05 | 6.4536e-05 | met on the schematic | none |
+| Held-output droop over the 256-cycle ramp | at most 0.3 | 0.0005 | mV | ff | 1e-05 | 0.0005 | met on the schematic | none |
 | Ramp-node leakage as a share of the ramp current, either sign | at most 0.05 | 0.016456 | % | ff | 0.0024153 | 0.016456 | met on the schematic | none |
 | Ramp deviation from a straight line, 0.25 LSB | at most 0.31 | 0.12781 | mV | ss | 0.098784 | 0.12781 | met on the schematic | none |
 | Trip error at 0.16 V held against the line through 0.05 and 0.30 V, 0.25 LSB | at most 0.31 | 0.081956 | mV | ff | 0.022056 | 0.081956 | met on the schematic | none |
 | Comparator trip change from 27 to -40 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | -4.0096 | LSB | tt, 3sigma of 30 samples | -4.0096 | 3.901 | missed on the schematic | none |
 | Comparator trip change from 27 to 125 C, 3 sigma of 30 samples, comparator alone | at least -1, at most 1 | 4.9173 | LSB | tt, 3sigma of 30 samples | -4.8607 | 4.9173 | missed on the schematic | none |
 | Comparator input-referred offset, one sigma of 30 samples, comparator alone | at most 4 | 33.413 | LSB | tt, sigma of 30 samples | 33.413 | 33.413 | missed on the schematic | none |
-| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 41.121 | us | ss temp=-40 | 28.119 | 41.121 | met on the schematic | extracted |
-| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 44.37 | us | ss temp=-40 | 35.304 | 44.37 | met on the schematic | extracted |
-| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.49044 | C | ff | 0.38736 | 0.49044 | missed on the schematic | extracted |
-| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 9.9 | uV | ff | 1.1 | 9.9 | met on the schematic | extracted |
-| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5455 | LSB | tt, sigma of 30 samples | 3.5455 | 3.5455 | met on the schematic | extracted |
-| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5342 | LSB | tt, sigma of 30 samples | 3.5342 | 3.5342 | met on the schematic | extracted |
+| Gain-stage OTA bias start-up, supply ramp and en edge | at most 50 | 45.148 | us | ss temp=-40 | 30.699 | 45.148 | met on the schematic | extracted |
+| Ramp reference start-up to 0.1% of its reference node, supply ramp and en edge | at most 50 | 44.629 | us | ss temp=-40 | 35.342 | 44.629 | met on the schematic | extracted |
+| Fine range, 3-sigma noise of trim and reading, an estimate from .noise and the sampled kT/C | at most 0.21 | 0.49043 | C | ff | 0.38736 | 0.49043 | missed on the schematic | extracted |
+| Settling error of vptat - vctat at the end of sampling, 0.25 fine LSB | at most 26 | 11.1 | uV | ff | 0.7 | 11.1 | met on the schematic | extracted |
+| Untrimmed wide held output at -40 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5456 | LSB | tt, sigma of 30 samples | 3.5456 | 3.5456 | met on the schematic | extracted |
+| Untrimmed wide held output at 125 C, one sigma of sensor pair and gain stage mismatch | at most 4 | 3.5324 | LSB | tt, sigma of 30 samples | 3.5324 | 3.5324 | met on the schematic | extracted |
 | Untrimmed wide code at -40 C, with room for the 3-sigma spread of the sensor pair and gain stage, with the comparator at its 4 LSB target | at least 18 | 34 | codes | ss | 34 | 47 | met on the schematic | extracted |
 | Untrimmed wide code at 125 C, with room for the 3-sigma spread of the sensor pair and gain stage, with the comparator at its 4 LSB target | at most 237 | 222 | codes | ff | 212 | 222 | met on the schematic | extracted |
 | Fine centring code of each mismatch sample, within 1 to 30 | at least 1, at most 30 | 11 | codes | tt sample 29 | 11 | 19 | met on the schematic | extracted |
-| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.761 | codes | tt sample 8 | 21.761 | 37.462 | met on the schematic | extracted |
+| Fine codes at 30 and 45 C of each mismatch sample within 1 to 254 at its centring code | at least 0 | 21.76 | codes | tt sample 8 | 21.76 | 37.45 | met on the schematic | extracted |
 
 The CI runs are listed below, each timed by `/usr/bin/time -v bash .ci/run`
 on a fresh clone on this 8-core machine. The ngspice time of the whole
@@ -133,7 +133,8 @@ conversions of the command benches is read from each conversion's log.
 | f3ec15b (model's block benches beside the sweeps' conversions) | 6 | 25 min 55 s | 1.94 h (6,988 s: 6,873.3 s user, 115.2 s system) | 51 decks | not kept |
 | 7f72ae4 (model agreement also at the corner's temperature, comparator bench on the bias generator) | 6 | 27 min 47 s | 1.97 h (7,089 s: 6,947.1 s user, 142.3 s system) | 51 decks | not kept |
 | 772f258 (model scripts tidied, same figures) | 6 | 24 min 33 s | 1.76 h (6,347 s: 6,226.8 s user, 119.8 s system) | 51 decks | not kept |
-| f4f757f (ramp reference phases on the falling edge, curvature at evenly spread temperatures; another machine) | 6 | 39 min 34 s | 2.95 h (10,628 s: 10,519.4 s user, 108.5 s system) | 51 decks | 6,699 s (the 50 of the command benches) |
+| f4f757f (ramp reference phases on the falling edge, curvature at evenly spread temperatures) | 6 | 39 min 34 s | 2.95 h (10,628 s: 10,519.4 s user, 108.5 s system) | 51 decks | 6,699 s (the 50 of the command benches) |
+| 2af4883 (CMFB node with 4 pF to vss, loops by double injection; the last run) | 6 | 28 min 9 s | 2.09 h (7,516 s: 7,434.9 s user, 80.8 s system) | 51 decks | 4,748 s (the 50 of the command benches) |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks (51 with the abort bench from 730cb63 on). Since commit 7dabaf0, equal units on the same nets are
@@ -167,16 +168,18 @@ sweep at ss and ff, is within them by 2.2 minutes and 0.03 hours, and the
 run of 772f258, with the same circuits and benches, by 5.4 minutes and 0.24
 hours; a slower hour of the machine can use up the difference.
 
-The run of f4f757f was made on a slower machine and misses both the 30
-minutes and the 2 CPU-hours. Its sweep_wide deck at tt, 27 C took 110.3 s
-with the logic of the commit before it and 117.9 s with its own, two plain
-ngspice runs side by side on that machine, against 59.8 s for the same
-deck on the machine of the earlier runs (`signoff/pending`,
+The runs of f4f757f and 2af4883 were made on one machine three quarters of
+an hour apart, and took 2.95 and 2.09 CPU-hours with nearly the same
+conversions, so its speed moved by two fifths within the morning. Its
+sweep_wide deck at tt, 27 C took 110.3 s with the logic of the commit
+before f4f757f and 117.9 s with its own in the first run's hour, and 96.1
+and 98.7 s after the second run, two plain ngspice runs side by side,
+against 59.8 s for the same deck in the run of dff7bea (`signoff/pending`,
 conversion_sim_time). The ramp reference's phases on the falling edge add
-7% to the transient iterations of a conversion (101,995 against 109,383
-for that deck), and the machine accounts for the rest. No run on a 2-core
-machine was made; at 2.95 CPU-hours it would take about 90 of the 120
-minutes that CI allows.
+7% to the transient iterations of a conversion (109,383 against 101,995
+for that deck). Both runs miss the 2 CPU-hours, and the first misses the
+30 minutes too. No run on a 2-core machine was made; at 2.1 CPU-hours it
+would take about an hour of the 120 minutes that CI allows.
 
 ### 1.1 Behavioural model and logic
 
@@ -197,7 +200,7 @@ ss and ff the wide sweep also compares a model built at the corner's own
 temperature with its conversion there (design review, section 9). The
 rows compare the model's code with the transistor code.
 
-In the run of f4f757f the INL is 0.49 LSB at worst (ff, model, block
+In the runs of f4f757f and 2af4883 the INL is 0.49 LSB at worst (ff, model, block
 figures from the schematic blocks), the model agrees with the transistors
 within 1 LSB in the wide range and 0 LSB in the fine range (extracted
 sensor core, schematic blocks), and four planted faults are caught: the
@@ -214,7 +217,7 @@ reset), and the abort bench shows no done on transistors at tt.
 
 The plot is drawn by `make model-inl` (`scripts/plot_inl.py`, which needs
 matplotlib) from the tables that the model bench wrote in its own run at tt
-on a fresh clone of commit f3ec15b. The INL is read from transitions
+on a fresh clone of commit 7876e8c (0.19 LSB in both ranges). The INL is read from transitions
 placed to a tenth of a code, so up to 0.2 LSB of each figure is that
 resolution; wide and fine read alike because the model's gain stage is
 linear and both ranges share the ramp and comparator.
@@ -236,7 +239,9 @@ temperatures evenly spread from -40 to 125 C; `make curvature-dense` reads
 24 and gave 3.18 at tt (schematic, `doc/records/curvature_gain.rst`,
 section 6). The ramp reference draws its packets at the falling clock
 edge, where the comparator decides, so that consecutive ramp steps no
-longer alternate (design note 3.13). Block figures at the
+longer alternate (design note 3.13). The loop bench reads both gain-stage loops by
+double injection, a series voltage and a shunt current at one break, and
+the CMFB control node has 4 pF to vss for its margin (design note 2.12). Block figures at the
 crossings of the corners, a fine trim read at 1.7 and 1.9 V, and a
 whole-channel mismatch run are kept in `doc/records/` (crossings, supply
 trim and channel mismatch records, schematic, outside CI); the pair misses
