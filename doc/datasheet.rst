@@ -134,7 +134,7 @@ Before trim the wide codes at the corner temperature were 112 (tt, 27 C), 34
 (ss, -40 C) and 222 (ff, 125 C). The conversion time from the start pulse
 falls with the code, after the wait of 0 to 3 clocks for the refresh
 pattern. The curvature gain is read from the interpolated code at seven
-temperatures evenly spread from -40 to 125 C, and at 24 it is 3.18
+temperatures evenly spread from -40 to 125 C, and at 24 it is 3.28
 (``make curvature-dense``); its attempts are recorded in
 ``doc/records/curvature_gain.rst``. The ADC INL on the model is at most
 0.49 LSB (ff) in either range. A fine trim at 1.8 V read at 1.7 and 1.9 V moves

@@ -202,6 +202,12 @@ Temperatures                          As drawn %   tc2 zero %   Ratio
 24, evenly spread                     0.0911       0.2897       3.18
 ====================================  ===========  ===========  =======
 
+With the gain stage's CMFB node at 4 pF to vss (design notes, 2.12),
+``make curvature-dense`` on a fresh clone of commit 11542f4 read 0.0879%
+as drawn, 0.2884% with tc2 at zero and a ratio of 3.28, in 9 min 19 s and
+3,905 s of CPU time. The curvature bench of CI read 3.14 (commit f4f757f)
+and 3.05 (commit 2af4883) at its seven temperatures.
+
 These conversions were run with p1 and p2 decoded from the pattern at the
 falling edge, which also gave one early p1 after en rose. They are now
 decoded at the rising edge as before and moved to the falling edge, which

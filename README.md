@@ -236,8 +236,8 @@ against 50.0 us read on the coarse grid before); the ramp leakage row bounds
 the magnitude (design review R21, R23 and R24). The curvature row is formed
 on the schematic core ahead of the sign-off netlist, from seven
 temperatures evenly spread from -40 to 125 C; `make curvature-dense` reads
-24 and gave 3.18 at tt (schematic, `doc/records/curvature_gain.rst`,
-section 6). The ramp reference draws its packets at the falling clock
+24 and gave 3.28 at tt on a fresh clone of commit 11542f4 (schematic,
+`doc/records/curvature_gain.rst`, section 6). The ramp reference draws its packets at the falling clock
 edge, where the comparator decides, so that consecutive ramp steps no
 longer alternate (design note 3.13). The loop bench reads both gain-stage loops by
 double injection, a series voltage and a shunt current at one break, and
