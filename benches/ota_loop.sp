@@ -247,6 +247,7 @@ let af = db((v(vopaf) - v(vonaf)) / (v(gpaf) - v(gnaf)))
 let dc_gain_wide_db = aw[0]
 let dc_gain_fine_db = af[0]
 let dc_gain_db  = min(dc_gain_wide_db, dc_gain_fine_db)
+print dc_gain_wide_db dc_gain_fine_db dc_gain_db
 set dplot = $curplot
 
 * differential loop, current
@@ -278,11 +279,7 @@ let pm_fine_deg = 180 + phf
 let pm_deg      = min(pm_wide_deg, pm_fine_deg)
 let ugf_wide_mhz = fuw / 1e6
 let ugf_fine_mhz = fuf / 1e6
-let dc_gain_wide_db = {$dplot}.dc_gain_wide_db
-let dc_gain_fine_db = {$dplot}.dc_gain_fine_db
-let dc_gain_db = {$dplot}.dc_gain_db
 print pm_wide_deg pm_fine_deg pm_deg ugf_wide_mhz ugf_fine_mhz
-print dc_gain_wide_db dc_gain_fine_db dc_gain_db
 
 * common-mode loop, voltage
 alter ijpaw ac = 0

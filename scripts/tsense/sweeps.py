@@ -8,17 +8,23 @@ import pathlib
 from . import channel, fit, model, trim
 
 WIDE_TEMPERATURES = [-40.0, -15.0, 5.0, 27.0, 55.0, 90.0, 125.0]
-
-# The chain adds a code-to-code error of its own, so the curvature row reads
-# temperatures evenly spread over the range, not chosen points on it.
-CURVATURE_TEMPERATURES = [-40.0 + 165.0 * step / 6 for step in range(7)]
-DENSE_TEMPERATURES = [round(-40.0 + 165.0 * step / 23, 1) for step in range(24)]
 WIDE_ERROR_POINTS = [-40.0, 27.0, 125.0]
 FINE_ERROR_POINTS = [30.0, 37.0, 45.0]
 TRIAL_STEP = 8
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TC2_ZERO = ROOT / "benches" / "tc2_zero.inc"
 SCHEMATIC_CORE = tuple(ROOT / "circuits" / f"{cell}.spice" for cell in ("sensor_core", "ptat_cell", "ctat_cell"))
+
+
+def spread(count):
+    """count temperatures evenly spread from -40 to 125 C, to a tenth of a degree."""
+    return [round(-40.0 + 165.0 * step / (count - 1), 1) for step in range(count)]
+
+
+# The chain adds a code-to-code error of its own, so the curvature row reads
+# temperatures evenly spread over the range, not chosen points on it.
+CURVATURE_TEMPERATURES = spread(7)
+DENSE_TEMPERATURES = spread(24)
 
 
 def label(temperature):
