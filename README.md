@@ -30,7 +30,8 @@ the specification asks, and so do the head-coefficient rows, whose bench
 compares two schematic copies of the cells. The model rows are formed on
 the real-number model, whose figures come from schematic block benches
 (section 1.1). All figures below were made by one run of `make test`
-through `.ci/run` in a fresh clone with an empty HOME (commit 2af4883), at
+through `.ci/run` in a fresh clone with an empty HOME (commit 2af4883, and
+the same table from commit 655f12b), at
 tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high) and ff (1.9 V, 125 C,
 res and cap low).
 
@@ -134,7 +135,8 @@ conversions of the command benches is read from each conversion's log.
 | 7f72ae4 (model agreement also at the corner's temperature, comparator bench on the bias generator) | 6 | 27 min 47 s | 1.97 h (7,089 s: 6,947.1 s user, 142.3 s system) | 51 decks | not kept |
 | 772f258 (model scripts tidied, same figures) | 6 | 24 min 33 s | 1.76 h (6,347 s: 6,226.8 s user, 119.8 s system) | 51 decks | not kept |
 | f4f757f (ramp reference phases on the falling edge, curvature at evenly spread temperatures) | 6 | 39 min 34 s | 2.95 h (10,628 s: 10,519.4 s user, 108.5 s system) | 51 decks | 6,699 s (the 50 of the command benches) |
-| 2af4883 (CMFB node with 4 pF to vss, loops by double injection; the last run) | 6 | 28 min 9 s | 2.09 h (7,516 s: 7,434.9 s user, 80.8 s system) | 51 decks | 4,748 s (the 50 of the command benches) |
+| 2af4883 (CMFB node with 4 pF to vss, loops by double injection) | 6 | 28 min 9 s | 2.09 h (7,516 s: 7,434.9 s user, 80.8 s system) | 51 decks | 4,748 s (the 50 of the command benches) |
+| 655f12b (one helper for the curvature temperatures, same figures; the last run) | 6 | 27 min 57 s | 2.13 h (7,675 s: 7,595.0 s user, 80.1 s system) | 51 decks | 4,840 s (the 50 of the command benches) |
 
 Every bench simulates the conversions that it reports, so the run simulates
 50 conversion decks (51 with the abort bench from 730cb63 on). Since commit 7dabaf0, equal units on the same nets are
@@ -177,8 +179,9 @@ and 98.7 s after the second run, two plain ngspice runs side by side,
 against 59.8 s for the same deck in the run of dff7bea (`signoff/pending`,
 conversion_sim_time). The ramp reference's phases on the falling edge add
 7% to the transient iterations of a conversion (109,383 against 101,995
-for that deck). Both runs miss the 2 CPU-hours, and the first misses the
-30 minutes too. No run on a 2-core machine was made; at 2.1 CPU-hours it
+for that deck). The run of 655f12b, whose circuits are those of 2af4883,
+took 2.13 CPU-hours. All three runs miss the 2 CPU-hours, and the first
+misses the 30 minutes too. No run on a 2-core machine was made; at 2.1 CPU-hours it
 would take about an hour of the 120 minutes that CI allows.
 
 ### 1.1 Behavioural model and logic
